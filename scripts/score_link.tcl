@@ -1,8 +1,8 @@
 # Link bit scoring
 #
-# Usage: tclsh scripts/score_link.tcl FILE -period T -enable T_EN -lead T_LEAD -bits N
-# FILE is an ngspice wrdata file (wr_singlescale, wr_vecnames) with the columns
-# time, v(rxclk), v(rxd) and v(vdd). Prints errors, lead_errors and wake_us.
+# Usage: tclsh scripts/score_link.tcl WAVE_FILE PATTERN_FILE
+# WAVE_FILE is an ngspice wrdata file (wr_singlescale, wr_vecnames) with the columns
+# time, v(rxclk), v(rxd) and v(vdd); PATTERN_FILE is the bench's stimulus file.
 
 source [file join [file dirname [info script]] pattern.tcl]
 
@@ -131,27 +131,38 @@ proc score::link {wave period enable lead count} {
     } else {
         set wake [expr {[lindex $sampled $first_good] - $enable}]
     }
-    return [dict create errors $errors lead_errors $lead_errors wake_us [expr {$wake * 1e6}]]
+    return [dict create errors $errors lead_errors $lead_errors wake_us [format %.4f [expr {$wake * 1e6}]]]
+}
+
+# Read the timing line of a stimulus file from scripts/make_patterns.tcl
+proc score::read_timing {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\* pattern: period (\S+) enable (\S+) lead (\S+) bits (\d+) stop (\S+)$} \
+            $text -> period enable lead count stop]} {
+        error "$path has no pattern line"
+    }
+    foreach value [list $period $enable $lead $stop] {
+        if {![string is double -strict $value]} { error "$path: '$value' is not a number" }
+    }
+    return [list $period $enable $lead $count]
 }
 
 proc score::main {argv} {
-    set options [dict create -period {} -enable {} -lead {} -bits {}]
-    set path [lindex $argv 0]
-    foreach {key value} [lrange $argv 1 end] {
-        if {![dict exists $options $key]} { error "unknown option $key" }
-        if {![string is double -strict $value]} { error "$key needs a number, not '$value'" }
-        dict set options $key $value
+    if {[llength $argv] != 2} {
+        error "usage: score_link.tcl WAVE_FILE PATTERN_FILE"
     }
-    dict for {key value} $options {
-        if {$value eq ""} { error "missing option $key" }
-    }
-    set wave [read_wave $path {v(rxclk) v(rxd) v(vdd)}]
+    lassign $argv wave_path pattern_path
+    lassign [read_timing $pattern_path] period enable lead count
+    set wave [read_wave $wave_path {v(rxclk) v(rxd) v(vdd)}]
     foreach name {rxclk rxd vdd} {
         dict set wave $name [dict get $wave v($name)]
     }
-    set result [link $wave [dict get $options -period] [dict get $options -enable] \
-        [dict get $options -lead] [expr {int([dict get $options -bits])}]]
-    dict for {name value} $result {
+    dict for {name value} [link $wave $period $enable $lead $count] {
         puts "$name = $value"
     }
 }

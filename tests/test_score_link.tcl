@@ -95,4 +95,20 @@ foreach name {garbled wrong_header short_line empty missing} {
     set path [file join $root tests cases $name.dat]
     check "$name record fails" {[catch {score::read_wave $path {v(rxclk) v(rxd) v(vdd)}}]}
 }
-check "missing option fails" {[catch {score::main [list [file join $root tests cases garbled.dat] -period 5e-7]}]}
+check "missing pattern file fails" {[catch {score::main [list [file join $root tests cases garbled.dat]]}]}
+check "pattern file without timing fails" {[catch {score::read_timing [file join $root tests cases garbled.dat]}]}
+check "link pattern timing" {[score::read_timing [file join $root benches link_pattern.inc]] eq {500e-9 1e-6 3e-6 127}}
+check "link8 pattern timing" {[score::read_timing [file join $root benches link8_pattern.inc]] eq {125e-9 1e-6 3e-6 127}}
+
+# Score a perfect record through a written file
+set path [file join [pwd] build tests perfect.dat]
+file mkdir [file dirname $path]
+set wave [synthesize {}]
+set channel [open $path w]
+puts $channel "time v(rxclk) v(rxd) v(vdd)"
+foreach time [dict get $wave time] clock [dict get $wave rxclk] data [dict get $wave rxd] supply [dict get $wave vdd] {
+    puts $channel [format "%.9e %.6e %.6e %.6e" $time $clock $data $supply]
+}
+close $channel
+set output [exec tclsh [file join $root scripts score_link.tcl] $path [file join $root benches link_pattern.inc]]
+check "perfect record through the command line" {[string match "*errors = 0*wake_us = 0.25*" $output]}
