@@ -14,6 +14,7 @@
 .option method=gear reltol=1e-4
 
 .param code=5
+.include $ROOT/benches/link_inputs.inc
 .include $ROOT/benches/link_setup.inc
 
 .tran 1n {tstop} 0 5n

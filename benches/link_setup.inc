@@ -1,5 +1,5 @@
 * SORLI link bench setup
-* The including deck sets .param code and supplies en_src, txclk_src and txd_src.
+* The including deck drives en, txclk, txd and the code pins c0 to c2.
 
 * supplies: the macro's own, and the bench's logic and references
 VDDT vddt 0 {vdd}
@@ -17,17 +17,6 @@ XMS1 ibt nset1 0 0 sg13_lv_nmos w=1u l=4u ng=1
 RSET2 vb nset2 1.5meg
 XMR2 nset2 nset2 0 0 sg13_lv_nmos w=1u l=4u ng=1
 XMS2 ibr nset2 0 0 sg13_lv_nmos w=1u l=4u ng=1
-
-* logic inputs through their source resistance
-REN en_src en 1k
-RTXCLK txclk_src txclk 1k
-RTXD txd_src txd 1k
-VC0 c0_src 0 {vdd * (code - 2 * floor(code / 2))}
-VC1 c1_src 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-VC2 c2_src 0 {vdd * floor(code / 4)}
-RC0 c0_src c0 10k
-RC1 c1_src c1 10k
-RC2 c2_src c2 10k
 
 * transmitter, two lines, receiver
 XTX vddt 0 en c0 c1 c2 vreft ibt txclk txd clkp datp sorli_tx

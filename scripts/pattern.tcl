@@ -28,3 +28,15 @@ proc pattern::burst {period lead count} {
     set nlead [expr {int(round($lead / $period))}]
     return [concat [lead_in $nlead] [prbs7 $count]]
 }
+
+# Return n bits of PRBS5 (x^5 + x^3 + 1) from the all-ones state, as the trim engine sends them
+proc pattern::prbs5 {n} {
+    set state 0x1f
+    set bits {}
+    for {set i 0} {$i < $n} {incr i} {
+        set bit [expr {(($state >> 4) ^ ($state >> 2)) & 1}]
+        lappend bits $bit
+        set state [expr {(($state << 1) | $bit) & 0x1f}]
+    }
+    return $bits
+}

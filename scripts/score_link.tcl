@@ -83,10 +83,10 @@ proc score::value_at {times values at} {
     return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
 }
 
-# Score every bit of the burst against the received clock and data
-proc score::link {wave period enable lead count} {
-    set expected [pattern::burst $period $lead $count]
-    set nlead [expr {[llength $expected] - $count}]
+# Judge bits against the received clock and data; bit i of expected is the
+# bit sampled at enable + (first + i + 0.5) periods. Returns the wrong flags
+# and the sampling times.
+proc score::judge {wave period enable expected first} {
     set times [dict get $wave time]
     set threshold [expr {[lindex [dict get $wave vdd] 0] / 2.0}]
     set edges [rising_edges $times [dict get $wave rxclk] $threshold]
@@ -94,8 +94,10 @@ proc score::link {wave period enable lead count} {
     # Judge each bit by the received clock edges in its own window
     set wrong {}
     set sampled {}
-    foreach bit $expected index [lsearch -all $expected *] {
+    set index $first
+    foreach bit $expected {
         set nominal [expr {$enable + ($index + 0.5) * $period}]
+        incr index
         set early [expr {$nominal - $period / 2.0}]
         set late [expr {$nominal + $period / 2.0}]
         set mine {}
@@ -113,6 +115,15 @@ proc score::link {wave period enable lead count} {
         lappend wrong [expr {$received != $bit}]
         lappend sampled $edge
     }
+    return [list $wrong $sampled]
+}
+
+# Score every bit of the burst, lead-in included
+proc score::link {wave period enable lead count} {
+    set expected [pattern::burst $period $lead $count]
+    set nlead [expr {[llength $expected] - $count}]
+    set times [dict get $wave time]
+    lassign [judge $wave $period $enable $expected 0] wrong sampled
 
     # Count the scored bits and find the first bit after which none is wrong
     set errors 0
@@ -152,17 +163,21 @@ proc score::read_timing {path} {
     return [list $period $enable $lead $count]
 }
 
-proc score::main {argv} {
-    if {[llength $argv] != 2} {
-        error "usage: score_link.tcl WAVE_FILE PATTERN_FILE"
-    }
-    lassign $argv wave_path pattern_path
+# Score a link record against the stimulus file that made it
+proc score::link_file {wave_path pattern_path} {
     lassign [read_timing $pattern_path] period enable lead count
     set wave [read_wave $wave_path {v(rxclk) v(rxd) v(vdd)}]
     foreach name {rxclk rxd vdd} {
         dict set wave $name [dict get $wave v($name)]
     }
-    dict for {name value} [link $wave $period $enable $lead $count] {
+    return [link $wave $period $enable $lead $count]
+}
+
+proc score::main {argv} {
+    if {[llength $argv] != 2} {
+        error "usage: score_link.tcl WAVE_FILE PATTERN_FILE"
+    }
+    dict for {name value} [link_file {*}$argv] {
         puts "$name = $value"
     }
 }

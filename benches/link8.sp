@@ -1,0 +1,32 @@
+* SORLI link at 8 Mb/s, code 5
+.include cells/sorli_bias.spice
+.include cells/sorli_string.spice
+.include cells/sorli_tgsel.spice
+.include cells/sorli_ota.spice
+.include cells/sorli_oneshot.spice
+.include cells/sorli_rail.spice
+.include cells/sorli_driver.spice
+.include cells/sorli_clkcmp.spice
+.include cells/sorli_latch.spice
+.include cells/sorli_tx.spice
+.include cells/sorli_rx.spice
+.include $ROOT/benches/link8_pattern.inc
+.option method=gear reltol=1e-4
+
+.param code=5
+.include $ROOT/benches/link_inputs.inc
+.include $ROOT/benches/link_setup.inc
+
+.tran 0.5n {tstop} 0 2n
+.control
+set num_threads=1
+save v(rxclk) v(rxd) v(vdd)
+run
+
+* score the bits from the received clock and data
+set wr_singlescale
+set wr_vecnames
+wrdata link.dat v(rxclk) v(rxd) v(vdd)
+
+.endc
+.end

@@ -1,0 +1,126 @@
+* SORLI data latch offset
+.include cells/sorli_latch.spice
+
+.param vth=0.075 delta=0 step=0 tenable=20n tclock=50n
+
+* supplies
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vdd}
+
+* V_TH tap and its decoupling
+VTH thsrc 0 {vth}
+RTH thsrc inn 50k
+XCTH inn 0 cap_cmim w=36.5u l=36.5u
+
+* data line with its pin capacitance, stepped by step at 1.1 us
+VDAT datsrc datstep {vth+delta}
+VSTEP datstep 0 pwl(0 0 1.1u 0 1.102u {step})
+RDAT datsrc inp 1k
+XCDAT inp 0 cap_cmim w=36.5u l=36.5u
+
+* enable
+VEN en 0 pwl(0 0 {tenable} 0 {tenable+2n} {vdd})
+
+* recovered clock through an inverter, rising at tclock and every 500 ns
+VCLK clkdrv 0 pulse({vdd} 0 {tclock} 2n 2n 248n 500n)
+XCKP clk clkdrv vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XCKN clk clkdrv 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+CCLK clk 0 10f
+
+XDUT inp inn clk en q vddl 0 sorli_latch
+
+* RXD load
+XLDP rxd q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XLDN rxd q 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+CQ q 0 5f
+
+.control
+set num_threads=1
+save q clk inn vddl#branch
+
+* check the ends of the search range
+set low = -0.05
+set high = 0.05
+alterparam delta = $low
+reset
+tran 0.1n 1.05u 0 0.2n
+meas tran qlow find v(q) at=990n
+if qlow > 0.5
+  echo "error: decision high at the low end of the search, $low V"
+  quit 1
+end
+destroy all
+alterparam delta = $high
+reset
+tran 0.1n 1.05u 0 0.2n
+meas tran qhigh find v(q) at=990n
+if qhigh < 0.5
+  echo "error: decision low at the high end of the search, $high V"
+  quit 1
+end
+destroy all
+echo "search range $low to $high V holds the threshold"
+
+* bisect 10 times to a 0.1 mV bracket
+repeat 10
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  destroy all
+  alterparam delta = $middle
+  reset
+  tran 0.1n 1.05u 0 0.2n
+  meas tran qmid find v(q) at=990n
+  if qmid > 0.5
+    set high = $middle
+  else
+    set low = $middle
+  end
+  echo "bracket $low to $high V"
+end
+
+* measure kickback near the threshold
+meas tran innref find v(inn) at=740n
+meas tran innmax max v(inn) from=700n to=1.05u
+meas tran innmin min v(inn) from=700n to=1.05u
+let kick_near = 1000 * max(innmax - innref, innref - innmin)
+set kick_near = "$&kick_near"
+let offset_mv = 1000 * ($low + $high) / 2
+set offset_mv = "$&offset_mv"
+destroy all
+
+* run a full-swing bit pair, 1 then 0 at code 5
+alterparam delta = 0.075
+alterparam step = -0.15
+reset
+tran 0.1n 1.5u 0 0.2n
+meas tran vsupply find v(vddl) at=100n
+let half = vsupply / 2
+meas tran qsleep find v(q) at=590n
+meas tran isleep avg i(VDDL) from=300n to=590n
+meas tran iheld avg i(VDDL) from=900n to=990n
+meas tran ireset avg i(VDDL) from=1150n to=1240n
+meas tran qcycle integ i(VDDL) from=700n to=1200n
+meas tran delayrise trig v(clk) val=$&half rise=2 targ v(q) val=$&half rise=1
+meas tran delayfall trig v(clk) val=$&half rise=3 targ v(q) val=$&half fall=1
+meas tran innref find v(inn) at=740n
+meas tran innmax max v(inn) from=700n to=1090n
+meas tran innmin min v(inn) from=700n to=1090n
+
+if qsleep > 0.1
+  echo "error: Q is $&qsleep V with EN low"
+  quit 1
+end
+
+let kick_mv = max(1000 * max(innmax - innref, innref - innmin), $kick_near)
+let clk_to_q_ns = 1e9 * max(delayrise, delayfall)
+let idd_sleep_na = -1e9 * isleep
+let idd_idle_na = -1e9 * min(iheld, ireset)
+let energy_fj = -1e15 * qcycle * vsupply
+echo "offset_mv = $offset_mv"
+echo "kick_mv = $&kick_mv"
+echo "clk_to_q_ns = $&clk_to_q_ns"
+echo "idd_sleep_na = $&idd_sleep_na"
+echo "idd_idle_na = $&idd_idle_na"
+echo "energy_fj = $&energy_fj"
+.endc
+.end

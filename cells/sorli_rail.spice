@@ -1,0 +1,45 @@
+* SORLI swing rail
+.subckt sorli_rail G VSW VBN EN PRE VDD VSS
+
+* source follower and sink
+XMF VDD G VSW VSS sg13_lv_nmos w=3.5u l=2u ng=1        ; W/L 1.75 centres G in the OTA range at codes 0 and 7
+XMK VSW VBN VSS VSS sg13_lv_nmos w=10u l=2u ng=10      ; ten NMOS units, 1 uA
+
+* compensation
+XRC0 G RC1 VSS rppd w=0.5u l=825u                      ; R_C 1.26 Mohm in three 420 kohm pieces
+XRC1 RC1 RC2 VSS rppd w=0.5u l=825u
+XRC2 RC2 CC VSS rppd w=0.5u l=825u
+XCC CC VSS cap_cmim w=20u l=20u                        ; C_C 0.6 pF, zero near 1.3 Mrad/s, sized between code 7 slew and code 0 overshoot
+
+* reservoir, ten plates
+XCR0 VSW VSS cap_cmim w=72u l=72u                      ; 7.8 pF each, under the 8 pF plate limit
+XCR1 VSW VSS cap_cmim w=72u l=72u
+XCR2 VSW VSS cap_cmim w=72u l=72u
+XCR3 VSW VSS cap_cmim w=72u l=72u
+XCR4 VSW VSS cap_cmim w=72u l=72u
+XCR5 VSW VSS cap_cmim w=72u l=72u
+XCR6 VSW VSS cap_cmim w=72u l=72u
+XCR7 VSW VSS cap_cmim w=72u l=72u
+XCR8 VSW VSS cap_cmim w=72u l=72u
+XCR9 VSW VSS cap_cmim w=72u l=72u
+
+* local inverters
+XMPE ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1   ; minimum inverter
+XMNE ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPP PREB PRE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; minimum inverter
+XMNP PREB PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* replica follower for the preset
+XMSF FEED PREB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  ; feed switch, on only while PRE is high
+XRF FEED REP VSS rppd w=0.5u l=590u                    ; 300 kohm, 2 to 4 uA over corners
+XMRP REP REP VSS VSS sg13_lv_nmos w=17.5u l=2u ng=5    ; five follower units at under 1 uA each
+
+* preset G and the C_C node
+XMPG G PRE REP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    ; small, it loads the gate
+XMPC CC PRE REP VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; charges C_C in a few tens of ns
+
+* sleep discharge
+XMDG G ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    ; small, it loads the gate
+XMDC CC ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; empties C_C well inside 0.5 us
+XMDV VSW ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1    ; empties C_RES in about 0.1 us
+.ends

@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was broken by working concrete cases through it by hand, at the worst corner with real
+loads, before any circuit was drawn. Each fault below was shown with its failing case and the plan
+was changed to remove it. No requirement was eased. The last column names the bench or test that
+shows the fix holds; a row whose bench is not built yet says so, and the item is on the pending
+list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Code 0 from an empty reservoir at typical: with 25 mV across its inputs a weak-inversion OTA
+       slews the follower gate up from VSS at about 0.07 V/us, so VSW moves only after 3 us and the
+       first trim bit (sampled at 3.25 us) fails on every die.
+     - High
+     - A one-shot presets the follower gate and the compensation node to a replica follower's V_GS
+       for about 0.5 us after EN, so the OTA only moves the gate by V_S.
+     - rail bench, settle_us at codes 0 and 7; trim bench at a low-offset sample
+   * - R2
+     - A lead-in counted as six bits lasts 3 us at 2 Mb/s, so wake_us can never pass, and only
+       0.75 us at 8 Mb/s, so PRBS7 bits land on a rising rail.
+     - High
+     - The lead-in lasts 3 us from EN at every rate and is scored for wake_us only. The trim
+       engine's EN-low time and wait are cycle counts from a clock-period parameter.
+     - link bench wake_us; link8 bench errors (24-bit lead-in); the logic bench at both clock
+       periods is not built yet
+   * - R3
+     - In sleep the clamps pull IBIAS to VSS while the bench keeps sinking 0.5 uA from each half,
+       about 1000 nA against 40 nA.
+     - High
+     - A series switch opens the IBIAS input in sleep. The bench sinks IBIAS through a real NMOS
+       mirror, whose current stops when its drain is let go.
+     - sleep bench idd_na, which contains the sink's current because it flows from the macro's VDD
+   * - R4
+     - A bias cell that makes VBP from an NMOS diode needs a second 0.5 uA branch: 6.0 uA static
+       and 3.6 pJ/bit, so the 5 pJ stretch row holds only up to code 2.
+     - Medium
+     - The bench current enters a PMOS diode (VBP directly) and VBN comes from a 1:5 branch.
+     - link bench energy_pj; trim_energy bench energy_pj
+   * - R5
+     - Code 7 at slow_cold: the lines draw 3.5 uA, the follower pole reaches 2.5 Mrad/s, and the
+       loop crosses over near 11 Mrad/s, past the gate pole, with about 30 degrees of margin. An AC
+       bench without line current reads 59 degrees.
+     - High
+     - The compensation zero is placed near 2 Mrad/s, gm_OTA x R_C is kept near 1.5, the gate pole
+       at least three times above crossover, and the rail bench loads VSW with each code's average
+       line current.
+     - rail bench pm_deg at every corner; link8 bench errors
+   * - R6
+     - A wide follower keeps the gate under the OTA's ceiling at code 7, slow_cold, but at code 0,
+       fast_hot, its V_GS is near zero, so the gate drops under the OTA load's V_DSsat and the OTA
+       gain falls to about 10.
+     - High
+     - A short-channel PMOS input pair for headroom and a long, narrow follower (W/L 1 to 2). The
+       rail bench prints both gate margins.
+     - rail bench gate_margin_hi_mv and gate_margin_lo_mv at every corner
+   * - R7
+     - A trim restarted after reset wakes at code 0 with VSW still at 175 mV from code 6. The OTA
+       holds the gate at VSS, the sink drains VSW too slowly, and code 0 fails on a good die.
+     - Medium
+     - EN low discharges the follower gate, the compensation node and VSW within 0.5 us, so every
+       wake starts empty.
+     - rail bench vsw_at_wake_mv (code 0 right after a burst at code 6); the logic bench reset
+       case is not built yet
+   * - R8
+     - Ten mismatch samples of an engine run plus eight per-code runs of 20 us each make about
+       2.6 ms of whole-link transient, 13 to 33 minutes on 8 cores before anything else.
+     - Medium
+     - Per-code runs go only up to the engine's choice, and one ngspice session serves a sample.
+     - CPU time of each bench in the README
+   * - S1
+     - Two dies trimmed by their own loopback: die A (no offset) fuses code 1, die B (+20 mV
+       offset, 2.5 sigma) fuses code 3. A's 50 mV high level from its code 1 never crosses B's
+       threshold of 50 + 20 mV, so no clock is recovered. Every bench drives both halves with one
+       code, so it never shows.
+     - High
+     - The code must be found on the pair that talks: the sending chip's transmitter into the
+       companion's receiver, with RXD returned to the trim engine, and the code fused into both
+       chips. The trim bench already runs that way (separate transmitter and receiver, each with
+       its own mismatch), and the README states the rule.
+     - trim bench; the tester procedure and the datasheet that must state it are not built yet
+   * - S2
+     - A receiver that first recovers a clock at 3.0 us: the lead-in bit sampled at 2.75 us is a 0
+       and matches RXD's reset value although nothing was received, so wake_us reads 2.75 us and
+       passes.
+     - Medium
+     - The lead-in starts with a 0 and alternates, so the bit sampled at 2.75 us is a 1, and a
+       lead-in bit without its own RXCLK rising edge is scored as wrong.
+     - tests/cases/dead_at_lead_end.case (wake_us 3.25 us from a receiver dead until 3.1 us);
+       link bench wake_us
