@@ -1,7 +1,7 @@
 * SORLI data latch offset
 .include cells/sorli_latch.spice
 
-.param vth=0.075 delta=0 step=0 tenable=20n tclock=50n
+.param vth=0.075 delta=0 step=0 tenable=10n tclock=25n tstep=800n
 
 * supplies
 VDD vdd 0 {vdd}
@@ -12,16 +12,16 @@ VTH thsrc 0 {vth}
 RTH thsrc inn 50k
 XCTH inn 0 cap_cmim w=36.5u l=36.5u
 
-* data line with its pin capacitance, stepped by step at 1.1 us
+* data line with its pin capacitance
 VDAT datsrc datstep {vth+delta}
-VSTEP datstep 0 pwl(0 0 1.1u 0 1.102u {step})
+VSTEP datstep 0 pwl(0 0 {tstep} 0 {tstep+2n} {step})
 RDAT datsrc inp 1k
 XCDAT inp 0 cap_cmim w=36.5u l=36.5u
 
 * enable
 VEN en 0 pwl(0 0 {tenable} 0 {tenable+2n} {vdd})
 
-* recovered clock through an inverter, rising at tclock and every 500 ns
+* recovered clock through an inverter, 2 MHz from tclock
 VCLK clkdrv 0 pulse({vdd} 0 {tclock} 2n 2n 248n 500n)
 XCKP clk clkdrv vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XCKN clk clkdrv 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
@@ -38,13 +38,16 @@ CQ q 0 5f
 set num_threads=1
 save q clk inn vddl#branch
 
+* The decision settles in under a nanosecond, so every run steps at 10 ps at most.
+* Coarser steps moved the threshold by up to 0.5 mV.
+
 * check the ends of the search range
 set low = -0.05
 set high = 0.05
 alterparam delta = $low
 reset
-tran 0.1n 1.05u 0 0.2n
-meas tran qlow find v(q) at=990n
+tran 10p 45n 0 10p
+meas tran qlow find v(q) at=40n
 if qlow > 0.5
   echo "error: decision high at the low end of the search, $low V"
   quit 1
@@ -52,25 +55,25 @@ end
 destroy all
 alterparam delta = $high
 reset
-tran 0.1n 1.05u 0 0.2n
-meas tran qhigh find v(q) at=990n
+tran 10p 45n 0 10p
+meas tran qhigh find v(q) at=40n
 if qhigh < 0.5
   echo "error: decision low at the high end of the search, $high V"
   quit 1
 end
 destroy all
-echo "search range $low to $high V holds the threshold"
+echo "threshold lies within $low to $high V"
 
-* bisect 10 times to a 0.1 mV bracket
+* bisect ten times to a 0.1 mV bracket
 repeat 10
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   destroy all
   alterparam delta = $middle
   reset
-  tran 0.1n 1.05u 0 0.2n
-  meas tran qmid find v(q) at=990n
-  if qmid > 0.5
+  tran 10p 45n 0 10p
+  meas tran qmiddle find v(q) at=40n
+  if qmiddle > 0.5
     set high = $middle
   else
     set low = $middle
@@ -79,32 +82,34 @@ repeat 10
 end
 
 * measure kickback near the threshold
-meas tran innref find v(inn) at=740n
-meas tran innmax max v(inn) from=700n to=1.05u
-meas tran innmin min v(inn) from=700n to=1.05u
+meas tran innref find v(inn) at=24n
+meas tran innmax max v(inn) from=20n to=45n
+meas tran innmin min v(inn) from=20n to=45n
 let kick_near = 1000 * max(innmax - innref, innref - innmin)
 set kick_near = "$&kick_near"
 let offset_mv = 1000 * ($low + $high) / 2
 set offset_mv = "$&offset_mv"
 destroy all
 
-* run a full-swing bit pair, 1 then 0 at code 5
+* run 1 then 0 at code 5 (INP at V_S, then at 0), after a clock edge with EN low
+echo "running the 2 MHz bit pair"
 alterparam delta = 0.075
 alterparam step = -0.15
+alterparam tenable = 300n
 reset
-tran 0.1n 1.5u 0 0.2n
+tran 10p 1.2u 0 20p
 meas tran vsupply find v(vddl) at=100n
 let half = vsupply / 2
-meas tran qsleep find v(q) at=590n
-meas tran isleep avg i(VDDL) from=300n to=590n
-meas tran iheld avg i(VDDL) from=900n to=990n
-meas tran ireset avg i(VDDL) from=1150n to=1240n
-meas tran qcycle integ i(VDDL) from=700n to=1200n
+meas tran qsleep find v(q) at=290n
+meas tran isleep avg i(VDDL) from=60n to=270n
+meas tran iheld avg i(VDDL) from=700n to=770n
+meas tran ireset avg i(VDDL) from=950n to=1020n
+meas tran qcycle integ i(VDDL) from=500n to=1000n
 meas tran delayrise trig v(clk) val=$&half rise=2 targ v(q) val=$&half rise=1
 meas tran delayfall trig v(clk) val=$&half rise=3 targ v(q) val=$&half fall=1
-meas tran innref find v(inn) at=740n
-meas tran innmax max v(inn) from=700n to=1090n
-meas tran innmin min v(inn) from=700n to=1090n
+meas tran innref find v(inn) at=515n
+meas tran innmax max v(inn) from=480n to=790n
+meas tran innmin min v(inn) from=480n to=790n
 
 if qsleep > 0.1
   echo "error: Q is $&qsleep V with EN low"

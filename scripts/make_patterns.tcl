@@ -1,7 +1,8 @@
 # Link bench stimulus writer
 #
-# Usage: tclsh scripts/make_patterns.tcl
-# Types out the EN, TXCLK and TXD sources of the link benches as benches/*_pattern.inc.
+# Usage: tclsh scripts/make_patterns.tcl [FOLDER]
+# Types out the EN, TXCLK and TXD sources of the link benches as FOLDER/*_pattern.inc
+# (default benches/).
 
 source [file join [file dirname [info script]] pattern.tcl]
 
@@ -35,5 +36,9 @@ proc write_pattern {path period enable lead count} {
 }
 
 set benches [file join [file dirname [info script]] .. benches]
+if {[llength $argv] > 0} {
+    set benches [lindex $argv 0]
+    file mkdir $benches
+}
 write_pattern [file join $benches link_pattern.inc] 500e-9 1e-6 3e-6 127
 write_pattern [file join $benches link8_pattern.inc] 125e-9 1e-6 3e-6 127

@@ -112,11 +112,13 @@ proc trim::write_deck {path vvp vdd references} {
 VCLK clk_src 0 PULSE(0 $vdd [format %.6g [expr {$period / 2.0 - $edge / 2.0}]] $edge $edge $high $period)
 RTXCLK clk_src txclk 1k
 
-* trim engine in Icarus, with its reset and start
-VRST rst_src 0 PWL(0 0 0.2u 0 0.202u $vdd)
-VSTART start_src 0 PWL(0 0 0.4u 0 0.402u $vdd)
+* trim engine in Icarus, held in reset over two clock edges, then started
+* The bridge has one threshold: a band between two would pass each falling clock edge
+* through an unknown state, and Icarus would count it as two negative edges.
+VRST rst_src 0 PWL(0 0 1.2u 0 1.202u $vdd)
+VSTART start_src 0 PWL(0 0 1.7u 0 1.702u $vdd)
 .model trim_engine d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]
-.model to_digital adc_bridge(in_low=[expr {0.3 * $vdd}] in_high=[expr {0.7 * $vdd}])
+.model to_digital adc_bridge(in_low=[expr {0.5 * $vdd}] in_high=[expr {0.5 * $vdd}])
 .model to_analog dac_bridge(out_low=0 out_high=$vdd t_rise=2n t_fall=2n)
 aclock \[clk_src rst_src start_src rxd\] \[dclk drst dstart drxd\] to_digital
 aengine \[dclk drst dstart drxd\] \[den dc2 dc1 dc0 dtxd df2 df1 df0 ddone dfail\] trim_engine
@@ -153,9 +155,9 @@ tran 2n [format %.6g $engine_stop] 0 5n
 wrdata engine.dat v(done) v(fail) v(f2) v(f1) v(f0) v(vdd)
 delete all
 let last = length(v(done)) - 1
-let fuse = 4 * (v(f2)\[last\] > [expr {$vdd / 2}]) + 2 * (v(f1)\[last\] > [expr {$vdd / 2}]) + (v(f0)\[last\] > [expr {$vdd / 2}])
+let fuse = 4 * (v(f2)\[last\] gt [expr {$vdd / 2}]) + 2 * (v(f1)\[last\] gt [expr {$vdd / 2}]) + (v(f0)\[last\] gt [expr {$vdd / 2}])
 let highest = fuse - 1
-if v(fail)\[last\] > [expr {$vdd / 2}]
+if v(fail)\[last\] gt [expr {$vdd / 2}]
   let highest = 7
 end
 print fuse highest
@@ -174,7 +176,7 @@ alter RC2R 1e4"
     for {set code 0} {$code < 8 && $references} {incr code} {
         puts $channel "
 * per-code run at code $code
-if highest >= $code
+if highest ge $code
   alter VC0R dc = [expr {($code & 1) ? $vdd : 0}]
   alter VC1R dc = [expr {($code & 2) ? $vdd : 0}]
   alter VC2R dc = [expr {($code & 4) ? $vdd : 0}]

@@ -1,0 +1,62 @@
+Design notes
+============
+
+Each entry is a failure met while designing a block, its cause, and the fix. Figures are from
+the schematic, with the bench and corner given; none comes from an extracted layout yet.
+
+Interfaces
+----------
+
+1. The reference string has taps T1 to T15 and no separate T16 port. The top tap is VTOP itself,
+   because a second port on the same node would need a device between them. The transmitter's
+   selector takes T2, T4 and so on to T14, and VTOP for code 7.
+2. VBN is a port of sorli_clkcmp but is not connected inside, so the receiver's bias port list is
+   shared by both comparators.
+3. The trim engine in ngspice d_cosim (Icarus) reported zero co-simulator ports until the source
+   carried a `timescale` directive. The RTL now has one.
+4. A command bench's netlist holds only the cells named by its `cell` key, so the trim benches
+   name both sorli_tx and sorli_rx.
+
+Swing rail loop
+---------------
+
+1. A short-channel input pair (1u/0.13u) put the follower gate above the OTA's output ceiling at
+   code 7 with the line load: 5.6 mV over at typ and 54 mV at fast_hot, with up to 28 mV of rail
+   error. In this kit a short PMOS has the lower \|V_GS\| and a low output resistance, and fast_hot
+   is the tight corner. The pair is now 1u/2u (rail bench, all three corners).
+2. With R_C of 210 kohm and C_C of 2.4 pF the phase margin was fine but the wake took 1.8 us at
+   code 0 and 2.5 us at code 7. With the follower at 1 uA the crossover, about
+   gm_OTA x R_C x gm_f / C_RES, was only 0.6 Mrad/s, and the OTA slewed C_C at 0.2 V/us. R_C is
+   now 1.26 Mohm (three rppd pieces, since a piece is at most 1 mm long) and C_C 0.6 pF, so
+   gm_OTA x R_C is about 5.
+3. A replica fed with about 6 uA through 150 kohm preset the gate 28 mV above the code 0 final
+   value at fast_hot. VSW overshot, drained only through the sink and the line, and the wake took
+   2.8 us. The feed is now 300 kohm, so the preset stays below the final value.
+4. C_C of 0.55 pF let code 0 overshoot out of the 5 % band at fast_hot (2.16 us), and 0.8 pF made
+   code 7 take 2.14 us at slow_cold. 0.6 pF lies between, close to the code 0 overshoot edge.
+5. PRE lasted only 0.28 us at fast_hot with a 240 kohm delay resistor; it is now 270 kohm
+   (0.32, 0.41 and 0.55 us at fast_hot, typ and slow_cold). The preset itself completes in under
+   0.1 us, so a longer pulse only delays the loop.
+6. Open: at code 7 VSW settles 11 to 16 mV under V_REFSEL, because the five-transistor OTA has a
+   gain of only 12 to 15 with its output near 0.5 V.
+7. Open: at fast_hot the gate window is narrow (11.7 mV low margin, 33.6 mV high margin), and at
+   fast_hot with a 1.08 V supply the high margin is -1.4 mV, since the bench's bias current falls
+   with the supply and lowers the OTA's ceiling. This crossing is not yet a row.
+
+Clock comparator
+----------------
+
+1. The first offset bench was voided on every run, because `{vth}` is not substituted inside
+   `.control`. V_TH is now measured from the threshold source node.
+2. The first cut drew 1.84 uA at typ with OUT low, since its 1:1 second-stage mirror copied the
+   whole tail current. The static branch was halved and only the branches without static current
+   were strengthened: 1.49 uA.
+3. The delay was 27 ns at typ and 36 ns at slow_cold, over the 25 ns wanted for 8 Mb/s. The
+   first-stage loads were 1 um long with about 2 um2 of gate each. The load gate area was cut by
+   four and the PMOS mirror shortened to 0.5 um: 16 ns at typ and 21 ns at slow_cold.
+4. The shorter loads cut the hysteresis to 3.5 mV and raised the offset sigma to 5.0 mV. The
+   cross-coupled ratio went from 1.1 to 1.15 and the loads became 0.5u/1u: 3.97 mV sigma over 30
+   samples at typ, 5.8 mV of hysteresis.
+5. Open: the hysteresis falls at code 0 (2.8 mV at typ, 1.1 mV at fast_hot, 0.4 mV at worst over
+   30 samples), and the delay at code 0 reaches 146 ns in the sample whose offset nearly cancels
+   the 12.5 mV overdrive.
