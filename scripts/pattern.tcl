@@ -2,16 +2,23 @@
 
 namespace eval pattern {}
 
-# Return n bits of PRBS7 (x^7 + x^6 + 1) from the all-ones state
-proc pattern::prbs7 {n} {
-    set state 0x7f
+# Return n bits of a Fibonacci LFSR from the all-ones state; the new bit is the
+# XOR of the two state bits at high and low
+proc pattern::lfsr {width high low n} {
+    set mask [expr {(1 << $width) - 1}]
+    set state $mask
     set bits {}
     for {set i 0} {$i < $n} {incr i} {
-        set bit [expr {(($state >> 6) ^ ($state >> 5)) & 1}]
+        set bit [expr {(($state >> $high) ^ ($state >> $low)) & 1}]
         lappend bits $bit
-        set state [expr {(($state << 1) | $bit) & 0x7f}]
+        set state [expr {(($state << 1) | $bit) & $mask}]
     }
     return $bits
+}
+
+# Return n bits of PRBS7 (x^7 + x^6 + 1)
+proc pattern::prbs7 {n} {
+    return [lfsr 7 6 5 $n]
 }
 
 # Return the lead-in, alternating from 0 so that its last bit is a 1
@@ -29,14 +36,7 @@ proc pattern::burst {period lead count} {
     return [concat [lead_in $nlead] [prbs7 $count]]
 }
 
-# Return n bits of PRBS5 (x^5 + x^3 + 1) from the all-ones state, as the trim engine sends them
+# Return n bits of PRBS5 (x^5 + x^3 + 1), as the trim engine sends them
 proc pattern::prbs5 {n} {
-    set state 0x1f
-    set bits {}
-    for {set i 0} {$i < $n} {incr i} {
-        set bit [expr {(($state >> 4) ^ ($state >> 2)) & 1}]
-        lappend bits $bit
-        set state [expr {(($state << 1) | $bit) & 0x1f}]
-    }
-    return $bits
+    return [lfsr 5 4 2 $n]
 }

@@ -112,3 +112,8 @@ foreach time [dict get $wave time] clock [dict get $wave rxclk] data [dict get $
 close $channel
 set output [exec tclsh [file join $root scripts score_link.tcl] $path [file join $root benches link_pattern.inc]]
 check "perfect record through the command line" {[string match "*errors = 0*wake_us = 0.25*" $output]}
+
+# Check PRBS5 against the trim engine's sequence
+set prbs [pattern::prbs5 62]
+check "prbs5 repeats after 31 bits" {[lrange $prbs 0 30] eq [lrange $prbs 31 61]}
+check "prbs5 starts as the engine sends it" {[lrange $prbs 0 11] eq {0 0 0 1 1 0 1 1 1 0 1 0}}
