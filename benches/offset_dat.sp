@@ -1,7 +1,7 @@
 * SORLI data latch offset
 .include cells/sorli_latch.spice
 
-.param vth=0.075 delta=0 step=0 tenable=10n tclock=25n tstep=800n
+.param vth=0.075 delta=0 bit=0 tenable=10n tclock=25n tstep=800n
 
 * supplies
 VDD vdd 0 {vdd}
@@ -12,9 +12,9 @@ VTH thsrc 0 {vth}
 RTH thsrc inn 50k
 XCTH inn 0 cap_cmim w=36.5u l=36.5u
 
-* data line with its pin capacitance
-VDAT datsrc datstep {vth+delta}
-VSTEP datstep 0 pwl(0 0 {tstep} 0 {tstep+2n} {step})
+* data line with its pin capacitance, V_S then 0 with bit=1
+VDAT datsrc datstep {vth+delta+bit*vth}
+VSTEP datstep 0 pwl(0 0 {tstep} 0 {tstep+2n} {-2*bit*vth})
 RDAT datsrc inp 1k
 XCDAT inp 0 cap_cmim w=36.5u l=36.5u
 
@@ -38,8 +38,7 @@ CQ q 0 5f
 set num_threads=1
 save q clk inn vddl#branch
 
-* The decision settles in under a nanosecond, so every run steps at 10 ps at most.
-* Coarser steps moved the threshold by up to 0.5 mV.
+* Step every run at 10 ps at most, because coarser steps moved the threshold by up to 0.5 mV.
 
 * check the ends of the search range
 set low = -0.05
@@ -91,10 +90,10 @@ let offset_mv = 1000 * ($low + $high) / 2
 set offset_mv = "$&offset_mv"
 destroy all
 
-* run 1 then 0 at code 5 (INP at V_S, then at 0), after a clock edge with EN low
+* run a 1 and a 0 at 2 MHz, after a clock edge with EN low
 echo "running the 2 MHz bit pair"
-alterparam delta = 0.075
-alterparam step = -0.15
+alterparam delta = 0
+alterparam bit = 1
 alterparam tenable = 300n
 reset
 tran 10p 1.2u 0 20p

@@ -8,33 +8,34 @@ XGN1 CLKB CLK GATEMID VSS sg13_lv_nmos w=1u l=0.13u ng=1    ; two in series, a f
 XGN2 GATEMID EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1      ; two in series, a fast tail turn-on
 
 * input resistors
-* The cancellation leaves a spike of about 100 ps at each clock edge. The resistors keep
-* it on the gates, so the pins see about 1 mV where they saw 3.7 mV at fast_hot.
+* The cancellation leaves short spikes at each clock edge. The resistors keep them on
+* the gates, away from the pins.
 XRINP INP GATEP VSS rppd w=0.5u l=19u                       ; 9.8 kohm, 0.4 ns with the gate
 XRINN INN GATEN VSS rppd w=0.5u l=19u                       ; 9.8 kohm, 0.4 ns with the gate
 
 * StrongARM tail and input pair
 * The PMOS latch evaluates while CLKB is low, so it decides on the rising edge of CLK.
-XTAIL TAIL CLKB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2      ; short and wide, so the pair sees most of VDD
-XINP MIDP GATEP TAIL VDD sg13_lv_pmos w=4u l=0.5u ng=2      ; 2 um2 per side for about 2.2 mV of pair sigma
-XINN MIDN GATEN TAIL VDD sg13_lv_pmos w=4u l=0.5u ng=2      ; 2 um2 per side for about 2.2 mV of pair sigma
+XTAIL TAIL CLKB VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1       ; weak, keeps the pair near moderate inversion
+XINP MIDP GATEP TAIL VDD sg13_lv_pmos w=8u l=0.25u ng=4     ; 2 um2 for about 2.2 mV of pair sigma, wide for gm/I
+XINN MIDN GATEN TAIL VDD sg13_lv_pmos w=8u l=0.25u ng=4     ; 2 um2 for about 2.2 mV of pair sigma, wide for gm/I
 
 * kickback cancellation
 * Each input carries a copy of its pair device with source and drain on CLKD. The copy's
 * channel goes away while the pair device's channel forms, and the reverse, so most of the
-* gate charge that would kick V_TH is returned. CLKD lags CLKB by two gates because the
-* tail node lags CLKB. Without the lag V_TH dips by 7 mV at the clock edge.
-XDAP CLKA CLKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1       ; delay matched to the tail rise at typ
-XDAN CLKA CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1       ; delay matched to the tail rise at typ
-XDBP CLKD CLKA VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1       ; drives both copies, about 40 fF
-XDBN CLKD CLKA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1       ; drives both copies, about 40 fF
-XCANP CLKD GATEP CLKD VDD sg13_lv_pmos w=4u l=0.5u ng=2     ; equal to the pair device it cancels
-XCANN CLKD GATEN CLKD VDD sg13_lv_pmos w=4u l=0.5u ng=2     ; equal to the pair device it cancels
+* gate charge that would kick V_TH is returned. The weak tail takes about 10 ns to bring
+* the pair to full inversion, so CLKD falls slowly and rises fast. Without the copies
+* V_TH moves by 8 mV.
+XDAP CLKA CLKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1       ; fast, the copies follow the tail
+XDAN CLKA CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1       ; fast, the copies follow the tail
+XDBP CLKD CLKA VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1       ; fast rise, the pair charge leaves within 2 ns of reset
+XDBN CLKD CLKA VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1       ; weak, CLKD falls as slowly as the pair charge builds
+XCANP CLKD GATEP CLKD VDD sg13_lv_pmos w=8u l=0.25u ng=4    ; equal to the pair device it cancels
+XCANN CLKD GATEN CLKD VDD sg13_lv_pmos w=8u l=0.25u ng=4    ; equal to the pair device it cancels
 
 * cross-coupled pairs
 * S is on the INN side, so S rises when INP is the higher input.
-XLPS S R MIDN VDD sg13_lv_pmos w=2u l=0.2u ng=1             ; 0.4 um2, its offset is divided by the pair gain
-XLPR R S MIDP VDD sg13_lv_pmos w=2u l=0.2u ng=1             ; 0.4 um2, its offset is divided by the pair gain
+XLPS S R MIDN VDD sg13_lv_pmos w=2u l=0.2u ng=1             ; short, a larger area raised its offset gain as fast
+XLPR R S MIDP VDD sg13_lv_pmos w=2u l=0.2u ng=1             ; short, a larger area raised its offset gain as fast
 XLNS S R VSS VSS sg13_lv_nmos w=1u l=0.2u ng=1              ; half the PMOS width, on only late in regeneration
 XLNR R S VSS VSS sg13_lv_nmos w=1u l=0.2u ng=1              ; half the PMOS width, on only late in regeneration
 

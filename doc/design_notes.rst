@@ -60,3 +60,40 @@ Clock comparator
 5. Open: the hysteresis falls at code 0 (2.8 mV at typ, 1.1 mV at fast_hot, 0.4 mV at worst over
    30 samples), and the delay at code 0 reaches 146 ns in the sample whose offset nearly cancels
    the 12.5 mV overdrive.
+
+Data latch
+----------
+
+1. The threshold fell outside the search range in 22 of 30 samples, because with only 1 kohm and
+   5 fF on INP the tail edge coupled about 18 mV onto INP during the decision. The offset bench now
+   puts the receiver pin's 2 pF on INP, as in the link.
+2. With a 0.2 ns maximum time step, coarse steps moved the threshold by up to 0.5 mV, since the
+   decision resolves in well under 1 ns. The search uses a 10 ps maximum step.
+3. The 2 um2 input pair kicked V_TH by 8 mV. Copy devices on each gate, with source and drain on a
+   delayed clock, return most of that charge, and a 9.8 kohm rppd in series with each gate keeps
+   the remaining 100 ps spike off the pins: 1.4 to 1.7 mV at all three corners.
+4. A NOR SR latch hung directly on the StrongARM outputs gave -2.5 mV of systematic offset,
+   because only the side that flips the latch sees its output move. Equal inverter buffers now
+   load both outputs, followed by a NAND SR latch: 0.05 mV nominal.
+5. With a strong tail (4u/0.13u) the offset sigma was 19 mV over 29 samples, because the pair ran
+   at a large overdrive and passed the latch PMOS mismatch to the input about 2.5 times over. A
+   weak tail (0.5u/1u) and a wider pair (8u/0.25u) give 6.24 mV over 30 samples at typ, against
+   the 5 mV design target and the 8 mV limit.
+6. After the weak-tail change the pair reached full inversion about 10 ns after the edge while
+   the copies still switched at once, so the kick became -8 to -11 mV. A weak NMOS (0.15u/2u) in
+   the delayed-clock inverter restores the timing.
+7. The latch takes 0.23 pJ per bit at typ, so the plan's 0.25 pJ line for predrivers, the receiver
+   clock and the latch is nearer 0.35 pJ.
+
+Trim bench
+----------
+
+1. The engine ran each code in half the expected time, because the ngspice bridge into Icarus had
+   a band between its two input thresholds. Each falling clock edge passed through the unknown
+   state, and Icarus counted 1 to X and X to 0 as two negative edges. The bridge now has a single
+   threshold at VDD/2.
+2. With reset released before the first falling clock edge the engine's outputs stayed unknown,
+   since an asynchronous reset that starts low has no edge to act on. The bench now holds rst_n
+   low over two falling edges.
+3. A `>` inside an ngspice control expression is read as an output redirection. The bench uses
+   `gt` and `ge`.

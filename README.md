@@ -59,7 +59,15 @@ built is signoff/pending, which CI prints.
 | Sleep current, both halves with the bench sinks | at most 40 nA | 3.6 nA | sleep, typ |
 | Swing-rail phase margin, worst of codes 0 and 7 with and without line load | at least 45 deg | 67.2 deg | rail, typ |
 | Rail settling to 5 %, code 0 and code 7 | (plan: 1.5 us) | 1.51 us, 1.59 us | rail, typ |
-| Clock comparator offset, sigma of 30 samples | at most 8 mV | 3.97 mV | offset_clk, typ |
+| Clock comparator offset, sigma of 30 samples | at most 8 mV | 3.97 mV | offset_clk, typ, 30 samples |
+| Data latch offset, sigma of 30 samples | at most 8 mV | 6.24 mV | offset_dat, typ, 30 samples |
+| Trim engine code against per-code runs | 0 codes | 0 (engine and per-code runs both give code 1) | trim, typ, no mismatch |
+| Energy per bit at the trimmed code (code 1) | at most 5 pJ (stretch) | 4.47 pJ | trim_energy, typ |
+| PRBS7 errors of 127 at 8 Mb/s, code 5 | 0 (stretch) | 0 | link8, typ |
+
+The link bench also passed at slow_cold (0 errors, wake-up 0.91 us, 4.31 pJ) and at fast_hot
+(0 errors, wake-up 0.78 us, 7.66 pJ), on the schematic. The specification asks for the link
+errors and the offsets on the extracted receiver, which is not drawn yet.
 
 ## Using the macro
 
@@ -105,4 +113,13 @@ cores, from `signoff sim`.
 | Bench | Simulated time | CPU time |
 |---|---|---|
 | link | 68 us | 3.4 min |
+| link8 | 20 us at 8 Mb/s | 3.9 min |
+| trim, one sample | engine run and per-code runs up to code 1, about 42 us | 4.5 min |
+| trim_energy | engine run and a link run at code 1, about 90 us | 5.4 min |
+| offset_dat, one sample | threshold bisection, 11 decisions, and a full-swing run | 53 s |
+| offset_clk, one sample | 30 us | 5 s |
+| rail | AC runs and three transients | 5 s |
 | sleep | 40 us | 2 s |
+
+A whole `signoff run` runs link, link8 and rail at three corners, the offset benches at 30
+samples, trim at 10 samples, and the rest once, which is about 110 minutes of CPU time.
