@@ -92,8 +92,8 @@ Trim bench
    a band between its two input thresholds. Each falling clock edge passed through the unknown
    state, and Icarus counted 1 to X and X to 0 as two negative edges. The bridge now has a single
    threshold at VDD/2.
-2. With reset released before the first falling clock edge the engine's outputs stayed unknown,
-   since an asynchronous reset that starts low has no edge to act on. The bench now holds rst_n
-   low over two falling edges.
+2. The first bench released rst_n before the first falling clock edge, so the reset relied on
+   the initial low level reaching Icarus as an edge. It was not shown to fail on its own (the
+   bridge fault above hid it), but the bench now holds rst_n low over two falling edges.
 3. A `>` inside an ngspice control expression is read as an output redirection. The bench uses
    `gt` and `ge`.
