@@ -10,11 +10,11 @@ VREFR vrefr_src 0 0.2
 RREFT vreft_src vreft 1k
 RREFR vrefr_src vrefr 1k
 
-* bench IBIAS sinks, about 0.5 uA each
-RSET1 vb nset1 1.5meg
+* bench IBIAS sinks, 0.5 uA each at typ
+RSET1 vb nset1 1.75meg
 XMR1 nset1 nset1 0 0 sg13_lv_nmos w=1u l=4u ng=1
 XMS1 ibt nset1 0 0 sg13_lv_nmos w=1u l=4u ng=1
-RSET2 vb nset2 1.5meg
+RSET2 vb nset2 1.75meg
 XMR2 nset2 nset2 0 0 sg13_lv_nmos w=1u l=4u ng=1
 XMS2 ibr nset2 0 0 sg13_lv_nmos w=1u l=4u ng=1
 
@@ -44,7 +44,8 @@ CDT5 datr 0 1p
 CDTP datr 0 2p
 XRX vddr 0 en c0 c1 c2 vrefr ibr clkr datr rxclk rxd sorli_rx
 
-* next-stage loads
+* EN pin and wire loads, and the next-stage loads
+CWEN en 0 20f
 CLRXCLK rxclk 0 10f
 CLRXD rxd 0 10f
 VSENSE vdd 0 {vdd}

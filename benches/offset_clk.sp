@@ -10,7 +10,7 @@ VIDD vdd vddc 0
 
 * bias current sunk through an NMOS mirror
 VBENCH vb 0 {vdd}
-RREF vb nref 1.5meg
+RREF vb nref 1.75meg
 XMR nref nref 0 0 sg13_lv_nmos w=1u l=4u ng=1
 XMS ib nref 0 0 sg13_lv_nmos w=1u l=4u ng=1
 

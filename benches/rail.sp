@@ -20,7 +20,7 @@ REN enr en 2k
 
 * bias current sunk by an NMOS mirror
 VBENCH vb 0 {vdd}
-RREF vb nref 1.5meg
+RREF vb nref 1.75meg
 XMR nref nref 0 0 sg13_lv_nmos w=1u l=4u ng=1
 XMS ib nref 0 0 sg13_lv_nmos w=1u l=4u ng=1
 XBIAS ib en vbp vbn vddb 0 sorli_bias

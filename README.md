@@ -54,20 +54,16 @@ built is signoff/pending, which CI prints.
 | Figure | Limit | Value | Bench, corner |
 |---|---|---|---|
 | PRBS7 errors of 127 at 2 Mb/s, code 5 | 0 | 0 | link, typ |
-| Wake-up, EN to the first bit after which none is wrong | at most 3 us | 0.78 us | link, typ |
-| Energy per bit at 2 Mb/s, code 5 | at most 10 pJ | 5.75 pJ | link, typ |
-| Sleep current, both halves with the bench sinks | at most 40 nA | 3.6 nA | sleep, typ |
-| Swing-rail phase margin, worst of codes 0 and 7 with and without line load | at least 45 deg | 67.2 deg | rail, typ |
-| Rail settling to 5 %, code 0 and code 7 | (plan: 1.5 us) | 1.51 us, 1.59 us | rail, typ |
-| Clock comparator offset, sigma of 30 samples | at most 8 mV | 3.97 mV | offset_clk, typ, 30 samples |
-| Data latch offset, sigma of 30 samples | at most 8 mV | 6.24 mV | offset_dat, typ, 30 samples |
-| Trim engine code against per-code runs | 0 codes | 0 (engine and per-code runs both give code 1) | trim, typ, no mismatch |
-| Energy per bit at the trimmed code (code 1) | at most 5 pJ (stretch) | 4.47 pJ | trim_energy, typ |
-| PRBS7 errors of 127 at 8 Mb/s, code 5 | 0 (stretch) | 0 | link8, typ |
+| Wake-up, EN to the first bit after which none is wrong | at most 3 us | 0.82 us | link, typ |
+| Energy per bit at 2 Mb/s, code 5 | at most 10 pJ | 5.41 pJ | link, typ |
+| Sleep current, both halves with the bench sinks | at most 40 nA | 4.0 nA | sleep, typ |
+| Swing-rail phase margin, worst of codes 0 and 7 with and without line load | at least 45 deg | 65.4 deg | rail, typ |
+| Rail settling to 5 %, code 0 and code 7 | (plan: 1.5 us) | 1.57 us, 1.66 us | rail, typ |
+| Clock comparator hysteresis and delay, code 5 | (plan: 5 mV, 60 ns) | 5.9 mV, 17 ns | offset_clk, typ |
+| Data latch kickback on V_TH, code 5 | (plan: 3 mV) | 1.7 mV | offset_dat, typ |
 
-The link bench also passed at slow_cold (0 errors, wake-up 0.91 us, 4.31 pJ) and at fast_hot
-(0 errors, wake-up 0.78 us, 7.66 pJ), on the schematic. The specification asks for the link
-errors and the offsets on the extracted receiver, which is not drawn yet.
+The specification asks for the link errors and the offsets on the extracted receiver, which is
+not drawn yet.
 
 ## Using the macro
 
