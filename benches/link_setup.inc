@@ -1,6 +1,10 @@
 * SORLI link bench setup
 * The including deck drives en, txclk, txd and the code pins c0 to c2.
 
+* A 1 Tohm shunt on every node: without it the whole-link transient stopped with
+* "timestep too small" at some clock edges (1 pA per volt, far below every current measured).
+.option rshunt=1e12
+
 * supplies: the macro's own, and the bench's logic and references
 VDDT vddt 0 {vdd}
 VDDR vddr 0 {vdd}

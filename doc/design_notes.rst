@@ -97,3 +97,20 @@ Trim bench
    bridge fault above hid it), but the bench now holds rst_n low over two falling edges.
 3. A `>` inside an ngspice control expression is read as an output redirection. The bench uses
    `gt` and `ge`.
+4. The per-code runs stopped after code 0 in every sample, because a vector made by `let` before
+   a `tran` is not in the plot that the `tran` makes, so the test of the engine's choice read a
+   missing vector. The choice is now kept in a control variable. Three of ten samples at typ had
+   given a code error of 1 this way, since the engine's code 1 was never checked.
+
+Link benches
+------------
+
+1. The whole-link transient stopped with "timestep too small" at a clock edge in some runs (typ at
+   12.3 us, slow_cold at 41.0 us, typ at code 1 at 32.0 us), with the trouble reported at EN or
+   VREF. Changing the maximum step, the integration order or gmin moved the stop or left it, and
+   trapezoidal integration stopped earlier. A 1 Tohm shunt on every node (`rshunt`) let all three
+   runs finish, so every link bench now sets it. It adds at most about 0.4 nA to the sleep figure.
+2. The first trim engine deck ran the per-code runs in the same ngspice session as the engine, and
+   one sample hung in the second transient with the Icarus co-simulation started again. The
+   per-code runs now have a session of their own. Both sessions print the mismatch of the
+   comparator, latch and OTA input pairs, and the bench fails if they differ.

@@ -2,10 +2,11 @@
 #
 # Usage: tclsh scripts/trim_bench.tcl [energy]
 # Runs as a signoff command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
-# SIGNOFF_VDD set). One ngspice session holds one mismatch draw: the trim engine runs
-# in d_cosim against the whole link, then the same circuit is driven by plain sources
-# at each code from 0 up to the engine's choice. Prints code_error. With energy, the
-# link bench runs instead at the code that the engine returns, and prints energy_pj.
+# SIGNOFF_VDD set). The trim engine runs in d_cosim against the whole link; a second
+# ngspice session drives the same link from plain sources at each code from 0 up to the
+# engine's choice. Both sessions print the mismatch of the input pairs, which must agree.
+# Prints code_error. With energy, the link bench runs instead at the code that the
+# engine returns, and prints energy_pj.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts score_link.tcl]
@@ -75,19 +76,104 @@ proc trim::reference_passes {path} {
     return [expr {[lsearch -exact $wrong 1] < 0}]
 }
 
-# Write the per-sample deck: engine path and plain-source path into one link
-proc trim::write_deck {path vvp vdd references} {
+# Devices whose mismatch both sessions print, to show that they drew alike
+namespace eval trim {
+    variable probes {xrx.xcmp.xm1 xrx.xcmp.xm2 xrx.xlat.xinp xrx.xlat.xinn xtx.xota.xm1 xtx.xota.xm2}
+}
+
+# Return the deck lines shared by both sessions: models, cells, link and bench clock
+proc trim::deck_head {title vdd} {
+    variable period
+    set edge 2e-9
+    set high [format %.6g [expr {$period / 2.0 - $edge}]]
+    set delay [format %.6g [expr {$period / 2.0 - $edge / 2.0}]]
+    return "* $title
+.include $::env(SIGNOFF_HEADER)
+.include $::env(SIGNOFF_NETLIST)
+.option method=gear reltol=1e-4
+.include [file join $::root benches link_setup.inc]
+
+* bench clock, falling at every bit start
+VCLK clk_src 0 PULSE(0 $vdd $delay $edge $edge $high $period)
+RTXCLK clk_src txclk 1k
+"
+}
+
+# Return the control lines that print the probed devices' mismatch
+proc trim::probe_lines {} {
+    variable probes
+    set lines {}
+    foreach device $probes {
+        lappend lines "print @n.$device.nsg13_lv_pmos\[delvto\]"
+    }
+    return [join $lines \n]
+}
+
+# Read the probed mismatch from a session's log
+proc trim::read_probes {log} {
+    variable probes
+    set values {}
+    foreach device $probes {
+        set pattern "^@n\\.[string map {. \\.} $device]\\.nsg13_lv_pmos\\\[delvto\\\] = (\\S+)$"
+        if {![regexp -line $pattern $log -> value]} {
+            error "the session printed no mismatch for $device"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# Write the engine session: the trim engine in Icarus drives the link's pins
+proc trim::write_engine_deck {path vvp vdd} {
+    variable engine_stop
+    set channel [open $path w]
+    puts $channel [deck_head "SORLI trim engine" $vdd]
+    puts $channel "* trim engine in Icarus, held in reset over two clock edges, then started
+* The bridge has one threshold: a band between two would pass each falling clock edge
+* through an unknown state, and Icarus would count it as two negative edges.
+VRST rst_src 0 PWL(0 0 1.2u 0 1.202u $vdd)
+VSTART start_src 0 PWL(0 0 1.7u 0 1.702u $vdd)
+.model trim_engine d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]
+.model to_digital adc_bridge(in_low=[expr {0.5 * $vdd}] in_high=[expr {0.5 * $vdd}])
+.model to_analog dac_bridge(out_low=0 out_high=$vdd t_rise=2n t_fall=2n)
+aclock \[clk_src rst_src start_src rxd\] \[dclk drst dstart drxd\] to_digital
+aengine \[dclk drst dstart drxd\] \[den dc2 dc1 dc0 dtxd df2 df1 df0 ddone dfail\] trim_engine
+aout \[den dc2 dc1 dc0 dtxd df2 df1 df0 ddone dfail\] \[eng_en eng_c2 eng_c1 eng_c0 eng_txd f2 f1 f0 done fail\] to_analog
+
+* engine outputs into the macro pins
+RENE eng_en en 1k
+RTXDE eng_txd txd 1k
+RC0E eng_c0 c0 10k
+RC1E eng_c1 c1 10k
+RC2E eng_c2 c2 10k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(done) v(fail) v(f2) v(f1) v(f0) v(vdd)
+
+* run the engine until it raises done
+stop when v(done) > [expr {0.9 * $vdd}]
+tran 2n [format %.6g $engine_stop] 0 5n
+wrdata engine.dat v(done) v(fail) v(f2) v(f1) v(f0) v(vdd)
+[probe_lines]
+.endc
+.end"
+    close $channel
+}
+
+# Write the per-code session: plain sources drive the same link at codes 0 to highest
+proc trim::write_reference_deck {path vdd highest} {
     variable period
     variable enable
     variable wait
     variable bits
-    variable engine_stop
     set edge 2e-9
     set launch 5e-9
-    set high [format %.6g [expr {$period / 2.0 - $edge}]]
-    set reference_stop [format %.6g [expr {$enable + $wait + ($bits + 2) * $period}]]
+    set stop [format %.6g [expr {$enable + $wait + ($bits + 2) * $period}]]
 
-    # plain-source TXD for the per-code runs
+    # TXD carries the PRBS5 burst from 3 us after EN
     set txd "VTXDR ref_txd 0 PWL(0 0"
     set level 0
     set index [expr {int(round(($enable + $wait) / $period))}]
@@ -102,87 +188,33 @@ proc trim::write_deck {path vvp vdd references} {
     append txd ")"
 
     set channel [open $path w]
-    puts $channel "* SORLI trim engine against per-code runs
-.include $::env(SIGNOFF_HEADER)
-.include $::env(SIGNOFF_NETLIST)
-.option method=gear reltol=1e-4
-.include [file join $::root benches link_setup.inc]
-
-* bench clock, falling at every bit start
-VCLK clk_src 0 PULSE(0 $vdd [format %.6g [expr {$period / 2.0 - $edge / 2.0}]] $edge $edge $high $period)
-RTXCLK clk_src txclk 1k
-
-* trim engine in Icarus, held in reset over two clock edges, then started
-* The bridge has one threshold: a band between two would pass each falling clock edge
-* through an unknown state, and Icarus would count it as two negative edges.
-VRST rst_src 0 PWL(0 0 1.2u 0 1.202u $vdd)
-VSTART start_src 0 PWL(0 0 1.7u 0 1.702u $vdd)
-.model trim_engine d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]
-.model to_digital adc_bridge(in_low=[expr {0.5 * $vdd}] in_high=[expr {0.5 * $vdd}])
-.model to_analog dac_bridge(out_low=0 out_high=$vdd t_rise=2n t_fall=2n)
-aclock \[clk_src rst_src start_src rxd\] \[dclk drst dstart drxd\] to_digital
-aengine \[dclk drst dstart drxd\] \[den dc2 dc1 dc0 dtxd df2 df1 df0 ddone dfail\] trim_engine
-aout \[den dc2 dc1 dc0 dtxd df2 df1 df0 ddone dfail\] \[eng_en eng_c2 eng_c1 eng_c0 eng_txd f2 f1 f0 done fail\] to_analog
-
-* engine path into the macro pins
-RENE eng_en en 1k
-RTXDE eng_txd txd 1k
-RC0E eng_c0 c0 10k
-RC1E eng_c1 c1 10k
-RC2E eng_c2 c2 10k
-
-* plain-source path, opened while the engine runs
+    puts $channel [deck_head "SORLI per-code runs" $vdd]
+    puts $channel "* plain sources into the macro pins
 VENR ref_en 0 PWL(0 0 [format %.6g $enable] 0 [format %.6g [expr {$enable + $edge}]] $vdd)
 $txd
 VC0R ref_c0 0 0
 VC1R ref_c1 0 0
 VC2R ref_c2 0 0
-RENR ref_en en 1e9
-RTXDR ref_txd txd 1e9
-RC0R ref_c0 c0 1e9
-RC1R ref_c1 c1 1e9
-RC2R ref_c2 c2 1e9
+RENR ref_en en 1k
+RTXDR ref_txd txd 1k
+RC0R ref_c0 c0 10k
+RC1R ref_c1 c1 10k
+RC2R ref_c2 c2 10k
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rxclk) v(rxd) v(vdd) v(done) v(fail) v(f2) v(f1) v(f0)
-
-* run the engine until it raises done
-stop when v(done) > [expr {0.9 * $vdd}]
-tran 2n [format %.6g $engine_stop] 0 5n
-wrdata engine.dat v(done) v(fail) v(f2) v(f1) v(f0) v(vdd)
-delete all
-let last = length(v(done)) - 1
-let fuse = 4 * (v(f2)\[last\] gt [expr {$vdd / 2}]) + 2 * (v(f1)\[last\] gt [expr {$vdd / 2}]) + (v(f0)\[last\] gt [expr {$vdd / 2}])
-let highest = fuse - 1
-if v(fail)\[last\] gt [expr {$vdd / 2}]
-  let highest = 7
-end
-print fuse highest
-
-* switch the pins over to the plain sources
-alter RENE 1e9
-alter RTXDE 1e9
-alter RC0E 1e9
-alter RC1E 1e9
-alter RC2E 1e9
-alter RENR 1e3
-alter RTXDR 1e3
-alter RC0R 1e4
-alter RC1R 1e4
-alter RC2R 1e4"
-    for {set code 0} {$code < 8 && $references} {incr code} {
+save v(rxclk) v(rxd) v(vdd)
+[probe_lines]"
+    for {set code 0} {$code <= $highest} {incr code} {
         puts $channel "
 * per-code run at code $code
-if highest ge $code
-  alter VC0R dc = [expr {($code & 1) ? $vdd : 0}]
-  alter VC1R dc = [expr {($code & 2) ? $vdd : 0}]
-  alter VC2R dc = [expr {($code & 4) ? $vdd : 0}]
-  tran 2n $reference_stop 0 5n
-  wrdata reference_$code.dat v(rxclk) v(rxd) v(vdd)
-end"
+alter VC0R dc = [expr {($code & 1) ? $vdd : 0}]
+alter VC1R dc = [expr {($code & 2) ? $vdd : 0}]
+alter VC2R dc = [expr {($code & 4) ? $vdd : 0}]
+tran 2n $stop 0 5n
+wrdata reference_$code.dat v(rxclk) v(rxd) v(vdd)"
     }
     puts $channel ".endc\n.end"
     close $channel
@@ -244,16 +276,16 @@ proc trim::main {mode} {
     puts "trim: compiling the engine for a $ns ns clock"
     exec iverilog -g2012 -Psorli_trim.CLK_PERIOD_NS=$ns -o $vvp [file join $::root rtl sorli_trim.sv]
 
-    # run one session for this sample
+    # run the engine against the link
     foreach old [glob -nocomplain -directory $dir reference_*.dat engine.dat] { file delete $old }
-    set deck [file join $dir trim.sp]
-    write_deck $deck $vvp $vdd [expr {$mode ne "energy"}]
-    puts "trim: running the engine[expr {$mode eq {energy} ? {} : { and the per-code runs}}]"
     set here [pwd]
     cd $dir
-    set status [catch {run_ngspice $deck [file join $dir trim.log]} message]
+    set engine_deck [file join $dir engine.sp]
+    write_engine_deck $engine_deck $vvp $vdd
+    puts "trim: running the engine"
+    set status [catch {run_ngspice $engine_deck [file join $dir engine.log]} engine_log]
     cd $here
-    if {$status} { error $message }
+    if {$status} { error $engine_log }
     lassign [engine_result [file join $dir engine.dat]] fuse fail
     puts "trim_code = $fuse"
     puts "trim_fail = $fail"
@@ -266,6 +298,19 @@ proc trim::main {mode} {
         puts "energy_pj = $energy"
         puts "errors = [dict get $result errors]"
         return
+    }
+
+    # run the per-code references up to the engine's choice, with the same mismatch draw
+    set highest [expr {$fail ? 7 : $fuse - 1}]
+    cd $dir
+    set reference_deck [file join $dir reference.sp]
+    write_reference_deck $reference_deck $vdd $highest
+    puts "trim: running the per-code runs from code 0 to $highest"
+    set status [catch {run_ngspice $reference_deck [file join $dir reference.log]} reference_log]
+    cd $here
+    if {$status} { error $reference_log }
+    if {[read_probes $engine_log] ne [read_probes $reference_log]} {
+        error "the engine and per-code sessions drew different mismatch"
     }
 
     # score the references

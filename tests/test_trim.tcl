@@ -68,3 +68,9 @@ check "last bit wrong fails" {[trim::reference_passes $path] == 0}
 write_record $path {v(rxclk) v(rxd) v(vdd)} [reference_rows 0]
 check "first bit wrong fails" {[trim::reference_passes $path] == 0}
 check "missing per-code record fails" {[catch {trim::reference_passes [file join $work none.dat]}]}
+
+# Read the mismatch that a session printed
+set log "junk\n@n.xrx.xcmp.xm1.nsg13_lv_pmos\[delvto\] = -3.5e-04\n@n.xrx.xcmp.xm2.nsg13_lv_pmos\[delvto\] = 7.8e-04\n@n.xrx.xlat.xinp.nsg13_lv_pmos\[delvto\] = 1.0e-03\n@n.xrx.xlat.xinn.nsg13_lv_pmos\[delvto\] = 0\n@n.xtx.xota.xm1.nsg13_lv_pmos\[delvto\] = 2e-4\n@n.xtx.xota.xm2.nsg13_lv_pmos\[delvto\] = -2e-4\n"
+check "probes read in order" {[trim::read_probes $log] eq {-3.5e-04 7.8e-04 1.0e-03 0 2e-4 -2e-4}}
+check "a missing probe fails" {[catch {trim::read_probes [string map {xinn xinx} $log]}]}
+check "a probe on another device does not count" {[catch {trim::read_probes [string map {xrx.xlat.xinp xrxaxlat.xinp} $log]}]}
