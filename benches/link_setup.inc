@@ -3,7 +3,9 @@
 
 * A 1 Tohm shunt on every node: without it the whole-link transient stopped with
 * "timestep too small" at some clock edges (1 pA per volt, far below every current measured).
-.option rshunt=1e12
+* The tight truncation tolerance keeps the data latch's decisions right at small overdrive:
+* with the default, a code 0 run read 8 of 31 bits wrong that a tighter run read right.
+.option rshunt=1e12 trtol=1
 
 * supplies: the macro's own, and the bench's logic and references
 VDDT vddt 0 {vdd}

@@ -114,3 +114,9 @@ Link benches
    one sample hung in the second transient with the Icarus co-simulation started again. The
    per-code runs now have a session of their own. Both sessions print the mismatch of the
    comparator, latch and OTA input pairs, and the bench fails if they differ.
+3. With the default truncation tolerance, the per-code run at code 0 of one mismatch sample read 8
+   of 31 bits wrong, while the engine run on the same draw read them all right. The same run with
+   `trtol=1`, or started 2 us later, was checked: the tight tolerance read every bit right and the
+   later start still failed, so the latch's decision at a few millivolts of overdrive depended on
+   the time step. Every link bench now sets `trtol=1`, which makes the link run take 5.5 minutes
+   of CPU instead of 3.8.
