@@ -39,9 +39,10 @@ Swing rail loop
    0.1 us, so a longer pulse only delays the loop.
 6. Open: at code 7 VSW settles 11 to 16 mV under V_REFSEL, because the five-transistor OTA has a
    gain of only 12 to 15 with its output near 0.5 V.
-7. Open: at fast_hot the gate window is narrow (11.7 mV low margin, 33.6 mV high margin), and at
-   fast_hot with a 1.08 V supply the high margin is -1.4 mV, since the bench's bias current falls
-   with the supply and lowers the OTA's ceiling. This crossing is not yet a row.
+7. Open: at fast_hot the gate window is narrow. With the bench current at 0.5 uA the low margin is
+   8.0 mV and the high margin 33.3 mV (rail bench, fast_hot). At fast_hot with a 1.08 V supply
+   and the earlier 0.58 uA bench current the high margin was -1.4 mV, since the bench's bias
+   current falls with the supply and lowers the OTA's ceiling. This crossing is not yet a row.
 
 Clock comparator
 ----------------

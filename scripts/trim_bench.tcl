@@ -220,9 +220,13 @@ wrdata reference_$code.dat v(rxclk) v(rxd) v(vdd)"
     close $channel
 }
 
-# Run a deck in ngspice and return its log, failing on any error
+# Run a deck in ngspice from its own folder and return its log, failing on any error
 proc trim::run_ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
+    set here [pwd]
+    cd [file dirname $deck]
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    if {$status} {
         error "ngspice failed, see $log: $message"
     }
     set channel [open $log]
@@ -251,11 +255,7 @@ proc trim::run_link {dir code} {
     set channel [open $deck w]
     puts $channel [join $lines \n]
     close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {run_ngspice $deck [file join $folder run.log]} log]
-    cd $here
-    if {$status} { error $log }
+    set log [run_ngspice $deck [file join $folder run.log]]
     if {![regexp -line {^energy_pj = (\S+)$} $log -> energy] || ![string is double -strict $energy]} {
         error "the link run printed no energy_pj"
     }
@@ -278,14 +278,10 @@ proc trim::main {mode} {
 
     # run the engine against the link
     foreach old [glob -nocomplain -directory $dir reference_*.dat engine.dat] { file delete $old }
-    set here [pwd]
-    cd $dir
     set engine_deck [file join $dir engine.sp]
     write_engine_deck $engine_deck $vvp $vdd
     puts "trim: running the engine"
-    set status [catch {run_ngspice $engine_deck [file join $dir engine.log]} engine_log]
-    cd $here
-    if {$status} { error $engine_log }
+    set engine_log [run_ngspice $engine_deck [file join $dir engine.log]]
     lassign [engine_result [file join $dir engine.dat]] fuse fail
     puts "trim_code = $fuse"
     puts "trim_fail = $fail"
@@ -302,13 +298,10 @@ proc trim::main {mode} {
 
     # run the per-code references up to the engine's choice, with the same mismatch draw
     set highest [expr {$fail ? 7 : $fuse - 1}]
-    cd $dir
     set reference_deck [file join $dir reference.sp]
     write_reference_deck $reference_deck $vdd $highest
     puts "trim: running the per-code runs from code 0 to $highest"
-    set status [catch {run_ngspice $reference_deck [file join $dir reference.log]} reference_log]
-    cd $here
-    if {$status} { error $reference_log }
+    set reference_log [run_ngspice $reference_deck [file join $dir reference.log]]
     if {[read_probes $engine_log] ne [read_probes $reference_log]} {
         error "the engine and per-code sessions drew different mismatch"
     }

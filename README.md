@@ -47,23 +47,30 @@ energy per bit is close to C_line x V_S x VDD plus the static current.
 ## Results
 
 Every figure below comes from the schematic (transistors and kit passives with estimated wire
-loads), from `signoff sim signoff/sorli.toml BENCH --corner CORNER` on the committed design. None
-comes from the model or from an extracted layout yet. The full list of what is not met or not
-built is signoff/pending, which CI prints.
+loads), from the whole `signoff run signoff/sorli.toml` that CI ran on a clean clone of the
+committed design (`make test`). None comes from the model or from an extracted layout yet.
+signoff/pending, which CI prints, lists what is not met or not built.
+
+| Figure | Limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| PRBS7 errors of 127 at 2 Mb/s, code 5 (link) | 0 | 0 | 0 | 0 |
+| Wake-up, EN to the first bit after which none is wrong (link) | at most 3 us | 0.82 us | 0.94 us | 0.78 us |
+| Energy per bit at 2 Mb/s, code 5 (link) | at most 10 pJ at typ | 5.41 pJ | 4.08 pJ | 7.22 pJ |
+| Swing-rail phase margin, worst of codes 0 and 7 with and without line load (rail) | at least 45 deg | 65.4 deg | 65.8 deg | 64.4 deg |
+| Rail settling to 5 %, code 0 and code 7 (rail) | (plan: 1.5 us typ, 2.0 us slow_cold) | 1.57, 1.66 us | 1.81, 1.99 us | 1.29, 1.42 us |
+| Follower gate margins, high at code 7 and low at code 0 (rail) | (own figures) | 38.7, 111.9 mV | 36.4, 223.1 mV | 33.3, 8.0 mV |
+| PRBS7 errors of 127 at 8 Mb/s, code 5 (link8, stretch) | 0 | 0 | 0 | 0 |
 
 | Figure | Limit | Value | Bench, corner |
 |---|---|---|---|
-| PRBS7 errors of 127 at 2 Mb/s, code 5 | 0 | 0 | link, typ |
-| Wake-up, EN to the first bit after which none is wrong | at most 3 us | 0.82 us | link, typ |
-| Energy per bit at 2 Mb/s, code 5 | at most 10 pJ | 5.41 pJ | link, typ |
-| Sleep current, both halves with the bench sinks | at most 40 nA | 4.0 nA | sleep, typ |
-| Swing-rail phase margin, worst of codes 0 and 7 with and without line load | at least 45 deg | 65.4 deg | rail, typ |
-| Rail settling to 5 %, code 0 and code 7 | (plan: 1.5 us) | 1.57 us, 1.66 us | rail, typ |
-| Clock comparator hysteresis and delay, code 5 | (plan: 5 mV, 60 ns) | 5.9 mV, 17 ns | offset_clk, typ |
-| Data latch kickback on V_TH, code 5 | (plan: 3 mV) | 1.7 mV | offset_dat, typ |
+| Sleep current, both halves with the bench sinks | at most 40 nA | 4.2 nA | sleep, typ |
+| Clock comparator offset, sigma of 30 samples | at most 8 mV | 4.00 mV | offset_clk, typ |
+| Data latch offset, sigma of 30 samples | at most 8 mV | 6.24 mV | offset_dat, typ |
+| Trim engine code against per-code runs, 10 samples | 0 codes | 0 in every sample (codes 1 to 3) | trim, typ |
+| Energy per bit at the trimmed code (stretch) | at most 5 pJ | 4.14 pJ at code 1 | trim_energy, typ |
 
 The specification asks for the link errors and the offsets on the extracted receiver, which is
-not drawn yet.
+not drawn yet, so those rows are met on the schematic only.
 
 ## Using the macro
 
@@ -103,19 +110,18 @@ the pending list, signoff/pending.
 
 ## CPU time per bench
 
-Each bench runs one ngspice thread. Times are the CPU time of one run at typ on this machine's
-cores, from `signoff sim`.
+Each bench runs one ngspice thread. The times are the wall time of each run in the CI run
+above, in which eight runs shared eight cores, so they are close to the CPU time of one run.
 
-| Bench | Simulated time | CPU time |
-|---|---|---|
-| link | 68 us | 3.4 min |
-| link8 | 20 us at 8 Mb/s | 3.9 min |
-| trim, one sample | engine run and per-code runs up to code 1, about 42 us | 4.5 min |
-| trim_energy | engine run and a link run at code 1, about 90 us | 5.4 min |
-| offset_dat, one sample | threshold bisection, 11 decisions, and a full-swing run | 53 s |
-| offset_clk, one sample | 30 us | 5 s |
-| rail | AC runs and three transients | 5 s |
-| sleep | 40 us | 2 s |
+| Bench | Runs | Simulated time | Time per run |
+|---|---|---|---|
+| link | 3 corners | 68 us | 5.5 min |
+| link8 | 3 corners | 20 us at 8 Mb/s | 5.8 to 6.0 min |
+| trim | 10 samples | engine run and per-code runs up to the engine's code | 3.0 to 9.0 min |
+| trim_energy | 1 | engine run and a link run at the trimmed code | 7.0 min |
+| offset_dat | 30 samples | threshold bisection and a full-swing run | 42 to 55 s |
+| offset_clk | 30 samples | 30 us | 3 to 5 s |
+| rail | 3 corners | AC runs and three transients | 4 to 5 s |
+| sleep | 1 | 40 us | 1 s |
 
-A whole `signoff run` runs link, link8 and rail at three corners, the offset benches at 30
-samples, trim at 10 samples, and the rest once, which is about 110 minutes of CPU time.
+The whole `make test` took 17 minutes on 8 cores and 110 minutes of CPU time.
