@@ -9,7 +9,6 @@ source [file join [file dirname [info script]] pattern.tcl]
 # Write one stimulus file: EN rises at enable, TXCLK falls at every bit start, TXD follows it
 proc write_pattern {path period enable lead count} {
     set edge 2e-9
-    set launch 5e-9
     set bits [pattern::burst $period $lead $count]
     set stop [format %.6g [expr {$enable + ([llength $bits] + 1) * $period}]]
     set channel [open $path w]
@@ -20,17 +19,7 @@ proc write_pattern {path period enable lead count} {
     set high [expr {$period / 2.0 - $edge}]
     set delay [format %.6g [expr {$enable + $period / 2.0 - $edge / 2.0}]]
     puts $channel "VTXCLK txclk_src 0 PULSE(0 {vdd} $delay $edge $edge [format %.6g $high] $period)"
-    puts -nonewline $channel "VTXD txd_src 0 PWL(0 0"
-    set level 0
-    foreach bit $bits index [lsearch -all $bits *] {
-        if {$bit == $level} continue
-        set at [format %.6g [expr {$enable + $index * $period + $launch}]]
-        set value [expr {$bit ? "{vdd}" : "0"}]
-        set old [expr {$level ? "{vdd}" : "0"}]
-        puts -nonewline $channel "\n+ $at $old [format %.6g [expr {$at + $edge}]] $value"
-        set level $bit
-    }
-    puts $channel ")"
+    puts $channel [pattern::pwl VTXD txd_src $enable $period $bits "{vdd}"]
     close $channel
     puts "make_patterns: wrote $path ([llength $bits] bits)"
 }

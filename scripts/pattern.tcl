@@ -40,3 +40,22 @@ proc pattern::burst {period lead count} {
 proc pattern::prbs5 {n} {
     return [lfsr 5 4 2 $n]
 }
+
+# Return a PWL voltage source that carries bits from start, one per period, each
+# launched 5 ns after its bit start with 2 ns edges, swinging from 0 to high
+proc pattern::pwl {name node start period bits high} {
+    set edge 2e-9
+    set launch 5e-9
+    set source "$name $node 0 PWL(0 0"
+    set level 0
+    set index 0
+    foreach bit $bits {
+        if {$bit != $level} {
+            set at [format %.6g [expr {$start + $index * $period + $launch}]]
+            append source "\n+ $at [expr {$level ? $high : 0}] [format %.6g [expr {$at + $edge}]] [expr {$bit ? $high : 0}]"
+            set level $bit
+        }
+        incr index
+    }
+    return "$source)"
+}

@@ -163,14 +163,19 @@ proc score::read_timing {path} {
     return [list $period $enable $lead $count]
 }
 
-# Score a link record against the stimulus file that made it
-proc score::link_file {wave_path pattern_path} {
-    lassign [read_timing $pattern_path] period enable lead count
-    set wave [read_wave $wave_path {v(rxclk) v(rxd) v(vdd)}]
+# Read a record of the received clock, data and supply under their short names
+proc score::read_link_wave {path} {
+    set wave [read_wave $path {v(rxclk) v(rxd) v(vdd)}]
     foreach name {rxclk rxd vdd} {
         dict set wave $name [dict get $wave v($name)]
     }
-    return [link $wave $period $enable $lead $count]
+    return $wave
+}
+
+# Score a link record against the stimulus file that made it
+proc score::link_file {wave_path pattern_path} {
+    lassign [read_timing $pattern_path] period enable lead count
+    return [link [read_link_wave $wave_path] $period $enable $lead $count]
 }
 
 proc score::main {argv} {

@@ -52,7 +52,7 @@ proc trim::engine_result {path} {
     if {[llength $rises] == 0} {
         error "the trim engine never raised done"
     }
-    set at [expr {[lindex $times end]}]
+    set at [lindex $times end]
     set levels {}
     foreach name {v(f2) v(f1) v(f0) v(fail)} {
         lappend levels [expr {[score::value_at $times [dict get $wave $name] $at] >= $threshold}]
@@ -67,10 +67,7 @@ proc trim::reference_passes {path} {
     variable enable
     variable wait
     variable bits
-    set wave [score::read_wave $path {v(rxclk) v(rxd) v(vdd)}]
-    foreach name {rxclk rxd vdd} {
-        dict set wave $name [dict get $wave v($name)]
-    }
+    set wave [score::read_link_wave $path]
     set first [expr {int(round($wait / $period))}]
     lassign [score::judge $wave $period $enable [pattern::prbs5 $bits] $first] wrong
     return [expr {[lsearch -exact $wrong 1] < 0}]
@@ -170,22 +167,10 @@ proc trim::write_reference_deck {path vdd highest} {
     variable wait
     variable bits
     set edge 2e-9
-    set launch 5e-9
     set stop [format %.6g [expr {$enable + $wait + ($bits + 2) * $period}]]
 
     # TXD carries the PRBS5 burst from 3 us after EN
-    set txd "VTXDR ref_txd 0 PWL(0 0"
-    set level 0
-    set index [expr {int(round(($enable + $wait) / $period))}]
-    foreach bit [pattern::prbs5 $bits] {
-        if {$bit != $level} {
-            set at [expr {$index * $period + $launch}]
-            append txd "\n+ [format %.6g $at] [expr {$level ? $vdd : 0}] [format %.6g [expr {$at + $edge}]] [expr {$bit ? $vdd : 0}]"
-            set level $bit
-        }
-        incr index
-    }
-    append txd ")"
+    set txd [pattern::pwl VTXDR ref_txd [expr {$enable + $wait}] $period [pattern::prbs5 $bits] $vdd]
 
     set channel [open $path w]
     puts $channel [deck_head "SORLI per-code runs" $vdd]
