@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was broken by working concrete cases through it by hand, at the worst corner with real
-loads, before any circuit was drawn (R1 to R8, S1 and S2). The first-cut circuits moved several of
-its budgets, and the changed plan was broken the same way (C1 to C6), by hand calculation only. Each fault below was shown with its failing case and the plan
-was changed to remove it. No requirement was eased. The last column names the bench or test that
-shows the fix holds; a row whose bench is not built yet says so, and the item is on the pending
+Each fault below was shown with a concrete failing case and the plan was changed to remove it.
+R1 to R8, S1 and S2 were found before any circuit was drawn, by working cases through the plan's
+own figures at the worst corner with real loads. C1 to C6 came from the same kind of reading of
+the plan as the first-cut circuits changed it. Neither round ran a simulation. D1 to D3 came
+from a reading of the first cut itself: its cells and benches, the rail bench's operating points
+and a clean-clone CI run. No requirement was eased. The last column names the bench or test that
+shows the fix holds. A row whose bench is not built yet says so, and the item is on the pending
 list.
 
 .. list-table::

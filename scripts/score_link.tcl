@@ -1,8 +1,4 @@
 # Link bit scoring
-#
-# Usage: tclsh scripts/score_link.tcl WAVE_FILE PATTERN_FILE
-# WAVE_FILE is an ngspice wrdata file (wr_singlescale, wr_vecnames) with the columns
-# time, v(rxclk), v(rxd) and v(vdd); PATTERN_FILE is the bench's stimulus file.
 
 source [file join [file dirname [info script]] pattern.tcl]
 

@@ -1,12 +1,4 @@
 # Trim engine against separate per-code runs
-#
-# Usage: tclsh scripts/trim_bench.tcl [energy]
-# Runs as a signoff command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
-# SIGNOFF_VDD set). The trim engine runs in d_cosim against the whole link; a second
-# ngspice session drives the same link from plain sources at each code from 0 up to the
-# engine's choice. Both sessions print the mismatch of the input pairs, which must agree.
-# Prints code_error. With energy, the link bench runs instead at the code that the
-# engine returns, and prints energy_pj.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts score_link.tcl]
