@@ -65,22 +65,71 @@ proc trim::reference_passes {path} {
     return [expr {[lsearch -exact $wrong 1] < 0}]
 }
 
-# Devices whose mismatch both sessions print, to show that they drew alike
-namespace eval trim {
-    variable probes {xrx.xcmp.xm1 xrx.xcmp.xm2 xrx.xlat.xinp xrx.xlat.xinn xtx.xota.xm1 xtx.xota.xm2}
+# Return the MOS instances of a subcircuit in a netlist, as {name model} in netlist order
+proc trim::mos_devices {netlist cell} {
+    if {![file readable $netlist]} {
+        error "cannot read $netlist"
+    }
+    set channel [open $netlist]
+    set text [string tolower [read $channel]]
+    close $channel
+    regsub -all {\n\+} $text " " text
+    set inside 0
+    set devices {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            .subckt { set inside [expr {[lindex $words 1] eq $cell}] }
+            .ends { set inside 0 }
+            default {
+                if {!$inside || ![string match x* [lindex $words 0]]} continue
+                foreach word [lrange $words 1 end] {
+                    if {$word in {sg13_lv_nmos sg13_lv_pmos}} {
+                        lappend devices [list [lindex $words 0] $word]
+                        break
+                    }
+                }
+            }
+        }
+    }
+    return $devices
+}
+
+# Return the devices whose mismatch every session prints, to show that they drew alike:
+# the first and last MOS of the OTA, the clock comparator and the data latch. Names are
+# taken from the netlist, because an extracted block numbers its devices afresh.
+proc trim::probes {netlist} {
+    set probes {}
+    foreach {path cell} {xtx.xota sorli_ota xrx.xcmp sorli_clkcmp xrx.xlat sorli_latch} {
+        set devices [mos_devices $netlist $cell]
+        if {[llength $devices] == 0} {
+            error "$netlist holds no MOS device in $cell"
+        }
+        if {[llength $devices] > 1} {
+            set devices [list [lindex $devices 0] [lindex $devices end]]
+        }
+        foreach device $devices {
+            lassign $device name model
+            lappend probes "@n.$path.$name.n$model\[delvto\]"
+        }
+    }
+    return $probes
 }
 
 # Return the deck lines shared by both sessions: models, cells, link and bench clock
-proc trim::deck_head {title vdd} {
+proc trim::deck_head {title vdd {setup ""}} {
     variable period
     set edge 2e-9
     set high [format %.6g [expr {$period / 2.0 - $edge}]]
     set delay [format %.6g [expr {$period / 2.0 - $edge / 2.0}]]
+    if {$setup eq ""} {
+        set setup ".include [file join $::root benches link_setup.inc]"
+    }
     return "* $title
 .include $::env(SIGNOFF_HEADER)
 .include $::env(SIGNOFF_NETLIST)
 .option method=gear reltol=1e-4
-.include [file join $::root benches link_setup.inc]
+$setup
 
 * bench clock, falling at every bit start
 VCLK clk_src 0 PULSE(0 $vdd $delay $edge $edge $high $period)
@@ -89,23 +138,21 @@ RTXCLK clk_src txclk 1k
 }
 
 # Return the control lines that print the probed devices' mismatch
-proc trim::probe_lines {} {
-    variable probes
+proc trim::probe_lines {probes} {
     set lines {}
-    foreach device $probes {
-        lappend lines "print @n.$device.nsg13_lv_pmos\[delvto\]"
+    foreach probe $probes {
+        lappend lines "print $probe"
     }
     return [join $lines \n]
 }
 
 # Read the probed mismatch from a session's log
-proc trim::read_probes {log} {
-    variable probes
+proc trim::read_probes {log probes} {
     set values {}
-    foreach device $probes {
-        set pattern "^@n\\.[string map {. \\.} $device]\\.nsg13_lv_pmos\\\[delvto\\\] = (\\S+)$"
+    foreach probe $probes {
+        set pattern "^[string map {. \\. [ \\[ ] \\]} $probe] = (\\S+)$"
         if {![regexp -line $pattern $log -> value]} {
-            error "the session printed no mismatch for $device"
+            error "the session printed no mismatch for $probe"
         }
         lappend values $value
     }
@@ -113,7 +160,7 @@ proc trim::read_probes {log} {
 }
 
 # Write the engine session: the trim engine in Icarus drives the link's pins
-proc trim::write_engine_deck {path vvp vdd} {
+proc trim::write_engine_deck {path vvp vdd probes} {
     variable engine_stop
     set channel [open $path w]
     puts $channel [deck_head "SORLI trim engine" $vdd]
@@ -146,14 +193,14 @@ save v(done) v(fail) v(f2) v(f1) v(f0) v(vdd)
 stop when v(done) > [expr {0.9 * $vdd}]
 tran 2n [format %.6g $engine_stop] 0 5n
 wrdata engine.dat v(done) v(fail) v(f2) v(f1) v(f0) v(vdd)
-[probe_lines]
+[probe_lines $probes]
 .endc
 .end"
     close $channel
 }
 
 # Write the per-code session: plain sources drive the same link at codes 0 to highest
-proc trim::write_reference_deck {path vdd highest} {
+proc trim::write_reference_deck {path vdd highest probes} {
     variable period
     variable enable
     variable wait
@@ -183,7 +230,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rxclk) v(rxd) v(vdd)
-[probe_lines]"
+[probe_lines $probes]"
     for {set code 0} {$code <= $highest} {incr code} {
         puts $channel "
 * per-code run at code $code
@@ -195,6 +242,145 @@ wrdata reference_$code.dat v(rxclk) v(rxd) v(vdd)"
     }
     puts $channel ".endc\n.end"
     close $channel
+}
+
+# Receiver offset run: the link setup with the receiver's pins cut from the lines and
+# driven from the bench. Only sources change, so the devices draw as in the other sessions.
+namespace eval trim {
+    variable triangle_start 4e-6
+    variable triangle_ramp 5e-6
+    variable ramp_start 15e-6
+    variable ramp_time 20e-6
+    variable ramp_span 0.06
+    variable offset_stop 35.5e-6
+}
+
+# Return the link setup with the receiver on the bench nets clkm and datm
+proc trim::offset_setup {} {
+    set channel [open [file join $::root benches link_setup.inc]]
+    set text [read $channel]
+    close $channel
+    set count [regsub -line {^(XRX \S+ \S+ \S+ \S+ \S+ \S+ \S+ \S+) clkr datr } $text {\1 clkm datm } text]
+    if {$count != 1} {
+        error "the link setup has no receiver on clkr and datr"
+    }
+    return $text
+}
+
+# Write the offset session: a triangle on the clock pin, then a 2 MHz clock with a slow
+# ramp on the data pin, both about V_TH at code 5
+proc trim::write_offset_deck {path vdd probes} {
+    variable enable
+    variable triangle_start
+    variable triangle_ramp
+    variable ramp_start
+    variable ramp_time
+    variable ramp_span
+    variable offset_stop
+    set edge 2e-9
+    set vth 0.075
+    set low [expr {$vth - 0.04}]
+    set high [expr {$vth + 0.04}]
+    set peak [expr {$triangle_start + $triangle_ramp}]
+    set valley [expr {$peak + $triangle_ramp}]
+    set cycles [expr {int(($offset_stop - $ramp_start) / 500e-9)}]
+    set clock {}
+    for {set i 0} {$i < $cycles} {incr i} { lappend clock 1 0 }
+    set ramp_end [expr {$ramp_start + $ramp_time}]
+
+    set channel [open $path w]
+    puts $channel [deck_head "SORLI receiver offsets" $vdd [offset_setup]]
+    puts $channel "* plain sources, code 5, TXD low
+VENO off_en 0 PWL(0 0 [format %.6g $enable] 0 [format %.6g [expr {$enable + $edge}]] $vdd)
+RENO off_en en 1k
+VTXDO off_txd 0 0
+RTXDO off_txd txd 1k
+VC0O off_c0 0 $vdd
+VC2O off_c2 0 $vdd
+RC0O off_c0 c0 10k
+RC1O 0 c1 10k
+RC2O off_c2 c2 10k
+
+* clock pin: the triangle, then 0 to 150 mV at 2 MHz in series with it
+VTRI clock_sum clock_bits PWL(0 0 [format %.6g $triangle_start] 0 [format %.6g [expr {$triangle_start + $edge}]] $low
++ [format %.6g $peak] $high [format %.6g $valley] $low [format %.6g [expr {$valley + $edge}]] 0)
+[pattern::pwl VCLKO clock_bits $ramp_start 250e-9 $clock 0.15]
+RCLKM clock_sum clkm 1k
+CCLKM clkm 0 2p
+
+* data pin: a slow ramp through V_TH while the clock runs
+VDATO data_src 0 PWL(0 0 [format %.6g $valley] 0 [format %.6g [expr {$valley + $edge}]] [expr {$vth - $ramp_span / 2}]
++ [format %.6g $ramp_start] [expr {$vth - $ramp_span / 2}] [format %.6g $ramp_end] [expr {$vth + $ramp_span / 2}])
+RDATM data_src datm 1k
+CDATM datm 0 2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clkm) v(datm) v(xrx.vth) v(rxclk) v(rxd) v(vdd)
+tran 2n [format %.6g $offset_stop] 0 5n
+wrdata offset.dat v(clkm) v(datm) v(xrx.vth) v(rxclk) v(rxd) v(vdd)
+[probe_lines $probes]
+.endc
+.end"
+    close $channel
+}
+
+# Read an offset record under short names
+proc trim::read_offset_wave {path} {
+    set wave [score::read_wave $path {v(clkm) v(datm) v(xrx.vth) v(rxclk) v(rxd) v(vdd)}]
+    foreach {name long} {clkm v(clkm) datm v(datm) vth v(xrx.vth) rxclk v(rxclk) rxd v(rxd) vdd v(vdd)} {
+        dict set wave $name [dict get $wave $long]
+    }
+    return $wave
+}
+
+# Return the clock comparator's offset in mV: the middle of its rising and falling trip
+# points on the triangle, each taken as the clock pin against V_TH
+proc trim::clock_offset {wave start stop} {
+    set times [dict get $wave time]
+    set threshold [expr {[lindex [dict get $wave vdd] 0] / 2.0}]
+    set clock [dict get $wave rxclk]
+    set trips {}
+    foreach values [list $clock [lmap value $clock {expr {-$value}}]] level [list $threshold [expr {-$threshold}]] {
+        set inside {}
+        foreach time [score::rising_edges $times $values $level] {
+            if {$time >= $start && $time <= $stop} { lappend inside $time }
+        }
+        if {[llength $inside] != 1} {
+            error "the received clock crossed [llength $inside] times one way on the triangle, not once"
+        }
+        set time [lindex $inside 0]
+        lappend trips [expr {[score::value_at $times [dict get $wave clkm] $time] - [score::value_at $times [dict get $wave vth] $time]}]
+    }
+    return [expr {1000.0 * ([lindex $trips 0] + [lindex $trips 1]) / 2.0}]
+}
+
+# Return the data latch's offset in mV: the middle between the last decision of 0 and the
+# decision of 1 after it, each taken as the data pin against V_TH at the clock edge
+proc trim::latch_offset {wave start} {
+    set times [dict get $wave time]
+    set threshold [expr {[lindex [dict get $wave vdd] 0] / 2.0}]
+    set inputs {}
+    set decisions {}
+    foreach edge [score::rising_edges $times [dict get $wave rxclk] $threshold] {
+        if {$edge < $start || $edge + 100e-9 > [lindex $times end]} continue
+        lappend inputs [expr {[score::value_at $times [dict get $wave datm] $edge] - [score::value_at $times [dict get $wave vth] $edge]}]
+        lappend decisions [expr {[score::value_at $times [dict get $wave rxd] [expr {$edge + 100e-9}]] >= $threshold}]
+    }
+    set last_low [lindex [lsearch -all -exact $decisions 0] end]
+    if {$last_low eq "" || $last_low == [llength $decisions] - 1} {
+        error "the data latch never decided 1 after a 0 on the ramp"
+    }
+    set below [lindex $inputs $last_low]
+    set above [lindex $inputs [expr {$last_low + 1}]]
+    return [expr {1000.0 * ($below + $above) / 2.0}]
+}
+
+# Return the larger magnitude of two offsets
+proc trim::largest {first second} {
+    return [expr {max(abs($first), abs($second))}]
 }
 
 # Run a deck in ngspice from its own folder and return its log, failing on any error
@@ -254,9 +440,10 @@ proc trim::main {mode} {
     exec iverilog -g2012 -Psorli_trim.CLK_PERIOD_NS=$ns -o $vvp [file join $::root rtl sorli_trim.sv]
 
     # run the engine against the link
-    foreach old [glob -nocomplain -directory $dir reference_*.dat engine.dat] { file delete $old }
+    foreach old [glob -nocomplain -directory $dir reference_*.dat engine.dat offset.dat] { file delete $old }
+    set probes [probes $::env(SIGNOFF_NETLIST)]
     set engine_deck [file join $dir engine.sp]
-    write_engine_deck $engine_deck $vvp $vdd
+    write_engine_deck $engine_deck $vvp $vdd $probes
     puts "trim: running the engine"
     set engine_log [run_ngspice $engine_deck [file join $dir engine.log]]
     lassign [engine_result [file join $dir engine.dat]] fuse fail
@@ -276,12 +463,30 @@ proc trim::main {mode} {
     # run the per-code references up to the engine's choice, with the same mismatch draw
     set highest [expr {$fail ? 7 : $fuse - 1}]
     set reference_deck [file join $dir reference.sp]
-    write_reference_deck $reference_deck $vdd $highest
+    write_reference_deck $reference_deck $vdd $highest $probes
     puts "trim: running the per-code runs from code 0 to $highest"
     set reference_log [run_ngspice $reference_deck [file join $dir reference.log]]
-    if {[read_probes $engine_log] ne [read_probes $reference_log]} {
+    if {[read_probes $engine_log $probes] ne [read_probes $reference_log $probes]} {
         error "the engine and per-code sessions drew different mismatch"
     }
+
+    # measure this sample's receiver offsets in a session of their own
+    variable triangle_start
+    variable triangle_ramp
+    variable ramp_start
+    set offset_deck [file join $dir offset.sp]
+    write_offset_deck $offset_deck $vdd $probes
+    puts "trim: measuring the receiver offsets"
+    set offset_log [run_ngspice $offset_deck [file join $dir offset.log]]
+    if {[read_probes $engine_log $probes] ne [read_probes $offset_log $probes]} {
+        error "the engine and offset sessions drew different mismatch"
+    }
+    set wave [read_offset_wave [file join $dir offset.dat]]
+    set clock [clock_offset $wave $triangle_start [expr {$triangle_start + 2 * $triangle_ramp}]]
+    set latch [latch_offset $wave $ramp_start]
+    puts "clock_offset_mv = [format %.2f $clock]"
+    puts "latch_offset_mv = [format %.2f $latch]"
+    puts "receiver_offset_mv = [format %.2f [largest $clock $latch]]"
 
     # score the references
     set verdicts {}

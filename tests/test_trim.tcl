@@ -70,7 +70,89 @@ check "first bit wrong fails" {[trim::reference_passes $path] == 0}
 check "missing per-code record fails" {[catch {trim::reference_passes [file join $work none.dat]}]}
 
 # Read the mismatch that a session printed
-set log "junk\n@n.xrx.xcmp.xm1.nsg13_lv_pmos\[delvto\] = -3.5e-04\n@n.xrx.xcmp.xm2.nsg13_lv_pmos\[delvto\] = 7.8e-04\n@n.xrx.xlat.xinp.nsg13_lv_pmos\[delvto\] = 1.0e-03\n@n.xrx.xlat.xinn.nsg13_lv_pmos\[delvto\] = 0\n@n.xtx.xota.xm1.nsg13_lv_pmos\[delvto\] = 2e-4\n@n.xtx.xota.xm2.nsg13_lv_pmos\[delvto\] = -2e-4\n"
-check "probes read in order" {[trim::read_probes $log] eq {-3.5e-04 7.8e-04 1.0e-03 0 2e-4 -2e-4}}
-check "a missing probe fails" {[catch {trim::read_probes [string map {xinn xinx} $log]}]}
-check "a probe on another device does not count" {[catch {trim::read_probes [string map {xrx.xlat.xinp xrxaxlat.xinp} $log]}]}
+set probes [list {@n.xrx.xcmp.xm1.nsg13_lv_pmos[delvto]} {@n.xrx.xlat.xinn.nsg13_lv_pmos[delvto]} {@n.xtx.xota.xm4.nsg13_lv_nmos[delvto]}]
+set log "junk\n@n.xrx.xcmp.xm1.nsg13_lv_pmos\[delvto\] = -3.5e-04\n@n.xtx.xota.xm4.nsg13_lv_nmos\[delvto\] = 2e-4\n@n.xrx.xlat.xinn.nsg13_lv_pmos\[delvto\] = 0\n"
+check "probes read in order" {[trim::read_probes $log $probes] eq {-3.5e-04 0 2e-4}}
+check "a missing probe fails" {[catch {trim::read_probes [string map {xinn xinx} $log] $probes}]}
+check "a probe on another device does not count" {[catch {trim::read_probes [string map {xrx.xlat.xinn xrxaxlat.xinn} $log] $probes}]}
+
+# Find the probed devices in a netlist, schematic and extracted alike
+set netlist [file join $work probes.spice]
+set channel [open $netlist w]
+puts $channel "* cells
+.subckt sorli_ota INP INN OUT VBP VDD VSS
+XMT TAIL VBP VDD VDD sg13_lv_pmos w=5u l=2u ng=5
+XM4 OUT MIR VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+.ends
+.SUBCKT sorli_clkcmp INP INN OUT VBP VBN EN VDD VSS
+X0 a_1# INP TAIL VDD
++ sg13_lv_pmos w=2u l=1u
+C1 INP VSS 1f
+X7 OUT a_2# VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ENDS
+.subckt sorli_latch INP INN CLK EN Q VDD VSS
+XR1 INP GATEP VSS rppd w=0.5u l=19u
+XQ Q HOLDB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+.ends"
+close $channel
+check "probes found by netlist" {[trim::probes $netlist] eq [list {@n.xtx.xota.xmt.nsg13_lv_pmos[delvto]} {@n.xtx.xota.xm4.nsg13_lv_nmos[delvto]} {@n.xrx.xcmp.x0.nsg13_lv_pmos[delvto]} {@n.xrx.xcmp.x7.nsg13_lv_nmos[delvto]} {@n.xrx.xlat.xq.nsg13_lv_pmos[delvto]}]}
+check "a cell without MOS fails" {[catch {trim::probes [file join $::root tests cases short_line.dat]}]}
+check "a missing netlist fails" {[catch {trim::probes [file join $work none.spice]}]}
+
+# Offset records: a triangle on the clock pin in 0.8 mV steps, then a ramp on the data pin
+proc offset_rows {up down latch_trip} {
+    set rows {}
+    set vth 0.075
+    for {set step 0} {$step <= 100} {incr step} {
+        set time [expr {$step * 1e-7}]
+        set clkm [expr {$time <= 5e-6 ? 0.055 + 0.008 * $time * 1e6 : 0.095 - 0.008 * ($time * 1e6 - 5)}]
+        lappend rows [list $time $clkm 0 $vth 0 0 1.2]
+    }
+    set rxd 0
+    for {set i 0} {$i < 20} {incr i} {
+        set edge [expr {11e-6 + $i * 500e-9}]
+        set datm [expr {0.065 + 0.001 * $i}]
+        set next [expr {$datm - $vth >= $latch_trip ? 1.2 : 0}]
+        lappend rows [list [expr {$edge - 1e-9}] 0 $datm $vth 0 $rxd 1.2] [list [expr {$edge + 1e-9}] 0.15 $datm $vth 1.2 $rxd 1.2] \
+            [list [expr {$edge + 10e-9}] 0.15 $datm $vth 1.2 $next 1.2] [list [expr {$edge + 250e-9}] 0 $datm $vth 0 $next 1.2]
+        set rxd $next
+    }
+    lappend rows [list 21.5e-6 0 0.085 $vth 0 $rxd 1.2]
+
+    # Put the clock's edges where the triangle crosses the trip levels
+    set result {}
+    foreach row $rows {
+        lassign $row time clkm
+        if {$time < 11e-6} {
+            set rising [expr {$time <= 5e-6}]
+            set high [expr {$rising ? $clkm - $vth >= $up : $clkm - $vth > $down}]
+            lset row 4 [expr {$high ? 1.2 : 0}]
+        }
+        lappend result $row
+    }
+    return $result
+}
+proc clock_case {up down} {
+    set path [file join $::work offset.dat]
+    write_record $path {v(clkm) v(datm) v(xrx.vth) v(rxclk) v(rxd) v(vdd)} [offset_rows $up $down 0.003]
+    return [trim::clock_offset [trim::read_offset_wave $path] 0 10.5e-6]
+}
+proc latch_case {trip} {
+    set path [file join $::work offset.dat]
+    write_record $path {v(clkm) v(datm) v(xrx.vth) v(rxclk) v(rxd) v(vdd)} [offset_rows 0.005 -0.005 $trip]
+    return [trim::latch_offset [trim::read_offset_wave $path] 10.5e-6]
+}
+
+# Check each offset with its sign, within the record's 1 mV steps
+check "clock offset centred" {abs([clock_case 0.005 -0.005]) < 1.0}
+check "clock offset +6 mV" {abs([clock_case 0.011 0.001] - 6.0) < 1.0}
+check "clock offset -6 mV" {abs([clock_case -0.001 -0.011] + 6.0) < 1.0}
+check "latch offset +3 mV" {abs([latch_case 0.003] - 3.0) < 1.0}
+check "latch offset -6 mV" {abs([latch_case -0.006] + 6.0) < 1.0}
+check "latch that never decides 1 fails" {[catch {latch_case 0.05}]}
+check "latch that always decides 1 fails" {[catch {latch_case -0.05}]}
+check "clock that never trips fails" {[catch {clock_case 0.05 0.04}]}
+check "missing offset record fails" {[catch {trim::read_offset_wave [file join $work none.dat]}]}
+check "garbled offset record fails" {[catch {trim::read_offset_wave [file join $::root tests cases garbled.dat]}]}
+check "largest of 2 and -5" {[trim::largest 2 -5] == 5}
+check "largest of -5 and 2" {[trim::largest -5 2] == 5}
