@@ -140,3 +140,22 @@ list.
      - Low
      - Already so: each buffer is a single inverter, so the NAND inputs rest high.
      - link bench errors (RXD held over each bit)
+   * - D2
+     - The specification asks the trim to hold on the mismatch sample with the largest receiver
+       offset, but the trim bench printed only six devices' threshold shifts, so nobody could
+       tell which of the ten samples that is.
+     - Medium
+     - Each trim sample runs a third ngspice session on the same devices, and so the same draw,
+       with the receiver's pins driven from the bench. A triangle on the clock pin gives the
+       comparator's two trip points, and a slow ramp on the data pin under a 2 MHz clock gives
+       the latch's threshold. The bench prints both offsets and the larger of the two, and the
+       README names the sample with the largest.
+     - trim bench clock_offset_mv, latch_offset_mv and receiver_offset_mv; known-answer cases in
+       tests/test_trim.tcl
+   * - D3
+     - This table said that its cases were worked by hand, which says nothing of what was run.
+       Two scripts opened with usage blocks instead of a title.
+     - Low
+     - The table's opening says that the cases were worked from the plan's figures and that no
+       simulation was run. The scripts begin with a title, and their use is in the README.
+     - this table; the first lines of scripts/score_link.tcl and scripts/trim_bench.tcl

@@ -116,24 +116,26 @@ proc trim::probes {netlist} {
     return $probes
 }
 
-# Return the deck lines shared by both sessions: models, cells, link and bench clock
-proc trim::deck_head {title vdd {setup ""}} {
+# Return the deck lines shared by every session: models, cells, link and bench clock
+proc trim::deck_head {title vdd} {
     variable period
     set edge 2e-9
     set high [format %.6g [expr {$period / 2.0 - $edge}]]
     set delay [format %.6g [expr {$period / 2.0 - $edge / 2.0}]]
-    if {$setup eq ""} {
-        set setup ".include [file join $::root benches link_setup.inc]"
-    }
+    return "[deck_models $title [file join $::root benches link_setup.inc]]
+* bench clock, falling at every bit start
+VCLK clk_src 0 PULSE(0 $vdd $delay $edge $edge $high $period)
+RTXCLK clk_src txclk 1k
+"
+}
+
+# Return the models, cells and link setup
+proc trim::deck_models {title setup} {
     return "* $title
 .include $::env(SIGNOFF_HEADER)
 .include $::env(SIGNOFF_NETLIST)
 .option method=gear reltol=1e-4
-$setup
-
-* bench clock, falling at every bit start
-VCLK clk_src 0 PULSE(0 $vdd $delay $edge $edge $high $period)
-RTXCLK clk_src txclk 1k
+.include $setup
 "
 }
 
@@ -247,16 +249,17 @@ wrdata reference_$code.dat v(rxclk) v(rxd) v(vdd)"
 # Receiver offset run: the link setup with the receiver's pins cut from the lines and
 # driven from the bench. Only sources change, so the devices draw as in the other sessions.
 namespace eval trim {
-    variable triangle_start 4e-6
-    variable triangle_ramp 5e-6
-    variable ramp_start 15e-6
-    variable ramp_time 20e-6
+    variable triangle_start 2.5e-6
+    variable triangle_ramp 3e-6
+    variable ramp_start 9e-6
+    variable ramp_time 12e-6
     variable ramp_span 0.06
-    variable offset_stop 35.5e-6
+    variable clock_period 250e-9
+    variable offset_stop 21.2e-6
 }
 
-# Return the link setup with the receiver on the bench nets clkm and datm
-proc trim::offset_setup {} {
+# Write the link setup with the receiver on the bench nets clkm and datm
+proc trim::write_offset_setup {path} {
     set channel [open [file join $::root benches link_setup.inc]]
     set text [read $channel]
     close $channel
@@ -264,10 +267,12 @@ proc trim::offset_setup {} {
     if {$count != 1} {
         error "the link setup has no receiver on clkr and datr"
     }
-    return $text
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }
 
-# Write the offset session: a triangle on the clock pin, then a 2 MHz clock with a slow
+# Write the offset session: a triangle on the clock pin, then a 4 MHz clock with a slow
 # ramp on the data pin, both about V_TH at code 5
 proc trim::write_offset_deck {path vdd probes} {
     variable enable
@@ -283,14 +288,19 @@ proc trim::write_offset_deck {path vdd probes} {
     set high [expr {$vth + 0.04}]
     set peak [expr {$triangle_start + $triangle_ramp}]
     set valley [expr {$peak + $triangle_ramp}]
-    set cycles [expr {int(($offset_stop - $ramp_start) / 500e-9)}]
+    variable clock_period
+    set cycles [expr {int(($offset_stop - $ramp_start) / $clock_period)}]
     set clock {}
     for {set i 0} {$i < $cycles} {incr i} { lappend clock 1 0 }
     set ramp_end [expr {$ramp_start + $ramp_time}]
 
+    set setup [file join [file dirname $path] offset_setup.inc]
+    write_offset_setup $setup
     set channel [open $path w]
-    puts $channel [deck_head "SORLI receiver offsets" $vdd [offset_setup]]
-    puts $channel "* plain sources, code 5, TXD low
+    puts $channel [deck_models "SORLI receiver offsets" $setup]
+    puts $channel "* plain sources, code 5, TXCLK and TXD low to keep the lines still
+VTXCLKO off_txclk 0 0
+RTXCLKO off_txclk txclk 1k
 VENO off_en 0 PWL(0 0 [format %.6g $enable] 0 [format %.6g [expr {$enable + $edge}]] $vdd)
 RENO off_en en 1k
 VTXDO off_txd 0 0
@@ -301,10 +311,10 @@ RC0O off_c0 c0 10k
 RC1O 0 c1 10k
 RC2O off_c2 c2 10k
 
-* clock pin: the triangle, then 0 to 150 mV at 2 MHz in series with it
+* clock pin: the triangle, then 0 to 150 mV at 4 MHz in series with it
 VTRI clock_sum clock_bits PWL(0 0 [format %.6g $triangle_start] 0 [format %.6g [expr {$triangle_start + $edge}]] $low
 + [format %.6g $peak] $high [format %.6g $valley] $low [format %.6g [expr {$valley + $edge}]] 0)
-[pattern::pwl VCLKO clock_bits $ramp_start 250e-9 $clock 0.15]
+[pattern::pwl VCLKO clock_bits $ramp_start [expr {$clock_period / 2}] $clock 0.15]
 RCLKM clock_sum clkm 1k
 CCLKM clkm 0 2p
 
