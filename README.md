@@ -102,11 +102,22 @@ the pending list, signoff/pending.
 |---|---|
 | cells/ | one SPICE subcircuit per block |
 | benches/ | ngspice testbenches and the generated link stimulus |
+| layout/ | one Magic script per drawn block |
 | rtl/ | the trim engine |
-| scripts/ | link scoring, stimulus writer and the trim bench |
+| scripts/ | link scoring, stimulus writer, trim bench, rule measurements and layout pictures |
 | tests/ | tests of the scripts, with their inputs in tests/cases/ |
-| doc/ | the design review table and the design notes |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design review table, the design notes, the crossing runs and the layout pictures |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+
+### Scripts
+
+| Command | What it does |
+|---|---|
+| `tclsh scripts/score_link.tcl WAVE PATTERN` | scores a link record against its stimulus file and prints errors, lead_errors and wake_us. WAVE is an ngspice wrdata file (wr_singlescale, wr_vecnames) with the columns time, v(rxclk), v(rxd) and v(vdd), and PATTERN is benches/link_pattern.inc or benches/link8_pattern.inc. |
+| `tclsh scripts/trim_bench.tcl [energy]` | the trim bench, run by signoff as a command bench with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. Per mismatch sample it runs the trim engine in d_cosim against the whole link, the per-code runs from code 0 up to the engine's choice, and the receiver offset run, each in its own ngspice session, and fails when the sessions drew different mismatch. It prints code_error, clock_offset_mv, latch_offset_mv and receiver_offset_mv. With energy it runs the link at the trimmed code instead and prints energy_pj. |
+| `tclsh scripts/make_patterns.tcl DIR` | writes the link stimulus files into DIR |
+| `$PYTHON_EXE scripts/measure_rules.py GDS ...` | measures LU.b and the wide-metal spacing on each layout and prints lu_b_violations and wide_space_violations |
+| `$PYTHON_EXE scripts/layout_picture.py GDS PNG` | draws a layout picture with the PDK's layer colours |
 
 ## CPU time per bench
 
