@@ -3,7 +3,7 @@
 * VBN is not connected inside. It is kept so that both receiver comparators share the bias port list.
 
 * tail
-XMT TAIL VBP VDD VDD sg13_lv_pmos w=7u l=2u ng=7          ; seven bias units, 0.7 uA
+XMT TAIL VBP VDD VDD sg13_lv_pmos w=14u l=2u ng=14        ; fourteen bias units, 1.4 uA, for the delay with wiring
 
 * input pair
 * Bulks go to VDD so that the back bias raises |Vth| and keeps the pair saturated with the inputs at ground.

@@ -1,15 +1,17 @@
 # SORLI clock comparator layout
 
-# Every device has its gate contact below and its source and drain columns above. A row has a
-# channel of Metal3 tracks under it for the gates and one over it for the columns, reached by
-# Metal2 stubs, and Metal2 spines at both sides join the tracks of each net.
+# Devices stand in rows between channels of Metal3 tracks. A row reaches the channel below and
+# the one above through Metal1 and Metal2 stubs, gates on one side and source and drain columns
+# on the other, and a flipped row turns both over. Metal4 spines join each net's tracks.
 
 set pitch 0.6
 set spacing 0.6
 set devices [dict create]
 set pads {}
+set channels {}
 set tracks [dict create]
 set ties {}
+set well {}
 
 drc off
 snap internal
@@ -24,9 +26,9 @@ proc cut {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-proc label_at {net layer x y {port 1}} {
+proc label_at {net x y port} {
     box ${x}um ${y}um ${x}um ${y}um
-    label $net c $layer
+    label $net c metal4
     if {$port} {
         select area label
         port make
@@ -52,72 +54,78 @@ proc generate {kind w l nf} {
         select area polycont
         set gate [select bbox]
         load sorli_clkcmp
-        set gate_mid [expr {([lindex $gate 1] + [lindex $gate 3]) / 2.0}]
-        dict set devices $key [list $name [lindex $gate 1] $gate_mid [lindex $columns 3]]
+        set middle [expr {([lindex $gate 1] + [lindex $gate 3]) / 2.0}]
+        dict set devices $key [list $name [lindex $gate 1] $middle [lindex $columns 3]]
     }
     return [dict get $devices $key]
 }
 
-# Place a row left to right with the gate contacts level at ybase
-proc row {ybase entries} {
+# Run Metal1 from a contact out to end, put a Via1 just inside end and queue it for its channel
+proc stub {net x end contact channel} {
+    global pads
+    set via [expr {($end < $contact) ? $end + 0.15 : $end - 0.15}]
+    rect metal1 [expr {$x - 0.13}] [expr {min($end, $contact)}] [expr {$x + 0.13}] [expr {max($end, $contact)}]
+    cut via1 $x $via
+    lappend pads [list $net $x $via $channel]
+}
+
+# Place a row from x0, upright (sense 1) or flipped (sense -1), over the via line ybelow
+proc row {x0 sense entries ybelow below above} {
     global spacing
-    set x 0.0
-    set top -1e9
+    set x $x0
     set placed {}
+    set reach 1e9
     foreach entry $entries {
         lassign $entry kind w l nf columns gates
-        lassign [generate $kind $w $l $nf] name bottom gate_mid column_top
+        lassign [generate $kind $w $l $nf] name bottom middle top
+        set reach [expr {min($reach, $bottom - $top)}]
         set step [expr {$l + 0.38}]
         set half [expr {$nf * $step / 2.0 + 0.15}]
-        set xc [expr {$x + $half}]
-        set y0 [expr {$ybase - $bottom}]
-        getcell $name child 0 0 parent ${xc}um ${y0}um
-        lappend placed [list $xc $step $nf [expr {$y0 + $gate_mid}] [expr {$y0 + $column_top}] $columns $gates]
-        set top [expr {max($top, $y0 + $column_top)}]
-        set x [expr {$xc + $half + $spacing}]
+        lappend placed [list $name [expr {$x + $half}] $step $nf $bottom $middle $top $columns $gates]
+        set x [expr {$x + 2 * $half + $spacing}]
     }
-    return [list $placed $top [expr {$x - $spacing}]]
-}
 
-# Run Metal1 from every gate contact down, and from every column up, to a Via1
-proc stubs {placed ygate ycolumn} {
-    global pads
+    # Level the gate contacts, and for a flipped row keep the lowest column clear of the channel
+    if {$sense > 0} {
+        set gate_level [expr {$ybelow + 0.3}]
+    } else {
+        set gate_level [expr {$ybelow + 0.45 - $reach}]
+    }
+    set far [expr {-$sense * 1e9}]
     foreach device $placed {
-        lassign $device xc step nf gate_y column_top columns gates
+        lassign $device name xc step nf bottom middle top columns gates
+        set y0 [expr {$gate_level - $sense * $bottom}]
+        set orient [expr {$sense > 0 ? "0" : "v"}]
+        getcell $name $orient child 0 0 parent ${xc}um ${y0}um
+        set edge [expr {$y0 + $sense * $top}]
+        set far [expr {$sense > 0 ? max($far, $edge) : min($far, $edge)}]
+    }
+    if {$sense > 0} {
+        set ygate [expr {$ybelow - 0.15}]
+        set ycolumn [expr {$far + 0.6}]
+        set yabove $ycolumn
+    } else {
+        set ycolumn [expr {$ybelow - 0.15}]
+        set ygate [expr {$gate_level + 0.45}]
+        set yabove $ygate
+    }
+
+    # Stub every gate to the gate side and every column to the other
+    set gate_channel [expr {$sense > 0 ? $below : $above}]
+    set column_channel [expr {$sense > 0 ? $above : $below}]
+    foreach device $placed {
+        lassign $device name xc step nf bottom middle top columns gates
+        set y0 [expr {$gate_level - $sense * $bottom}]
         for {set i 0} {$i < $nf} {incr i} {
-            set x [expr {$xc + ($i - ($nf - 1) / 2.0) * $step}]
-            rect metal1 [expr {$x - 0.13}] [expr {$ygate - 0.15}] [expr {$x + 0.13}] $gate_y
-            cut via1 $x $ygate
-            lappend pads [list [lindex $gates $i] $x $ygate -1]
+            set xg [expr {$xc + ($i - ($nf - 1) / 2.0) * $step}]
+            stub [lindex $gates $i] $xg $ygate [expr {$y0 + $sense * $middle}] $gate_channel
         }
         for {set k 0} {$k <= $nf} {incr k} {
-            set x [expr {$xc + ($k - $nf / 2.0) * $step}]
-            rect metal1 [expr {$x - 0.13}] [expr {$column_top - 0.05}] [expr {$x + 0.13}] [expr {$ycolumn + 0.15}]
-            cut via1 $x $ycolumn
-            lappend pads [list [lindex $columns $k] $x $ycolumn 1]
+            set xs [expr {$xc + ($k - $nf / 2.0) * $step}]
+            stub [lindex $columns $k] $xs $ycolumn [expr {$y0 + $sense * ($top - 0.05)}] $column_channel
         }
     }
-}
-
-# Give each net of a channel a track from y upward and bring its waiting pads down or up to it
-proc channel {y nets side} {
-    global pads pitch tracks
-    set rest {}
-    foreach pad $pads {
-        lassign $pad net x ypad sense
-        set index [lsearch $nets $net]
-        if {$index < 0 || $sense != $side} {
-            lappend rest $pad
-            continue
-        }
-        set ytrack [expr {$y + $index * $pitch}]
-        rect metal2 [expr {$x - 0.1}] [expr {min($ypad, $ytrack) - 0.15}] \
-            [expr {$x + 0.1}] [expr {max($ypad, $ytrack) + 0.15}]
-        cut via2 $x $ytrack
-        dict lappend tracks "$net $ytrack" $x
-    }
-    set pads $rest
-    return [expr {$y + [llength $nets] * $pitch}]
+    return [list [expr {$x - $spacing}] $yabove]
 }
 
 # NMOS loads as a quad, each matched pair on a diagonal, with dummies
@@ -127,109 +135,172 @@ set m4 {nmos 0.5 1 1 {RIGHT VSS} {RIGHT}}
 set m5 {nmos 0.575 1 1 {LEFT VSS} {RIGHT}}
 set m6 {nmos 0.575 1 1 {RIGHT VSS} {LEFT}}
 
-# second-stage and output NMOS
+# second-stage and output devices
 set m8 {nmos 0.25 1 1 {MIRROR VSS} {LEFT}}
 set m9 {nmos 0.5 1 1 {OUTB VSS} {RIGHT}}
 set mon {nmos 0.5 0.13 1 {OUT VSS} {OUTB}}
-
-# input pair units, XM1 as A and XM2 as B, and their dummies
-set dp {pmos 2 1 1 {VDD VDD} {VDD}}
-set ma {pmos 2 1 1 {LEFT TAIL} {INP}}
-set mb {pmos 2 1 1 {RIGHT TAIL} {INN}}
-
-# tail, mirror, sleep pull-up and output PMOS
-set mt {pmos 1 2 7 {TAIL VDD TAIL VDD TAIL VDD TAIL VDD} {VBP VBP VBP VBP VBP VBP VBP}}
 set m10 {pmos 0.5 0.5 1 {MIRROR VDD} {MIRROR}}
 set m11 {pmos 1 0.5 1 {OUTB VDD} {MIRROR}}
 set ms {pmos 0.5 0.13 1 {OUTB VDD} {EN}}
 set mop {pmos 1 0.13 1 {OUT VDD} {OUTB}}
 
-# rows from the bottom: gate tracks, devices, column tracks
-set rows [list \
-    [list {VSS RIGHT} [list $dn $m5 $m4 $dn] {VSS LEFT RIGHT}] \
-    [list {VSS LEFT RIGHT OUTB} [list $dn $m3 $m6 $dn $m8 $m9 $mon] {VSS LEFT RIGHT MIRROR OUTB OUT}] \
-    [list {VDD INP INN MIRROR} [list $dp $ma $mb $mb $ma $dp $m10 $m11] {VDD TAIL LEFT RIGHT MIRROR OUTB}] \
-    [list {VDD INP INN EN OUTB} [list $dp $mb $ma $ma $mb $dp $ms $mop] {VDD TAIL LEFT RIGHT OUTB OUT}] \
-    [list {VBP} [list $mt] {VDD TAIL}]]
+# input pair, XM1 as A and XM2 as B, one ABBA diffusion in each row between dummies
+set dp {pmos 2 1 1 {VDD VDD} {VDD}}
+set abba {pmos 2 1 4 {LEFT TAIL RIGHT TAIL LEFT} {INP INN INN INP}}
 
-# Stack the rows, with a substrate tie below each half and well ties around the PMOS rows
+# tail in four rows, each pair sharing its columns
+set tail4 {pmos 1 2 4 {TAIL VDD TAIL VDD TAIL} {VBP VBP VBP VBP}}
+set tail3 {pmos 1 2 3 {TAIL VDD TAIL VDD} {VBP VBP VBP}}
+
+# Stack from the bottom. Rows that face one another share a channel, with their columns
+# lined up on the same nets. LEFT, RIGHT, MIRROR and OUTB are kept short and apart, because
+# every femtofarad on them slows the decision.
+set stack [list \
+    {tie VSS} \
+    {channel {RIGHT VSS}} \
+    [list row 0 1 [list $dn $m5 $m4 $dn]] \
+    {channel {LEFT VSS RIGHT}} \
+    [list row 0 -1 [list $dn $m3 $m6 $dn]] \
+    {channel {LEFT VSS RIGHT OUTB}} \
+    [list row 1.14 1 [list $m8 $m9 $mon]] \
+    {channel {MIRROR VSS OUTB VSS OUT}} \
+    {tie VSS} {well} {tie VDD} \
+    {channel {MIRROR EN OUTB}} \
+    [list row 0.6 1 [list $m10 $m11 $ms $mop]] \
+    {channel {MIRROR VDD OUTB VDD OUT}} \
+    {channel {VDD INP INN}} \
+    [list row 0 1 [list $dp $abba $dp]] \
+    {channel {LEFT TAIL RIGHT VDD}} \
+    [list row 0 -1 [list $dp $abba $dp]] \
+    {channel {VDD INP INN}} \
+    {channel {VBP}} \
+    [list row 0 1 [list $tail4]] \
+    {channel {TAIL VDD}} \
+    [list row 0 -1 [list $tail4]] \
+    {channel {VBP}} \
+    [list row 0 1 [list $tail3]] \
+    {channel {TAIL VDD}} \
+    [list row 0 -1 [list $tail3]] \
+    {channel {VBP}} \
+    {tie VDD} {well}]
+
+# Walk the stack, giving each channel its tracks and placing each row on the channel below
 set width 0.0
-lappend ties {VSS psc psd 0.0}
-set y 1.2
+set y 0.0
 set index 0
-foreach spec $rows {
-    lassign $spec gate_nets entries column_nets
-    if {$index == 2} {
-        lappend ties [list VSS psc psd [expr {$y + 0.2}]]
-        set well_bottom [expr {$y + 1.4}]
-        lappend ties [list VDD nsc nsd [expr {$y + 2.0}]]
-        set y [expr {$y + 3.2}]
+foreach item $stack {
+    switch [lindex $item 0] {
+        tie {
+            lappend ties [list [lindex $item 1] [expr {$y + 0.6}]]
+            set y [expr {$y + 1.2}]
+        }
+        well {
+            lappend well $y
+        }
+        channel {
+            set nets [lindex $item 1]
+            lappend channels [list $y $nets]
+            set y [expr {$y + [llength $nets] * $pitch}]
+        }
+        row {
+            lassign $item kind x0 sense entries
+            set below [expr {[llength $channels] - 1}]
+            lassign [row $x0 $sense $entries $y $below [llength $channels]] xend yabove
+            set width [expr {max($width, $xend)}]
+            set y [expr {$yabove + 0.6}]
+        }
     }
-    set ygate [expr {$y + [llength $gate_nets] * $pitch}]
-    lassign [row [expr {$ygate + 0.3}] $entries] placed column_top xend
-    set width [expr {max($width, $xend)}]
-    set ycolumn [expr {$column_top + 0.45}]
-    stubs $placed $ygate $ycolumn
-    channel $y $gate_nets -1
-    set y [channel [expr {$ycolumn + 0.6}] $column_nets 1]
-    incr index
 }
-lappend ties [list VDD nsc nsd [expr {$y + 0.6}]]
-rect nwell -0.5 $well_bottom [expr {$width + 0.5}] [expr {$y + 1.2}]
+rect nwell -0.5 [lindex $well 0] [expr {$width + 0.5}] [lindex $well 1]
 
-# Assign spines, outer ones first on each side
-set spine [dict create]
+# Drop each queued pad onto its track, and lay shields where a supply is named again
 set index 0
-foreach net {VSS VDD INP INN TAIL RIGHT LEFT} {
-    dict set spine $net [expr {-0.8 - (6 - $index) * $pitch}]
-    incr index
-}
-set index 0
-foreach net {MIRROR OUTB OUT VBP EN} {
-    dict set spine $net [expr {$width + 0.8 + $index * $pitch}]
+foreach channel $channels {
+    lassign $channel ybase nets
+    foreach pad $pads {
+        lassign $pad net x ypad target
+        if {$target != $index} {
+            continue
+        }
+        set ytrack [expr {$ybase + [lsearch $nets $net] * $pitch}]
+        rect metal2 [expr {$x - 0.1}] [expr {min($ypad, $ytrack) - 0.15}] \
+            [expr {$x + 0.1}] [expr {max($ypad, $ytrack) + 0.15}]
+        cut via2 $x $ytrack
+        dict lappend tracks "$net $ytrack" $x
+    }
+    set position 0
+    foreach net $nets {
+        if {[lsearch $nets $net] < $position} {
+            dict lappend tracks "$net [expr {$ybase + $position * $pitch}]" 0.0 $width
+        }
+        incr position
+    }
     incr index
 }
 
-# Draw the tie strips out to their spines
+# Place the inner spines by hand near their pads, and the rest at the sides
+set spine [dict create MIRROR 0.75 LEFT 2.43 RIGHT 5.19 OUTB 6.6]
+set x -0.8
+foreach net {TAIL INN INP VSS VDD} {
+    dict set spine $net $x
+    set x [expr {$x - $pitch}]
+}
+set x [expr {$width + 0.8}]
+foreach net {VBP EN OUT} {
+    dict set spine $net $x
+    set x [expr {$x + $pitch}]
+}
+
+# Draw the tie strips out to their spines and climb to Metal4
 set reach [dict create]
 foreach tie $ties {
-    lassign $tie net contact diffusion y
+    lassign $tie net y
     set xs [dict get $spine $net]
+    set diffusion [expr {$net eq "VSS" ? "psd" : "nsd"}]
+    set contact [expr {$net eq "VSS" ? "psc" : "nsc"}]
     rect $diffusion -0.07 [expr {$y - 0.15}] [expr {$width + 0.07}] [expr {$y + 0.15}]
     rect $contact 0 [expr {$y - 0.08}] $width [expr {$y + 0.08}]
     rect metal1 [expr {min($xs, 0) - 0.15}] [expr {$y - 0.15}] [expr {max($xs, $width) + 0.15}] [expr {$y + 0.15}]
+    rect metal2 [expr {$xs - 0.15}] [expr {$y - 0.3}] [expr {$xs + 0.15}] [expr {$y + 0.3}]
+    rect metal3 [expr {$xs - 0.15}] [expr {$y - 0.3}] [expr {$xs + 0.15}] [expr {$y + 0.3}]
     cut via1 $xs $y
+    cut via2 $xs $y
+    cut via3 $xs $y
     dict lappend reach $net $y
 }
 
-# Run each track out to its spine
+# Run each track to its spine, at least 0.6 um long for the Metal3 area rule
 dict for {key xs} $tracks {
     lassign $key net y
     set xs [dict get $spine $net]
-    set x1 [tcl::mathfunc::min $xs {*}[dict get $tracks $key]]
-    set x2 [tcl::mathfunc::max $xs {*}[dict get $tracks $key]]
-    rect metal3 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
-    cut via2 $xs $y
+    set x1 [expr {[tcl::mathfunc::min $xs {*}[dict get $tracks $key]] - 0.15}]
+    set x2 [expr {[tcl::mathfunc::max $xs {*}[dict get $tracks $key]] + 0.15}]
+    if {$x2 - $x1 < 0.6} {
+        set x1 [expr {$xs - 0.3}]
+        set x2 [expr {$xs + 0.3}]
+    }
+    rect metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    cut via3 $xs $y
     dict lappend reach $net $y
 }
 
 # Draw each spine over all its tracks and label it, as a port unless the net is inner
 dict for {net ys} $reach {
     set xs [dict get $spine $net]
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
-    rect metal2 [expr {$xs - 0.15}] $y1 [expr {$xs + 0.15}] $y2
-    label_at $net metal2 $xs [expr {($y1 + $y2) / 2.0}] [expr {$net ni {LEFT RIGHT TAIL MIRROR OUTB}}]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    rect metal4 [expr {$xs - 0.15}] $y1 [expr {$xs + 0.15}] $y2
+    label_at $net $xs [expr {($y1 + $y2) / 2.0}] [expr {$net ni {LEFT RIGHT TAIL MIRROR OUTB}}]
 }
 
-# Label VBN on a Metal2 shape of its own, since nothing inside uses it
-set xs [expr {$width + 0.8 + 5 * $pitch}]
-rect metal2 [expr {$xs - 0.15}] 1.0 [expr {$xs + 0.15}] 3.0
-label_at VBN metal2 $xs 2.0
+# Label VBN on a Metal4 shape of its own, since nothing inside uses it
+set x [expr {$x + 0.2}]
+rect metal4 [expr {$x - 0.15}] 1.0 [expr {$x + 0.15}] 2.0
+label_at VBN $x 1.5 1
 
 # Write the cell
 select top cell
 file mkdir build/gds
 gds write build/gds/sorli_clkcmp.gds
-puts "sorli_clkcmp: [format %.2f $width] um wide, [format %.2f [expr {$y + 1.2}]] um tall"
+puts "sorli_clkcmp: [format %.2f $width] um wide, [format %.2f $y] um tall"
 quit -noprompt
