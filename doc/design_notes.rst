@@ -61,6 +61,26 @@ Clock comparator
 5. Open: the hysteresis falls at code 0 (2.8 mV at typ, 1.1 mV at fast_hot, 0.4 mV at worst over
    30 samples), and the delay at code 0 reaches 146 ns in the sample whose offset nearly cancels
    the 12.5 mV overdrive.
+6. The first layout joined every net through one channel of Metal3 tracks on each side of a row
+   and Metal2 spines at the cell's sides. Its extracted delay was 54.6 ns at typ against 17.1 ns
+   for the schematic (clkcmp_delay, typ, 1.2 V). LEFT and RIGHT ran side by side in every channel
+   and on their spines (10.3 fF between them), and OUTB lay beside OUT (5.1 fF). Schematic runs
+   with plain capacitors added showed about 1.2 ns per fF between LEFT and RIGHT and 1.3 ns per fF
+   between OUTB and OUT at typ. The layout was restacked so that facing rows share a channel with
+   their columns on the same nets, the input pair is one ABBA diffusion in each of two rows, and
+   Metal4 spines stand over the pads of LEFT, RIGHT, MIRROR and OUTB. Their extracted wiring is
+   now 8.3, 7.1, 2.6 and 6.2 fF, with 0.85 fF between LEFT and RIGHT.
+7. With that wiring the delay was still 27.0 ns at typ and 37.5 ns at slow_cold (clkcmp_delay,
+   extracted). The schematic with the same wire loads as plain capacitors gave 37.0 ns at
+   slow_cold, and the schematic alone gives 22.4 ns there, so the 2.6 ns left for wiring is less
+   than any routing of these nets takes. The tail now has fourteen bias units (1.4 uA): 18.5 ns
+   at typ, 23.9 ns at slow_cold and 16.0 ns at fast_hot (clkcmp_delay, extracted). The supply
+   current with OUT low rises from 1.32 to 2.54 uA at typ in the same bench. The offset sigma is
+   4.39 mV over 30 samples (offset_clk, typ, 1.2 V, extracted comparator with the schematic bias
+   cell).
+8. Magic's generator centres the diffusion on its 5 nm grid, so XM5 and XM6 are drawn 0.58 um
+   wide instead of 0.575 um. LVS accepts this within its 1 % and the extracted netlist simulates
+   0.58 um.
 
 Data latch
 ----------

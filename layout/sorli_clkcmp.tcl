@@ -18,7 +18,7 @@ snap internal
 load sorli_clkcmp -silent
 
 proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
 
@@ -27,7 +27,7 @@ proc cut {layer x y} {
 }
 
 proc label_at {net x y port} {
-    box ${x}um ${y}um ${x}um ${y}um
+    box values ${x}um ${y}um ${x}um ${y}um
     label $net c metal4
     if {$port} {
         select area label
@@ -40,7 +40,7 @@ proc generate {kind w l nf} {
     global devices
     set key "$kind $w $l $nf"
     if {![dict exists $devices $key]} {
-        box 0 0 0 0
+        box values 0 0 0 0
         magic::gencell sg13g2::sg13_lv_$kind scratch w $w l $l nf $nf topc 0 botc 1 \
             viasrc 0 viadrn 0 viagate 0
         set name [instance list celldef scratch]
@@ -70,6 +70,8 @@ proc stub {net x end contact channel} {
 }
 
 # Place a row from x0, upright (sense 1) or flipped (sense -1), over the via line ybelow
+# An upright row has its gate contacts below and its source and drain columns above, and
+# queues their pads for the channel below and the channel above.
 proc row {x0 sense entries ybelow below above} {
     global spacing
     set x $x0
@@ -185,9 +187,9 @@ set stack [list \
     {tie VDD} {well}]
 
 # Walk the stack, giving each channel its tracks and placing each row on the channel below
+puts "sorli_clkcmp: placing rows"
 set width 0.0
 set y 0.0
-set index 0
 foreach item $stack {
     switch [lindex $item 0] {
         tie {
@@ -213,7 +215,8 @@ foreach item $stack {
 }
 rect nwell -0.5 [lindex $well 0] [expr {$width + 0.5}] [lindex $well 1]
 
-# Drop each queued pad onto its track, and lay shields where a supply is named again
+# Drop each queued pad onto its Metal3 track, and lay shields where a supply is named again
+puts "sorli_clkcmp: wiring [llength $channels] channels"
 set index 0
 foreach channel $channels {
     lassign $channel ybase nets
@@ -238,7 +241,7 @@ foreach channel $channels {
     incr index
 }
 
-# Place the inner spines by hand near their pads, and the rest at the sides
+# Place the Metal4 spines of inner nets by hand near their pads, and the rest at the sides
 set spine [dict create MIRROR 0.75 LEFT 2.43 RIGHT 5.19 OUTB 6.6]
 set x -0.8
 foreach net {TAIL INN INP VSS VDD} {
@@ -290,7 +293,7 @@ dict for {net ys} $reach {
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     rect metal4 [expr {$xs - 0.15}] $y1 [expr {$xs + 0.15}] $y2
-    label_at $net $xs [expr {($y1 + $y2) / 2.0}] [expr {$net ni {LEFT RIGHT TAIL MIRROR OUTB}}]
+    label_at $net $xs [expr {$y2 - 0.1}] [expr {$net ni {LEFT RIGHT TAIL MIRROR OUTB}}]
 }
 
 # Label VBN on a Metal4 shape of its own, since nothing inside uses it
