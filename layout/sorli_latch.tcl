@@ -73,72 +73,98 @@ array set kind {
 # Rows run from the top. The input pair, its cancellation copies and both
 # cross-coupled pairs are one-finger devices in ABBA order with shorted dummies.
 set rows {
-    {dpi inp inn inn inp inp inn inn inp dpi}
-    {dpi canp cann cann canp canp cann cann canp dpi}
-    {dpl lps lpr lpr lps dpl tail gp1 gp2 dap dbp}
-    {bsp brp hp1 hp2 kp1 kp2 kp3 op}
-    {dnl lns lnr lnr lns dnl rs rr rmn rmp bsn brn}
-    {gn1 gn2 dan dbn hn1 hn2 kn1 kn2 kn3 on}
+    VDD {dpi canp cann cann canp canp cann cann canp dpi dbp}
+    VDD {dpi inp inn inn inp inp inn inn inp dpi tail}
+    VDD {dpl lps lpr lpr lps dpl bsp brp hp1 hp2 kp1 kp2 kp3 op dap gp1 gp2}
+    VSS {dnl lns lnr lnr lns dnl rs rr rmn rmp brn bsn hn1 hn2 kn1 kn2 kn3 on}
+    VSS {gn1 gn2 dan dbn}
 }
-set pmos_rows 4
+set pair_row 1
 
-set left 26.0
+# Nodes inside a series stack join neighbouring devices on Metal2 above the row.
+set local {GATEMID HOLD1 HOLDB1 HOLDB2}
+
+# Spines run from the far left to the rows in this order, so pairs sit side by side.
+set order {VDD VSS CLK EN Q HOLD HOLDB SB RB CLKA CLKD CLKB GATEN GATEP MIDP MIDN S R}
+
+# A clock coupled to S or R alone moves the decision by more than the input does,
+# so a grounded shield runs beside every track and spine of these nets.
+set shielded {S R MIDP MIDN GATEP GATEN TAIL}
+
+set left 17.8
 set gap 0.5
-set pitch 0.5
+set pitch 0.45
 set spine_x0 6.5
-set spines {}
 
-# Signal tracks and spines alternate with grounded shields, because a clock
-# coupled to S or R alone moves the decision by more than the input does.
-proc track {base i} {
-    global pitch
-    return [expr {$base + 2 * $pitch * $i}]
-}
-
-proc channel {n} {
-    global pitch
-    return [expr {max(0.0, (2 * $n - 1) * $pitch)}]
+# stack tracks at one pitch, or two with a shield where a shielded net is involved
+proc stack {nets} {
+    global pitch shielded
+    set offset 0.0
+    set places {}
+    set shields {}
+    set previous ""
+    foreach net $nets {
+        if {$previous ne ""} {
+            if {$net in $shielded || $previous in $shielded} {
+                lappend shields [expr {$offset + $pitch}]
+                set offset [expr {$offset + 2 * $pitch}]
+            } else {
+                set offset [expr {$offset + $pitch}]
+            }
+        }
+        dict set places $net $offset
+        set previous $net
+    }
+    set span [expr {[llength $nets] ? $offset + $pitch : 0.0}]
+    return [list $places $shields $span]
 }
 
 proc spine {net} {
-    global spines spine_x0
-    if {[lsearch -exact $spines $net] < 0} {lappend spines $net}
-    return [track $spine_x0 [lsearch -exact $spines $net]]
+    global spine_places spine_x0
+    return [expr {$spine_x0 + [dict get $spine_places $net]}]
 }
 
 # place the rows from the bottom, each gate channel below and drain channel above
 set rails {}
 set shields {}
 set ends {}
+set wells {}
 set y 0.0
 set right 0.0
 set index 0
-for {set r [expr {[llength $rows] - 1}]} {$r >= 0} {incr r -1} {
-    set supply [expr {$r < $pmos_rows ? "VDD" : "VSS"}]
-    if {$r == $pmos_rows - 1} {
-        lappend rails $y VSS
+set previous ""
+for {set r [expr {[llength $rows] / 2 - 1}]} {$r >= 0} {incr r -1} {
+    set supply [lindex $rows [expr {2 * $r}]]
+    set row [lindex $rows [expr {2 * $r + 1}]]
+
+    # leave room between an NMOS row and a well
+    if {$previous ne "" && $previous ne $supply} {
+        lappend rails $y $previous
         set y [expr {$y + 2.0}]
-        set well_bottom [expr {$y - 0.6}]
     }
     lappend rails $y $supply
+    set previous $supply
 
     # collect the nets of each channel
     set gate_nets {}
     set drain_nets {}
-    foreach name [lindex $rows $r] {
+    foreach name $row {
         lassign $kind($name) model w l drain gate source
         if {$gate ne $supply && [lsearch $gate_nets $gate] < 0} {lappend gate_nets $gate}
         foreach net [list $drain $source] {
-            if {$net ne $supply && [lsearch $drain_nets $net] < 0} {lappend drain_nets $net}
+            if {$net ni [list $supply {*}$local] && [lsearch $drain_nets $net] < 0} {
+                lappend drain_nets $net
+            }
         }
     }
 
     # place the devices
-    set bottom [expr {$y + 0.9 + [channel [llength $gate_nets]]}]
+    lassign [stack $gate_nets] gate_places gate_shields gate_span
+    set bottom [expr {$y + 0.9 + $gate_span}]
     set x $left
     set height 0.0
     set placed {}
-    foreach name [lindex $rows $r] {
+    foreach name $row {
         lassign $kind($name) model w l drain gate source
         set instance $name[incr index]
         box ${x}um ${bottom}um ${x}um ${bottom}um
@@ -153,7 +179,8 @@ for {set r [expr {[llength $rows] - 1}]} {$r >= 0} {incr r -1} {
     select clear
     set right [expr {max($right, $x)}]
     set top [expr {$bottom + $height}]
-    set next_rail [expr {$top + 1.3 + [channel [llength $drain_nets]]}]
+    lassign [stack $drain_nets] drain_places drain_shields drain_span
+    set next_rail [expr {$top + 1.3 + $drain_span}]
 
     # strap each terminal on Metal2 to its channel track or to a rail
     # Every strap is at least 0.75 um long, to keep the Metal2 minimum area.
@@ -161,14 +188,18 @@ for {set r [expr {[llength $rows] - 1}]} {$r >= 0} {incr r -1} {
         foreach {pin net} [list G $gate D $drain S $source] {
             lassign [where $instance/$pin] px py
             if {$pin eq "G"} {
-                set index_net [lsearch $gate_nets $net]
-                set ty [expr {$index_net < 0 ? $y + 0.28 : [track [expr {$y + 0.9}] $index_net]}]
+                set ty [expr {$net eq $supply ? $y + 0.28 : $y + 0.9 + [dict get $gate_places $net]}]
                 rect metal1 [expr {$px - 0.13}] [expr {$py - 0.5}] [expr {$px + 0.13}] $py
                 via via1 $px [expr {$py - 0.35}]
                 rect metal2 [expr {$px - 0.1}] [expr {min($ty - 0.15, $py - 0.95)}] [expr {$px + 0.1}] [expr {$py - 0.2}]
+            } elseif {$net in $local} {
+                set ty [expr {$top + 0.3}]
+                rect metal1 [expr {$px - 0.13}] $py [expr {$px + 0.13}] [expr {$py + 0.5}]
+                rect metal2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] [expr {$ty + 0.1}]
+                dict lappend ends $net:[format %.3f $ty] $px
+                continue
             } else {
-                set index_net [lsearch $drain_nets $net]
-                set ty [expr {$index_net < 0 ? $next_rail - 0.28 : [track [expr {$top + 0.9}] $index_net]}]
+                set ty [expr {$net eq $supply ? $next_rail - 0.28 : $top + 0.9 + [dict get $drain_places $net]}]
                 rect metal1 [expr {$px - 0.13}] $py [expr {$px + 0.13}] [expr {$py + 0.5}]
                 rect metal2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] [expr {max($ty + 0.15, $py + 0.75)}]
             }
@@ -177,21 +208,30 @@ for {set r [expr {[llength $rows] - 1}]} {$r >= 0} {incr r -1} {
         }
     }
 
-    # keep a shield between each pair of tracks
-    foreach {base nets} [list [expr {$y + 0.9}] $gate_nets [expr {$top + 0.9}] $drain_nets] {
-        for {set i 1} {$i < [llength $nets]} {incr i} {
-            lappend shields [expr {[track $base $i] - $pitch}] $supply
-        }
-    }
+    # keep the shields of both channels
+    foreach offset $gate_shields {lappend shields [expr {$y + 0.9 + $offset}] $supply}
+    foreach offset $drain_shields {lappend shields [expr {$top + 0.9 + $offset}] $supply}
 
+    if {$supply eq "VDD"} {lappend wells [expr {$y - 0.6}] [expr {$next_rail + 0.6}]}
     set band($r) [list $bottom $top]
     set y $next_rail
 }
-lappend rails $y VDD
+lappend rails $y $previous
 
-# give the supplies the first spines
-spine VDD
-spine VSS
+
+# give a spine to the supplies, the ports and every net in more than one channel
+set count {}
+foreach key [dict keys $ends] {
+    dict incr count [lindex [split $key :] 0]
+}
+set spines {}
+foreach net $order {
+    if {$net in {VDD VSS CLK EN Q GATEP GATEN} || ([dict exists $count $net] && [dict get $count $net] > 1)} {
+        lappend spines $net
+    }
+}
+lassign [stack $spines] spine_places spine_shields spine_span
+if {$spine_x0 + $spine_span > $left} {error "the spines run into the rows"}
 
 # draw each rail as a tap strip under a wide Metal3 track
 set rail_left [expr {$spine_x0 - 0.3}]
@@ -210,23 +250,23 @@ foreach {ry net} $rails {
     dict lappend reach $net $ry
 }
 
-# cover the PMOS rows and their rails with one well
-rect nwell [expr {$rail_left - 0.6}] $well_bottom [expr {$right + 0.6}] [expr {[lindex $rails end-1] + 0.6}]
+# cover each PMOS row and its rails with well
+foreach {y0 y1} $wells {
+    rect nwell [expr {$rail_left - 0.6}] $y0 [expr {$right + 0.6}] $y1
+}
 
 # draw the channel tracks, with a spine where a net leaves its channel
-set ported {CLK EN Q GATEP GATEN}
-set count {}
-dict for {key xs} $ends {
-    lassign [split $key :] net ty
-    if {$net ni {VDD VSS}} {dict incr count $net}
-}
-dict for {key xs} $ends {
+foreach {key xs} $ends {
     lassign [split $key :] net ty
     if {$net in {VDD VSS}} continue
     set xs [lsort -real $xs]
     set x0 [lindex $xs 0]
     set x1 [lindex $xs end]
-    if {[dict get $count $net] > 1 || $net in $ported} {
+    if {$net in $local} {
+        rect metal2 [expr {$x0 - 0.1}] [expr {$ty - 0.1}] [expr {$x1 + 0.1}] [expr {$ty + 0.1}]
+        continue
+    }
+    if {$net in $spines} {
         set x0 [spine $net]
         via via3 $x0 $ty
         dict lappend reach $net $ty
@@ -243,11 +283,9 @@ foreach {sy net} $shields {
 }
 
 # place the input resistors with their gate ends in the pair's row
-set vss_top [lindex $rails [expr {[lsearch -exact $rails VDD] - 3}]]
-rect metal1 -0.5 [expr {$vss_top - 0.18}] $rail_left [expr {$vss_top + 0.18}]
 set k [cif scale out]
 set hints {}
-lassign $band(0) bottom top
+lassign $band($pair_row) bottom top
 foreach {name input gate column} {rinp INP GATEP 0.0 rinn INN GATEN 2.5} {
     set level [expr {$bottom + ($gate eq "GATEP" ? 0.7 : 1.6)}]
     box ${column}um 0 ${column}um 0
@@ -270,9 +308,14 @@ foreach {name input gate column} {rinp INP GATEP 0.0 rinn INN GATEN 2.5} {
     dict lappend reach $gate $hy
     labelled $input metal3 -1.5 [expr {$ly - 0.1}] [expr {$lx + 0.15}] [expr {$ly + 0.1}]
 
-    # tie the guard ring to the top VSS rail on Metal1
+    # tie the guard ring to the nearest VSS rail below it on Metal1
     set yc [expr {($hy + $ly) / 2.0}]
-    rect metal1 [expr {$hx - 0.96}] [expr {$vss_top - 0.18}] [expr {$hx - 0.66}] [expr {$yc - 10.41}]
+    set tie -1
+    foreach {ry net} $rails {
+        if {$net eq "VSS" && $ry < $yc - 10.6} {set tie $ry}
+    }
+    rect metal1 -0.5 [expr {$tie - 0.18}] $rail_left [expr {$tie + 0.18}]
+    rect metal1 [expr {$hx - 0.96}] [expr {$tie - 0.18}] [expr {$hx - 0.66}] [expr {$yc - 10.41}]
 
     # add the extension block that Magic leaves out of rppd
     foreach value [list [expr {$hx - 0.43}] [expr {$yc - 10.11}] [expr {$hx + 0.43}] [expr {$yc + 10.11}]] {
@@ -296,20 +339,19 @@ dict for {net levels} $reach {
     }
 }
 
-# run a grounded shield beside each spine, tied at every VSS rail
+# run the spine shields over the whole height, tied at every VSS rail
 set last [lindex $rails end-1]
-for {set i 0} {$i < [llength $spines]} {incr i} {
-    set sx [expr {[track $spine_x0 $i] + $pitch}]
+foreach offset $spine_shields {
+    set sx [expr {$spine_x0 + $offset}]
     rect metal4 [expr {$sx - 0.1}] -0.25 [expr {$sx + 0.1}] [expr {$last + 0.25}]
     foreach {ry net} $rails {
         if {$net eq "VSS"} {via via3 $sx $ry}
     }
 }
-if {[track $spine_x0 [llength $spines]] > $left} {error "the spines run into the rows"}
 
 # write the GDS
 select top cell
 file mkdir build/gds
 gds write build/gds/sorli_latch.gds
-puts "sorli_latch: [llength $spines] spines, wrote build/gds/sorli_latch.gds"
+puts "sorli_latch: [llength $spines] spines to x = [expr {$spine_x0 + $spine_span}], wrote build/gds/sorli_latch.gds"
 quit -noprompt
