@@ -8,8 +8,8 @@
 .include cells/sorli_driver.spice
 .include cells/sorli_clkcmp.spice
 .include cells/sorli_latch.spice
-.include cells/sorli_tx.spice
-.include cells/sorli_rx.spice
+.include $ROOT/cells/sorli_tx.spice
+.include $ROOT/cells/sorli_rx.spice
 .include $ROOT/benches/link8_pattern.inc
 .option method=gear reltol=1e-4
 

@@ -147,7 +147,7 @@ list.
      - Medium
      - Each trim sample runs a third ngspice session on the same devices, and so the same draw,
        with the receiver's pins driven from the bench. A triangle on the clock pin gives the
-       comparator's two trip points, and a slow ramp on the data pin under a 2 MHz clock gives
+       comparator's two trip points, and a slow ramp on the data pin under a 4 MHz clock gives
        the latch's threshold. The bench prints both offsets and the larger of the two, and the
        README names the sample with the largest.
      - trim bench clock_offset_mv, latch_offset_mv and receiver_offset_mv; known-answer cases in

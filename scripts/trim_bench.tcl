@@ -134,6 +134,8 @@ proc trim::deck_models {title setup} {
     return "* $title
 .include $::env(SIGNOFF_HEADER)
 .include $::env(SIGNOFF_NETLIST)
+.include [file join $::root cells sorli_tx.spice]
+.include [file join $::root cells sorli_rx.spice]
 .option method=gear reltol=1e-4
 .include $setup
 "
