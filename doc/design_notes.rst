@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each entry is a failure met while designing a block, its cause, and the fix. Figures are from
-the schematic, with the bench and corner given; none comes from an extracted layout yet.
+the schematic unless they are marked as extracted, and each gives its bench and corner.
 
 Interfaces
 ----------
@@ -14,8 +14,14 @@ Interfaces
    shared by both comparators.
 3. The trim engine in ngspice d_cosim (Icarus) reported zero co-simulator ports until the source
    carried a `timescale` directive. The RTL now has one.
-4. A command bench's netlist holds only the cells named by its `cell` key, so the trim benches
-   name both sorli_tx and sorli_rx.
+4. A command bench's netlist holds only the cells named by its `cell` key, and a listed parent
+   cell's schematic brings its children's schematics with it, which hid the drawn receiver's
+   extracted netlists from the link and trim benches. The configuration now lists only the nine
+   leaf cells, and the benches include sorli_tx and sorli_rx from cells/.
+5. The trim engine never raised done in a trim_energy run whose output folder had a capital
+   letter, because ngspice lowers the case of a `.model` string and d_cosim then looked for the
+   engine in another folder. The trim bench now stops with that reason when its run folder is not
+   in lower case.
 
 Swing rail loop
 ---------------

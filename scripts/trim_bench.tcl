@@ -447,6 +447,10 @@ proc trim::main {mode} {
 
     # build the engine for this clock period
     set vvp [file join $dir sorli_trim.vvp]
+    if {$vvp ne [string tolower $vvp]} {
+        # ngspice lowers the case of a .model string, so d_cosim would look for another file
+        error "the run folder $dir must be in lower case for the engine's co-simulation"
+    }
     set ns [expr {int(round($period * 1e9))}]
     puts "trim: compiling the engine for a $ns ns clock"
     exec iverilog -g2012 -Psorli_trim.CLK_PERIOD_NS=$ns -o $vvp [file join $::root rtl sorli_trim.sv]

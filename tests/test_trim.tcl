@@ -99,6 +99,18 @@ check "probes found by netlist" {[trim::probes $netlist] eq [list {@n.xtx.xota.x
 check "a cell without MOS fails" {[catch {trim::probes [file join $::root tests cases short_line.dat]}]}
 check "a missing netlist fails" {[catch {trim::probes [file join $work none.spice]}]}
 
+# Refuse a run folder that ngspice would lower
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    set saved($name) [expr {[info exists env($name)] ? $env($name) : ""}]
+}
+array set env [list SIGNOFF_HEADER none SIGNOFF_NETLIST none SIGNOFF_DIR [file join $work Upper] SIGNOFF_VDD 1.2]
+check "a run folder with capitals fails" {
+    [catch {trim::main energy} message] && [string match "*lower case*" $message]
+}
+foreach name [array names saved] {
+    if {$saved($name) eq ""} { unset -nocomplain env($name) } else { set env($name) $saved($name) }
+}
+
 # Offset records: a triangle on the clock pin in 0.8 mV steps, then a ramp on the data pin
 proc offset_rows {up down latch_trip} {
     set rows {}
