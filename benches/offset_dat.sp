@@ -39,14 +39,16 @@ set num_threads=1
 save q clk inn vddl#branch
 
 * Step every run at 10 ps at most, because coarser steps moved the threshold by up to 0.5 mV.
+* Read Q 24 ns after the clock edge, inside the 25 ns of the 8 Mb/s budget, because the
+* drawn latch takes 14.5 ns at slow_cold with a 1.08 V supply.
 
 * check the ends of the search range
 set low = -0.05
 set high = 0.05
 alterparam delta = $low
 reset
-tran 10p 45n 0 10p
-meas tran qlow find v(q) at=40n
+tran 10p 55n 0 10p
+meas tran qlow find v(q) at=50n
 if qlow > 0.5
   echo "error: decision high at the low end of the search, $low V"
   quit 1
@@ -54,8 +56,8 @@ end
 destroy all
 alterparam delta = $high
 reset
-tran 10p 45n 0 10p
-meas tran qhigh find v(q) at=40n
+tran 10p 55n 0 10p
+meas tran qhigh find v(q) at=50n
 if qhigh < 0.5
   echo "error: decision low at the high end of the search, $high V"
   quit 1
@@ -70,8 +72,8 @@ repeat 10
   destroy all
   alterparam delta = $middle
   reset
-  tran 10p 45n 0 10p
-  meas tran qmiddle find v(q) at=40n
+  tran 10p 55n 0 10p
+  meas tran qmiddle find v(q) at=50n
   if qmiddle > 0.5
     set high = $middle
   else
@@ -82,8 +84,8 @@ end
 
 * measure kickback near the threshold
 meas tran innref find v(inn) at=24n
-meas tran innmax max v(inn) from=20n to=45n
-meas tran innmin min v(inn) from=20n to=45n
+meas tran innmax max v(inn) from=20n to=55n
+meas tran innmin min v(inn) from=20n to=55n
 let kick_near = 1000 * max(innmax - innref, innref - innmin)
 set kick_near = "$&kick_near"
 let offset_mv = 1000 * ($low + $high) / 2
