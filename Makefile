@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 MAGIC := PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all link test check rtl patterns layout rules pictures signoff
+.PHONY: all link test check rtl patterns layout rules pictures signoff crossings FORCE
 
 # run the link bench at the typical corner
 all: link
@@ -54,3 +54,47 @@ signoff: layout
 	done; exit $$status
 
 test: check signoff
+
+# Crossings of the specification's ranges, outside CI. Each crossing is a corner and a supply.
+# The two passive crossings use corners that only the configurations in crossings/ define.
+CROSSINGS ?= slow_cold_low slow_cold_high fast_hot_low slow_cold_bcs fast_hot_wcs
+CROSS_BENCHES ?= rail clkcmp_delay offset_clk latch_delay offset_dat sleep link
+CROSS_JOBS ?= 3
+CROSS_LOGS := $(foreach bench,$(CROSS_BENCHES),$(CROSSINGS:%=build/crossings/$(bench).%.log))
+
+corner_slow_cold_low := slow_cold
+corner_slow_cold_high := slow_cold
+corner_fast_hot_low := fast_hot
+corner_slow_cold_bcs := slow_cold_bcs
+corner_fast_hot_wcs := fast_hot_wcs
+vdd_slow_cold_low := 1.08
+vdd_slow_cold_high := 1.32
+vdd_fast_hot_low := 1.08
+vdd_slow_cold_bcs := 1.08
+vdd_fast_hot_wcs := 1.32
+
+config_clkcmp_delay := crossings/sorli_clkcmp.toml
+config_latch_delay := crossings/sorli_latch.toml
+options_offset_clk := --samples 0
+options_offset_dat := --samples 0
+
+# run each bench once at each crossing, three ngspice runs at a time
+crossings: layout
+	@$(MAKE) --no-print-directory -k -j$(CROSS_JOBS) $(CROSS_LOGS); status=$$?; \
+	    failed=$$(grep -L '^exit 0$$' $(CROSS_LOGS)); \
+	    echo "crossings: $(words $(CROSS_LOGS)) runs, failed: $${failed:-none}"; \
+	    grep -H '^row ' $(CROSS_LOGS) | grep -v ', met:' | sed 's/^/crossings: /'; \
+	    awk '/^cpu/ {total += $$2 + $$5} END {printf "crossings: %.0f s of CPU\n", total}' $(CROSS_LOGS); \
+	    exit $$status
+
+# run one bench at one crossing and keep its output, its CPU time and its exit status
+build/crossings/%.log: FORCE
+	@mkdir -p build/crossings
+	@bench=$(basename $*); crossing=$(subst .,,$(suffix $*)); \
+	    echo "crossings: $$bench at $$crossing"; \
+	    /usr/bin/time -o $@.time -f 'cpu %U s user %S s system' \
+	        signoff sim $(or $(config_$(basename $*)),crossings/sorli.toml) $$bench -j 1 \
+	        --corner $(corner_$(subst .,,$(suffix $*))) --at vdd=$(vdd_$(subst .,,$(suffix $*))) \
+	        $(options_$(basename $*)) --out build/crossings/runs/$* > $@ 2>&1; \
+	    status=$$?; grep '^cpu' $@.time >> $@; rm -f $@.time; echo "exit $$status" >> $@; \
+	    echo "crossings: $$bench at $$crossing, exit $$status"; exit $$status
