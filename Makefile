@@ -81,9 +81,9 @@ options_offset_dat := --samples 0
 # run each bench once at each crossing, three ngspice runs at a time
 crossings: layout
 	@$(MAKE) --no-print-directory -k -j$(CROSS_JOBS) $(CROSS_LOGS); status=$$?; \
-	    failed=$$(grep -L '^exit 0$$' $(CROSS_LOGS)); \
+	    failed=$$(grep -L '^exit 0$$' $(CROSS_LOGS) | xargs); \
 	    echo "crossings: $(words $(CROSS_LOGS)) runs, failed: $${failed:-none}"; \
-	    grep -H '^row ' $(CROSS_LOGS) | grep -v ', met:' | sed 's/^/crossings: /'; \
+	    grep -H '^row ' $(CROSS_LOGS) | grep -v -E ', met( on the schematic)?:' | sed 's/^/crossings: /'; \
 	    awk '/^cpu/ {total += $$2 + $$5} END {printf "crossings: %.0f s of CPU\n", total}' $(CROSS_LOGS); \
 	    exit $$status
 
