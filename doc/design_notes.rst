@@ -105,6 +105,17 @@ Data latch
    the delayed-clock inverter restores the timing.
 7. The latch takes 0.23 pJ per bit at typ, so the plan's 0.25 pJ line for predrivers, the receiver
    clock and the latch is nearer 0.35 pJ.
+8. Open: the drawn latch is about four times slower than its schematic and has a systematic
+   offset. On nominal devices (offset_dat, typ, 1.2 V, --samples 0) the extracted latch gives
+   6.40 mV of offset, 10.2 ns from the clock to Q and 842 fJ per cycle, against 0.05 mV, 2.7 ns
+   and 226 fJ for the schematic. The extracted wiring puts 32 to 36 fF on MIDN, MIDP, S and R and
+   50 to 67 fF on SB, RB, HOLD, HOLDB and CLKB, and the halves differ (MIDN 36.1 against MIDP
+   34.3 fF, S 33.7 against R 32.4 fF, RB 52.2 against SB 49.8 fF). The sigma row does not see a
+   systematic offset. At ss, -40 C and 1.08 V the offset search is voided, because it reads Q
+   15 ns after the clock source's edge and the latch needs 14.5 ns there even at 75 mV
+   (offset_dat and latch_delay at slow_cold_low and slow_cold_bcs, in the Crossings document).
+   The same deck reading Q at 100 ns finds 4.93 mV there, and 6.79 and 6.30 mV at slow_cold
+   1.32 V and fast_hot 1.08 V, as with the 40 ns read.
 
 Trim bench
 ----------

@@ -1,0 +1,654 @@
+Crossings
+=========
+
+The sign-off corners tie process, temperature, supply and passives together. slow_cold is ss
+transistors at -40 C and 1.08 V with wcs resistors and capacitors, and fast_hot is ff at 85 C and
+1.32 V with bcs passives. The specification allows any supply from 1.08 to 1.32 V at any
+temperature from -40 to 85 C, and the kit's passive corners vary apart from its transistors. A
+crossing is one of the combinations that the sign-off corners leave out. Each block's shortest
+testbench is run once at every crossing below, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Corner
+     - Transistors
+     - Passives
+     - Temperature
+     - Supply
+   * - slow_cold_low
+     - slow_cold
+     - ss
+     - wcs
+     - -40 C
+     - 1.08 V
+   * - slow_cold_high
+     - slow_cold
+     - ss
+     - wcs
+     - -40 C
+     - 1.32 V
+   * - fast_hot_low
+     - fast_hot
+     - ff
+     - bcs
+     - 85 C
+     - 1.08 V
+   * - slow_cold_bcs
+     - slow_cold_bcs
+     - ss
+     - bcs
+     - -40 C
+     - 1.08 V
+   * - fast_hot_wcs
+     - fast_hot_wcs
+     - ff
+     - wcs
+     - 85 C
+     - 1.32 V
+
+The corners slow_cold_bcs and fast_hot_wcs are defined only in the configurations in crossings/,
+which include the sign-off configurations and add these two corners. CI reads signoff/ alone, so
+it never runs them.
+
+Running the crossings
+---------------------
+
+You run every crossing with::
+
+    make crossings
+
+The target draws the clock comparator and the data latch first (`make layout`), then runs each
+bench at each crossing with `signoff sim`, three ngspice runs at a time. To rerun one bench, or a
+few, you name them in CROSS_BENCHES::
+
+    make crossings CROSS_BENCHES=latch_delay
+    make crossings CROSS_BENCHES="offset_dat sleep"
+
+CROSS_JOBS sets the number of runs at a time (3 by default) and CROSSINGS the list of crossings.
+`make test` does not run this target.
+
+Each run writes build/crossings/BENCH.CROSSING.log and keeps its decks and ngspice logs in
+build/crossings/runs/BENCH.CROSSING/. The log holds every figure that the bench printed, a line
+for each row judged, the line that names the netlists used, the CPU time of the run and its exit
+status. At the end the target lists the runs that failed, the rows that were missed and the total
+CPU time.
+
+The benches and their configurations are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Configuration
+     - Netlists
+   * - rail
+     - crossings/sorli.toml
+     - schematic
+   * - clkcmp_delay
+     - crossings/sorli_clkcmp.toml
+     - extracted clock comparator
+   * - offset_clk
+     - crossings/sorli.toml
+     - extracted clock comparator, schematic bias cell
+   * - latch_delay
+     - crossings/sorli_latch.toml
+     - extracted data latch
+   * - offset_dat
+     - crossings/sorli.toml
+     - extracted data latch
+   * - sleep
+     - crossings/sorli.toml
+     - schematic, with the extracted clock comparator and data latch
+   * - link
+     - crossings/sorli.toml
+     - schematic, with the extracted clock comparator and data latch
+
+The clock comparator and the data latch are simulated from their extracted layouts wherever the
+sign-off configuration gives their layout. The last line of each log before the CPU time says
+which netlists were used ("Extracted netlists", or the cells taken from their schematics).
+
+The offset benches run with `--samples 0`, which leaves out the rows that need mismatch samples
+and runs the bench once on nominal devices. That single run still gives the delay, current and
+kickback figures, and its offset is the systematic offset alone. The offset sigma rows are
+therefore not judged at the crossings.
+
+Note that `--corner` judges every row of a bench at the crossing, including the rows that the
+specification sets at typical alone (link_errors_typ, energy_pj and sleep_na). Their verdicts at
+a crossing are for reference and are not failures of the specification.
+
+Results
+-------
+
+The figures come from one `make crossings` run on the design at commit 03a991e. The sleep logs
+were then written again by `make crossings CROSS_BENCHES=sleep`, with the same figures and the
+CPU times shown. Each column of a table is the log build/crossings/BENCH.CROSSING.log of that
+bench, and the figures are rounded from it. A limit is given where the configuration has a row
+on that figure. CPU time is the user and system time of the whole `signoff sim` run, including
+the extraction of the drawn blocks.
+
+Swing rail (rail)
+~~~~~~~~~~~~~~~~~
+
+Schematic. These runs are of the rail as it stood before the repair of its gate margins, and
+will be run again on the repaired rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_cold_low
+     - slow_cold_high
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+   * - Phase margin, worst case (deg)
+     - at least 45
+     - 65.8
+     - 69.8
+     - 61.0
+     - 60.7
+     - 69.2
+   * - Phase margin, code 0 (deg)
+     -
+     - 68.7
+     - 74.7
+     - 75.1
+     - 64.1
+     - 82.4
+   * - Phase margin, code 7 (deg)
+     -
+     - 65.8
+     - 69.8
+     - 61.0
+     - 60.7
+     - 69.2
+   * - Settling to 5 %, code 0 (us)
+     -
+     - 1.81
+     - 1.42
+     - 1.59
+     - 1.34
+     - 1.79
+   * - Settling to 5 %, code 7 (us)
+     -
+     - 1.99
+     - 1.76
+     - 1.72
+     - 1.55
+     - 1.82
+   * - Rail error, code 0 (mV)
+     -
+     - -0.05
+     - 0.37
+     - -0.25
+     - -0.03
+     - 0.40
+   * - Rail error, code 7 (mV)
+     -
+     - -11.1
+     - -11.0
+     - -16.8
+     - -11.1
+     - -15.8
+   * - Gate margin, high (mV)
+     -
+     - 36.4
+     - 72.4
+     - **-2.3**
+     - 36.8
+     - 32.8
+   * - Gate margin, low (mV)
+     -
+     - 223.1
+     - 227.3
+     - 3.5
+     - 222.9
+     - 8.3
+   * - VSW at the end of the code 6 burst (mV)
+     -
+     - 168.9
+     - 168.1
+     - 167.0
+     - 168.3
+     - 166.6
+   * - VSW at the next wake (mV)
+     -
+     - -0.005
+     - -0.008
+     - -0.003
+     - -0.007
+     - -0.010
+   * - Exit status
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CPU time (s)
+     -
+     - 4.2
+     - 4.2
+     - 4.4
+     - 4.6
+     - 4.5
+
+Clock comparator delay (clkcmp_delay)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_cold_low
+     - slow_cold_high
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+   * - Delay, worse edge (ns)
+     - at most 25
+     - 23.9
+     - 19.4
+     - 17.5
+     - 23.8
+     - 16.0
+   * - Delay, rising output (ns)
+     -
+     - 21.4
+     - 17.5
+     - 17.5
+     - 21.3
+     - 16.0
+   * - Delay, falling output (ns)
+     -
+     - 23.9
+     - 19.4
+     - 16.8
+     - 23.8
+     - 15.2
+   * - Comparator supply current, OUT low (uA)
+     -
+     - 1.79
+     - 2.53
+     - 2.54
+     - 1.79
+     - 3.29
+   * - Exit status
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CPU time (s)
+     -
+     - 2.6
+     - 2.6
+     - 2.4
+     - 2.4
+     - 2.7
+
+Clock comparator offset (offset_clk)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Extracted comparator with the schematic bias cell, `--samples 0`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_cold_low
+     - slow_cold_high
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+   * - Systematic offset (mV)
+     -
+     - -0.03
+     - -0.02
+     - 0.17
+     - -0.03
+     - 0.15
+   * - Hysteresis (mV)
+     -
+     - 8.97
+     - 8.72
+     - 4.74
+     - 8.96
+     - 4.68
+   * - Delay, worse edge (ns)
+     -
+     - 24.0
+     - 19.4
+     - 17.5
+     - 23.9
+     - 16.0
+   * - Delay, rising output (ns)
+     -
+     - 21.5
+     - 17.5
+     - 17.5
+     - 21.4
+     - 16.0
+   * - Delay, falling output (ns)
+     -
+     - 24.0
+     - 19.4
+     - 16.8
+     - 23.9
+     - 15.2
+   * - Comparator supply current, larger state (uA)
+     -
+     - 1.78
+     - 2.52
+     - 2.53
+     - 1.78
+     - 3.28
+   * - Comparator sleep current (nA)
+     -
+     - 0.37
+     - 0.38
+     - 17.6
+     - 0.37
+     - 19.5
+   * - OUT in sleep (mV)
+     -
+     - 0.000
+     - 0.000
+     - 0.006
+     - 0.000
+     - 0.006
+   * - Exit status
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CPU time (s)
+     -
+     - 7.9
+     - 7.4
+     - 8.0
+     - 7.7
+     - 7.5
+
+Data latch delay (latch_delay)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_cold_low
+     - slow_cold_high
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+   * - Clock to Q, worse edge (ns)
+     - at most 25
+     - 14.5
+     - 8.9
+     - 10.9
+     - 14.5
+     - 8.1
+   * - Clock to Q, rising Q (ns)
+     -
+     - 14.5
+     - 8.9
+     - 10.9
+     - 14.5
+     - 8.1
+   * - Clock to Q, falling Q (ns)
+     -
+     - 13.4
+     - 8.2
+     - 10.5
+     - 13.4
+     - 7.8
+   * - Kickback on V_TH (mV)
+     -
+     - 2.21
+     - 2.42
+     - 2.98
+     - 2.90
+     - 2.52
+   * - Exit status
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CPU time (s)
+     -
+     - 25.3
+     - 26.8
+     - 26.8
+     - 27.3
+     - 27.5
+
+Data latch offset (offset_dat)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Extracted layout, `--samples 0`. The runs at slow_cold_low and slow_cold_bcs were voided by the
+bench (see the failures below), so they have no figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_cold_low
+     - slow_cold_high
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+   * - Systematic offset (mV)
+     -
+     - void
+     - 6.79
+     - 6.30
+     - void
+     - 7.96
+   * - Kickback on V_TH (mV)
+     -
+     - void
+     - 2.42
+     - 3.27
+     - void
+     - 3.26
+   * - Clock to Q, worse edge (ns)
+     -
+     - void
+     - 8.9
+     - 10.9
+     - void
+     - 8.1
+   * - Sleep current (nA)
+     -
+     - void
+     - 0.63
+     - 26.5
+     - void
+     - 32.8
+   * - Idle current, larger state (nA)
+     -
+     - void
+     - 2.06
+     - 39.3
+     - void
+     - 49.6
+   * - Energy per clock cycle (fJ)
+     -
+     - void
+     - 1005
+     - 729
+     - void
+     - 1150
+   * - Exit status
+     -
+     - **1**
+     - 0
+     - 0
+     - **1**
+     - 0
+   * - CPU time (s)
+     -
+     - 7.3
+     - 62.0
+     - 62.4
+     - 7.6
+     - 58.3
+
+Sleep current (sleep)
+~~~~~~~~~~~~~~~~~~~~~
+
+Schematic, with the extracted clock comparator and data latch. The row is specified at typical
+and 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_cold_low
+     - slow_cold_high
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+   * - Sleep current, both halves with the bench sinks (nA)
+     - at most 40 (typ)
+     - 0.30
+     - 0.58
+     - **144.6**
+     - 0.30
+     - **168.0**
+   * - Exit status
+     -
+     - 0
+     - 0
+     - 1
+     - 0
+     - 1
+   * - CPU time (s)
+     -
+     - 3.4
+     - 3.4
+     - 3.3
+     - 3.4
+     - 3.3
+
+Link at 2 Mb/s (link)
+~~~~~~~~~~~~~~~~~~~~~
+
+Schematic, with the extracted clock comparator and data latch. PRBS7, 127 bits, code 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_cold_low
+     - slow_cold_high
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+   * - Bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Lead-in errors (not scored)
+     -
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Wake-up, EN to the first correct bit (us)
+     - at most 3
+     - 0.94
+     - 0.83
+     - 0.86
+     - 0.79
+     - 0.93
+   * - Energy per bit (pJ)
+     - at most 10 (typ)
+     - 5.00
+     - 7.42
+     - 5.97
+     - 5.10
+     - 8.71
+   * - VSW at 66 us (mV)
+     -
+     - 142.7
+     - 142.6
+     - 139.1
+     - 142.5
+     - 139.5
+   * - Exit status
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CPU time (s)
+     -
+     - 334
+     - 350
+     - 312
+     - 346
+     - 345
+
+The whole `make crossings`, 35 runs three at a time, took 815 s of wall time and 2106 s of CPU
+time. The five link runs make up 1686 s of that.
+
+Failures and missed rows
+------------------------
+
+Every row judged at a crossing was met, except the sleep current at the two fast and hot
+crossings. Two offset_dat runs were voided. None of these cases has been fixed yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What happened
+     - Cause
+   * - offset_dat.slow_cold_low.log, offset_dat.slow_cold_bcs.log
+     - The bench stopped with "decision low at the high end of the search, 0.05 V".
+     - The search reads Q at 40 ns, 15 ns after the clock source starts its edge. At this
+       crossing the extracted latch takes 14.5 ns from the clock to Q even at 75 mV of
+       overdrive (latch_delay log), and longer at the search's 50 mV, so Q is still low when it
+       is read. The latch's own row is met.
+   * - offset_dat at slow_cold_high, fast_hot_low and fast_hot_wcs
+     - No row, but the extracted latch shows 6.3 to 8.0 mV of offset without mismatch.
+     - Unequal wiring on the two halves of the drawn latch. See the data latch entries in the
+       Design notes.
+   * - sleep.fast_hot_low.log, sleep.fast_hot_wcs.log
+     - sleep_na missed, 144.6 and 168.0 nA against 40 nA.
+     - Leakage of ff devices at 85 C. The row holds at typical and 27 C only. The transmitter's
+       rail cell alone leaks 37.2 nA and its one-shot 15.3 nA at fast_hot_low (rail log), and the
+       extracted latch 26.5 nA (offset_dat log).
+   * - rail.fast_hot_low.log
+     - No row, but the high gate margin is -2.3 mV and the low one 3.5 mV, with 16.8 mV of rail
+       error at code 7.
+     - The known narrow gate window at fast_hot with a low supply, from the design before its
+       repair.
+
+The clock comparator's delay at slow_cold_low (23.9 ns) meets its 25 ns row with 1.1 ns to spare,
+the smallest margin of any row met here.
