@@ -189,6 +189,10 @@ let rail_error_c0_mv = error_case[0]
 let rail_error_c7_mv = error_case[2]
 let settle_us_c0 = settle_case[0]
 let settle_us_c7 = settle_case[1]
+
+* worst rail error of the four cases
+let rail_error_max_mv = vecmax(abs(error_case))
+
 echo "pm_deg = $&pm_deg"
 echo "pm_c0_deg = $&pm_c0_deg"
 echo "pm_c7_deg = $&pm_c7_deg"
@@ -196,6 +200,7 @@ echo "settle_us_c0 = $&settle_us_c0"
 echo "settle_us_c7 = $&settle_us_c7"
 echo "rail_error_c0_mv = $&rail_error_c0_mv"
 echo "rail_error_c7_mv = $&rail_error_c7_mv"
+echo "rail_error_max_mv = $&rail_error_max_mv"
 echo "gate_margin_hi_mv = $&gate_margin_hi_mv"
 echo "gate_margin_lo_mv = $&gate_margin_lo_mv"
 echo "vsw_burst_mv = $&vsw_burst_mv"
