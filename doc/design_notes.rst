@@ -37,12 +37,62 @@ Swing rail loop
 5. PRE lasted only 0.28 us at fast_hot with a 240 kohm delay resistor; it is now 270 kohm
    (0.32, 0.41 and 0.55 us at fast_hot, typ and slow_cold). The preset itself completes in under
    0.1 us, so a longer pulse only delays the loop.
-6. Open: at code 7 VSW settles 11 to 16 mV under V_REFSEL, because the five-transistor OTA has a
-   gain of only 12 to 15 with its output near 0.5 V.
-7. Open: at fast_hot the gate window is narrow. With the bench current at 0.5 uA the low margin is
-   8.0 mV and the high margin 33.3 mV (rail bench, fast_hot). At fast_hot with a 1.08 V supply
-   and the earlier 0.58 uA bench current the high margin was -1.4 mV, since the bench's bias
-   current falls with the supply and lowers the OTA's ceiling. This crossing is not yet a row.
+6. In the first cut VSW settled 11 to 16 mV under V_REFSEL at code 7, because the
+   five-transistor OTA has a gain of only 12 to 15 with its output near 0.5 V.
+7. In the first cut the gate window was narrow at fast_hot. With the bench current at 0.5 uA the
+   low margin was 8.0 mV and the high margin 33.3 mV (rail bench, fast_hot). At fast_hot with a
+   1.08 V supply and the earlier 0.58 uA bench current the high margin was -1.4 mV, since the
+   bench's bias current falls with the supply and lowers the OTA's ceiling. The rail bench now
+   holds both margins to 20 mV at every corner with 1.08 and 1.32 V, and entries 8 to 11 record
+   how the window was widened.
+8. The first attempt lengthened the input pair to 1u/8u for a higher \|V_GS\| - V_DSsat and made
+   the NMOS mirror wide and long (12u/16u against 11u/16u). The output side has one finger
+   fewer, so the OTA's offset is zero with G above MIR instead of at MIR. The margins held (at
+   least 32.5 mV high and 22.6 mV low, both at fast_hot with 1.08 V), but the worst rail error
+   was still 9.6 mV, the phase margin fell to 50 deg, and code 0 took 3.1 to 4.0 us to settle
+   (rail bench, run build/rail/attempt1, schematic, three corners at 1.08 and 1.32 V). Half the
+   tail current must charge the mirror's 370 um2 of gate at every wake, and the long pair has
+   less gm than the 1u/2u pair. The same pair with the first-cut mirror settled in
+   2.34 us at code 0 (run build/rail/chk1, typ, 1.2 V).
+9. The second attempt doubled the sink to 2 uA, which narrows the follower's V_GS spread between
+   code 0 without the line and code 7 with it, and used the room for a shorter pair (1u/3u) and a
+   smaller mirror (4u/4u against 3.6u/4u, 10 and 9 fingers). The follower became 5.5u/2u and
+   the preset replica three follower units instead of five, because each unit must run near the
+   follower's code 0 current, now about 1 uA. The margins held (28.2 mV high and 24.6 mV low at
+   fast_hot with 1.08 V) and code 0 settled within 1.71 us, but the rail error reached 9.1 mV
+   at fast_hot and code 7 took 2.27 us at slow_cold (rail bench, run build/rail/attempt2,
+   schematic). A 4 um NMOS load has too little output resistance at 0.25 uA for the gain needed.
+10. The third attempt is the landed design. The pair is 1u/5u on a 0.7 uA tail (seven units),
+    the mirror 3.2u/8u against 3u/8u (16 and 15 fingers of 0.2u), the follower 4.25u/2u, the
+    sink 2 uA and the replica three follower units. The 8 um mirror raises the OTA's gain, and
+    its 51 um2 of gate still charges well within the wake. The extra tail current restores
+    most of the pair's gm and keeps code 7 within 2.26 us at slow_cold. The table gives the
+    rail bench figures (run build/rail/attempt3, schematic).
+
+    ========== ====== ========= ========= =========== ======== =================
+    Corner     VDD    High      Low       Worst error PM       Settle, code 0, 7
+    ========== ====== ========= ========= =========== ======== =================
+    typ        1.08 V 44.6 mV   128.6 mV  6.3 mV      64.1 deg 1.65, 2.07 us
+    typ        1.2 V  61.9 mV   131.3 mV  6.9 mV      65.3 deg 1.48, 1.99 us
+    typ        1.32 V 78.3 mV   133.7 mV  7.5 mV      66.0 deg 1.35, 1.93 us
+    slow_cold  1.08 V 58.1 mV   235.4 mV  5.6 mV      66.2 deg 1.71, 2.26 us
+    slow_cold  1.32 V 92.2 mV   239.8 mV  6.8 mV      66.8 deg 1.33, 2.06 us
+    fast_hot   1.08 V 25.1 mV   23.8 mV   5.6 mV      61.9 deg 1.44, 1.76 us
+    fast_hot   1.32 V 57.7 mV   30.6 mV   6.7 mV      64.1 deg 1.21, 1.62 us
+    ========== ====== ========= ========= =========== ======== =================
+
+    The sink and tail add about 1.2 uA of static current, and VSW at code 5 is now 151.5 mV
+    instead of 141.2 mV, which adds line energy. The link at code 5 takes 7.62 pJ per bit at
+    typ against 6.64 pJ before the change, with no bit errors and a wake of 0.78 us (link
+    bench, typ, runs build/rail/link and build/rail/link_base, transmitter on the schematic).
+11. Open: the rail error's stretch row (at most 5 mV) is missed. The worst error is 7.5 mV, with
+    VSW above V_REFSEL at code 0 without the line (typ, 1.32 V), and the largest error under
+    V_REFSEL is 5.6 mV at code 7 with the line (fast_hot, 1.08 V). The mirror's finger skew
+    only centres the error. Its spread is the gate's swing from code 0 without the line to
+    code 7 with it (0.29 V at fast_hot with 1.08 V) divided by the OTA's gain. With the same
+    mirror, a 1u/3u pair on a 0.6 uA tail held the error to 5.7 mV but left only 12.1 mV of low
+    margin at fast_hot with 1.08 V (run build/rail/pair3). The window and the gain therefore
+    still pull against each other. More sink current widens the window but hardly changes the error.
 
 Clock comparator
 ----------------

@@ -140,6 +140,18 @@ list.
      - Low
      - Already so: each buffer is a single inverter, so the NAND inputs rest high.
      - link bench errors (RXD held over each bit)
+   * - D1
+     - At fast_hot the follower gate sat only 8.0 mV above the OTA's output floor (the NMOS
+       mirror's V_DSsat) at code 0 without the line, and with a 1.08 V supply 1.4 mV above its
+       ceiling at code 7. Near that ceiling the OTA's gain was 12 to 15, so VSW settled 11 to
+       16 mV under V_REFSEL at code 7 at every corner.
+     - High
+     - The input pair is 1u/5u on a 0.7 uA tail, the NMOS mirror 3.2u/8u with one finger fewer on
+       the output side, the sink 2 uA, the follower 4.25u/2u and the preset replica three
+       follower units. Both margins are at least 23.8 mV, but the rail error still reaches
+       7.5 mV against its 5 mV stretch row (rail bench, run build/rail/attempt3, schematic).
+     - rail bench gate_margin_hi_mv and gate_margin_lo_mv at every corner with vdd 1.08 and 1.32;
+       rail_error_c0_mv, rail_error_c7_mv and rail_error_max_mv
    * - D2
      - The specification asks the trim to hold on the mismatch sample with the largest receiver
        offset, but the trim bench printed only six devices' threshold shifts, so nobody could
