@@ -26,6 +26,11 @@ proc where {name} {
     return [list $x $y]
 }
 
+proc shift {dx dy} {
+    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
+    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
+}
+
 # devices: model, finger width, length, then the drain, gate and source nets
 array set kind {
     dpi  {pmos 2   0.25 VDD   VDD   VDD}
@@ -70,72 +75,82 @@ array set kind {
     on   {nmos 1   0.13 Q     HOLDB VSS}
 }
 
-# Rows run from the top. The input pair, its cancellation copies and both
-# cross-coupled pairs are one-finger devices in ABBA order with shorted dummies.
+# twins, exchanged between the two halves of the core
+array set twin {
+    inp inn  canp cann  lps lpr  lns lnr  rs rr  rmn rmp  bsp brp  bsn brn
+    GATEP GATEN  MIDP MIDN  S R  SB RB
+}
+foreach {a b} [array get twin] {set twin($b) $a}
+
+proc swap {name} {
+    global twin
+    return [expr {[info exists twin($name)] ? $twin($name) : $name}]
+}
+
+# Rows run from the top. A core row names its centre device, or -, and its left half from
+# the axis outwards. Its right half is the mirror image with every device and net replaced by
+# its twin, so the input pair, its copies and both cross-coupled pairs are common-centroid,
+# each pair with shorted dummies at its ends. The two full rows hold the clock gate, the
+# delayed clock and the SR latch.
 set rows {
-    VDD {dpi canp cann cann canp canp cann cann canp dpi dbp}
-    VDD {dpi inp inn inn inp inp inn inn inp dpi tail}
-    VDD {dpl lps lpr lpr lps dpl bsp brp hp1 hp2 kp1 kp2 kp3 op dap gp1 gp2}
-    VSS {dnl lns lnr lnr lns dnl rs rr rmn rmp brn bsn hn1 hn2 kn1 kn2 kn3 on}
-    VSS {gn1 gn2 dan dbn}
+    VDD core {-    canp cann cann canp dpi}
+    VDD core {tail inp inn inn inp dpi}
+    VDD core {-    lps dpl bsp}
+    VDD core {-    lpr dpl}
+    VSS core {-    lns dnl rs bsn}
+    VSS core {-    lnr dnl rmn}
+    VSS full {gn1 gn2 dan dbn hn1 hn2 kn1 kn2 kn3 on}
+    VDD full {gp1 gp2 dap dbp hp1 hp2 kp1 kp2 kp3 op}
 }
 set pair_row 1
 
 # Nodes inside a series stack join neighbouring devices on Metal2 above the row.
 set local {GATEMID HOLD1 HOLDB1 HOLDB2}
 
-# Spines run from the far left to the rows in this order, so pairs sit side by side.
-set order {VDD VSS CLK EN Q HOLD HOLDB SB RB CLKA CLKD CLKB GATEN GATEP MIDP MIDN S R}
+# Spine distance from the axis. A twin's right-half spine mirrors its twin's left-half
+# spine, so each net of a twin pair joins its halves once, on Metal5 over a rail.
+array set slot {CLKB 0 R 1.6 S 2.2 MIDP 2.8 MIDN 3.4 GATEP 4.0 GATEN 4.6 SB 5.4 CLKD 7.0}
 
-# A clock coupled to S or R alone moves the decision by more than the input does,
-# so a grounded shield runs beside every track and spine of these nets.
-set shielded {S R MIDP MIDN GATEP GATEN TAIL}
-
-set left 17.8
 set gap 0.5
 set pitch 0.45
-set spine_x0 6.5
 
-# stack tracks at one pitch, or two with a shield where a shielded net is involved
 proc stack {nets} {
-    global pitch shielded
-    set offset 0.0
+    global pitch
     set places {}
-    set shields {}
-    set previous ""
-    foreach net $nets {
-        if {$previous ne ""} {
-            if {$net in $shielded || $previous in $shielded} {
-                lappend shields [expr {$offset + $pitch}]
-                set offset [expr {$offset + 2 * $pitch}]
-            } else {
-                set offset [expr {$offset + $pitch}]
-            }
-        }
-        dict set places $net $offset
-        set previous $net
-    }
-    set span [expr {[llength $nets] ? $offset + $pitch : 0.0}]
-    return [list $places $shields $span]
+    foreach net $nets {dict set places $net [expr {[dict size $places] * $pitch}]}
+    return [list $places [expr {[llength $nets] * $pitch}]]
 }
 
-proc spine {net} {
-    global spine_places spine_x0
-    return [expr {$spine_x0 + [dict get $spine_places $net]}]
+# place a device with its left edge at x, or its right edge at x mirrored, or centred on x
+proc place {name instance x bottom side} {
+    global kind
+    lassign $kind($name) model w l
+    box ${x}um ${bottom}um ${x}um ${bottom}um
+    magic::gencell sg13g2::sg13_lv_$model $instance w $w l $l nf 1 guard 0 topc 0 \
+        polycov 40 viagate 0
+    select cell $instance
+    lassign [box values] x0 y0 x1 y1
+    set span [expr {$x1 - $x0}]
+    if {$side eq "L"} {
+        shift [expr {-$span}] 0
+        sideways
+    } elseif {$side eq "C"} {
+        shift [expr {-$span / 2.0}] 0
+    }
+    select clear
+    return [list $span [expr {$y1 - $y0}]]
 }
 
 # place the rows from the bottom, each gate channel below and drain channel above
 set rails {}
-set shields {}
-set ends {}
 set wells {}
+set tracks {}
 set y 0.0
-set right 0.0
+set half 0.0
 set index 0
 set previous ""
-for {set r [expr {[llength $rows] / 2 - 1}]} {$r >= 0} {incr r -1} {
-    set supply [lindex $rows [expr {2 * $r}]]
-    set row [lindex $rows [expr {2 * $r + 1}]]
+for {set r [expr {[llength $rows] / 3 - 1}]} {$r >= 0} {incr r -1} {
+    lassign [lrange $rows [expr {3 * $r}] [expr {3 * $r + 2}]] supply form names
 
     # leave room between an NMOS row and a well
     if {$previous ne "" && $previous ne $supply} {
@@ -145,50 +160,78 @@ for {set r [expr {[llength $rows] / 2 - 1}]} {$r >= 0} {incr r -1} {
     lappend rails $y $supply
     set previous $supply
 
-    # collect the nets of each channel
+    # list the devices with their side: L and R mirrored, C centred, F in a full row
+    set devices {}
+    if {$form eq "core"} {
+        set centre [lindex $names 0]
+        if {$centre ne "-"} {lappend devices $centre C}
+        foreach name [lrange $names 1 end] {lappend devices $name L [swap $name] R}
+    } else {
+        foreach name $names {lappend devices $name F}
+    }
+
+    # collect the nets of each channel, the left half standing for the right
     set gate_nets {}
     set drain_nets {}
-    foreach name $row {
+    foreach {name side} $devices {
+        if {$side eq "R"} continue
         lassign $kind($name) model w l drain gate source
-        if {$gate ne $supply && [lsearch $gate_nets $gate] < 0} {lappend gate_nets $gate}
+        if {$gate ne $supply && $gate ni $gate_nets} {lappend gate_nets $gate}
         foreach net [list $drain $source] {
-            if {$net ni [list $supply {*}$local] && [lsearch $drain_nets $net] < 0} {
-                lappend drain_nets $net
-            }
+            if {$net ni [list $supply {*}$local] && $net ni $drain_nets} {lappend drain_nets $net}
         }
     }
-
-    # place the devices
-    lassign [stack $gate_nets] gate_places gate_shields gate_span
+    lassign [stack $gate_nets] gate_places gate_span
+    lassign [stack $drain_nets] drain_places drain_span
     set bottom [expr {$y + 0.9 + $gate_span}]
-    set x $left
-    set height 0.0
+
+    # place the devices outwards from the axis, or left to right in a full row
     set placed {}
-    foreach name $row {
-        lassign $kind($name) model w l drain gate source
+    set height 0.0
+    set inner [expr {$gap / 2.0}]
+    set x 0.0
+    foreach {name side} $devices {
         set instance $name[incr index]
-        box ${x}um ${bottom}um ${x}um ${bottom}um
-        magic::gencell sg13g2::sg13_lv_$model $instance w $w l $l nf 1 guard 0 topc 0 \
-            polycov 40 viagate 0
-        select cell $instance
-        lassign [box values] x0 y0 x1 y1
-        set x [expr {$x1 + $gap}]
-        set height [expr {max($height, $y1 - $bottom)}]
-        lappend placed $instance $drain $gate $source
+        if {$side eq "C"} {
+            lassign [place $name $instance 0.0 $bottom C] span h
+            set inner [expr {$span / 2.0 + $gap}]
+        } elseif {$side eq "L"} {
+            lassign [place $name $instance [expr {-$inner}] $bottom L] span h
+        } elseif {$side eq "R"} {
+            lassign [place $name $instance $inner $bottom R] span h
+            set inner [expr {$inner + $span + $gap}]
+        } else {
+            lassign [place $name $instance $x $bottom F] span h
+            set x [expr {$x + $span + $gap}]
+        }
+        set height [expr {max($height, $h)}]
+        lappend placed $instance $name $side
     }
-    select clear
-    set right [expr {max($right, $x)}]
     set top [expr {$bottom + $height}]
-    lassign [stack $drain_nets] drain_places drain_shields drain_span
     set next_rail [expr {$top + 1.3 + $drain_span}]
 
-    # strap each terminal on Metal2 to its channel track or to a rail
+    # centre a full row on the axis
+    if {$form eq "full"} {
+        set span [expr {$x - $gap}]
+        foreach {instance name side} $placed {
+            select cell $instance
+            shift [expr {-$span / 2.0}] 0
+        }
+        select clear
+        set inner [expr {$span / 2.0}]
+    }
+    set half [expr {max($half, $inner)}]
+
+    # strap each terminal on Metal2 to its track or to a rail
     # Every strap is at least 0.75 um long, to keep the Metal2 minimum area.
-    foreach {instance drain gate source} $placed {
+    foreach {instance name side} $placed {
+        lassign $kind($name) model w l drain gate source
         foreach {pin net} [list G $gate D $drain S $source] {
             lassign [where $instance/$pin] px py
+            set level [expr {$side eq "R" ? [swap $net] : $net}]
+            set track [expr {$form eq "full" || [swap $net] eq $net ? "C" : $side}]
             if {$pin eq "G"} {
-                set ty [expr {$net eq $supply ? $y + 0.28 : $y + 0.9 + [dict get $gate_places $net]}]
+                set ty [expr {$net eq $supply ? $y + 0.28 : $y + 0.9 + [dict get $gate_places $level]}]
                 rect metal1 [expr {$px - 0.13}] [expr {$py - 0.5}] [expr {$px + 0.13}] $py
                 via via1 $px [expr {$py - 0.35}]
                 rect metal2 [expr {$px - 0.1}] [expr {min($ty - 0.15, $py - 0.95)}] [expr {$px + 0.1}] [expr {$py - 0.2}]
@@ -196,126 +239,170 @@ for {set r [expr {[llength $rows] / 2 - 1}]} {$r >= 0} {incr r -1} {
                 set ty [expr {$top + 0.3}]
                 rect metal1 [expr {$px - 0.13}] $py [expr {$px + 0.13}] [expr {$py + 0.5}]
                 rect metal2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] [expr {$ty + 0.1}]
-                dict lappend ends $net:[format %.3f $ty] $px
+                dict lappend tracks [list $net $track $ty] $px
                 continue
             } else {
-                set ty [expr {$net eq $supply ? $next_rail - 0.28 : $top + 0.9 + [dict get $drain_places $net]}]
+                set ty [expr {$net eq $supply ? $next_rail - 0.28 : $top + 0.9 + [dict get $drain_places $level]}]
                 rect metal1 [expr {$px - 0.13}] $py [expr {$px + 0.13}] [expr {$py + 0.5}]
                 rect metal2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] [expr {max($ty + 0.15, $py + 0.75)}]
             }
             via via2 $px $ty
-            dict lappend ends $net:[format %.3f $ty] $px
+            if {$net ne $supply} {dict lappend tracks [list $net $track $ty] $px}
         }
     }
-
-    # keep the shields of both channels
-    foreach offset $gate_shields {lappend shields [expr {$y + 0.9 + $offset}] $supply}
-    foreach offset $drain_shields {lappend shields [expr {$top + 0.9 + $offset}] $supply}
 
     if {$supply eq "VDD"} {lappend wells [expr {$y - 0.6}] [expr {$next_rail + 0.6}]}
     set band($r) [list $bottom $top]
     set y $next_rail
 }
 lappend rails $y $previous
+set edge [expr {$half + 1.0}]
 
-
-# give a spine to the supplies, the ports and every net in more than one channel
-set count {}
-foreach key [dict keys $ends] {
-    dict incr count [lindex [split $key :] 0]
-}
+# give each twin a spine in each half it reaches, and each shared net one on the axis or a pair
 set spines {}
-foreach net $order {
-    if {$net in {VDD VSS CLK EN Q GATEP GATEN} || ([dict exists $count $net] && [dict get $count $net] > 1)} {
-        lappend spines $net
-    }
-}
-lassign [stack $spines] spine_places spine_shields spine_span
-if {$spine_x0 + $spine_span > $left} {error "the spines run into the rows"}
-
-# draw each rail as a tap strip under a wide Metal3 track
-set rail_left [expr {$spine_x0 - 0.3}]
-foreach {ry net} $rails {
-    set tap [expr {$net eq "VDD" ? "nsd" : "psd"}]
-    set contact [expr {$net eq "VDD" ? "nsc" : "psc"}]
-    rect $tap $rail_left [expr {$ry - 0.18}] $right [expr {$ry + 0.18}]
-    rect $contact [expr {$rail_left + 0.1}] [expr {$ry - 0.08}] [expr {$right - 0.1}] [expr {$ry + 0.08}]
-    rect metal1 $rail_left [expr {$ry - 0.18}] $right [expr {$ry + 0.18}]
-    rect metal3 $rail_left [expr {$ry - 0.4}] $right [expr {$ry + 0.4}]
-    set sx [spine $net]
-    rect metal2 [expr {$sx - 0.2}] [expr {$ry - 0.2}] [expr {$sx + 0.2}] [expr {$ry + 0.2}]
-    via via1 $sx $ry
-    via via2 $sx $ry
-    via via3 $sx $ry
-    dict lappend reach $net $ry
-}
-
-# cover each PMOS row and its rails with well
-foreach {y0 y1} $wells {
-    rect nwell [expr {$rail_left - 0.6}] $y0 [expr {$right + 0.6}] $y1
-}
-
-# draw the channel tracks, with a spine where a net leaves its channel
-foreach {key xs} $ends {
-    lassign [split $key :] net ty
-    if {$net in {VDD VSS}} continue
-    set xs [lsort -real $xs]
-    set x0 [lindex $xs 0]
-    set x1 [lindex $xs end]
-    if {$net in $local} {
-        rect metal2 [expr {$x0 - 0.1}] [expr {$ty - 0.1}] [expr {$x1 + 0.1}] [expr {$ty + 0.1}]
+foreach key [dict keys $tracks] {
+    lassign $key net side
+    if {$side eq "L"} {
+        set spine [list $net [expr {-$slot($net)}] L]
+    } elseif {$side eq "R"} {
+        set spine [list $net $slot([swap $net]) R]
+    } elseif {[swap $net] ne $net || ![info exists slot($net)]} {
         continue
+    } elseif {$slot($net) == 0} {
+        set spine [list $net 0.0 C]
+    } else {
+        set spine [list $net [expr {-$slot($net)}] C]
+        if {$spine ni $spines} {lappend spines $spine}
+        set spine [list $net $slot($net) C]
     }
-    if {$net in $spines} {
-        set x0 [spine $net]
-        via via3 $x0 $ty
-        dict lappend reach $net $ty
-    }
-    rect metal3 [expr {$x0 - 0.15}] [expr {$ty - 0.1}] [expr {$x1 + 0.15}] [expr {$ty + 0.1}]
+    if {$spine ni $spines} {lappend spines $spine}
 }
 
-# draw the channel shields from their supply spine
-foreach {sy net} $shields {
-    set sx [spine $net]
-    rect metal3 [expr {$sx - 0.15}] [expr {$sy - 0.1}] $right [expr {$sy + 0.1}]
-    via via3 $sx $sy
-    dict lappend reach $net $sy
+# a full-row net in two channels gets a spine near its pins, clear of every other spine
+proc span_of {net side} {
+    global tracks
+    set levels {}
+    foreach key [dict keys $tracks] {
+        lassign $key knet kside ky
+        if {$knet eq $net && ($kside eq $side || $kside eq "C")} {lappend levels $ky}
+    }
+    return [list [tcl::mathfunc::min {*}$levels] [tcl::mathfunc::max {*}$levels]]
+}
+set count {}
+foreach key [dict keys $tracks] {
+    lassign $key net side
+    if {$net ni $local && [swap $net] eq $net && ![info exists slot($net)]} {
+        dict lappend count $net [dict get $tracks $key]
+    }
+}
+dict for {net lists} $count {
+    if {[llength $lists] < 2} continue
+    set xs [concat {*}$lists]
+    set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    lassign [span_of $net C] y0 y1
+    for {set step 0} {$step < 200} {incr step} {
+        set x [expr {$centre + ($step % 2 ? 1 : -1) * ($step / 2) * 0.1}]
+        set clear [expr {abs($x) < $edge - 0.9}]
+        foreach spine $spines {
+            lassign $spine other ox oside
+            lassign [span_of $other $oside] oy0 oy1
+            if {abs($ox - $x) < 0.6 && $oy0 < $y1 + 1.0 && $oy1 > $y0 - 1.0} {set clear 0}
+        }
+        if {$clear} break
+    }
+    lappend spines [list $net [expr {round($x * 100) / 100.0}] C]
 }
 
-# place the input resistors with their gate ends in the pair's row
+# join each twin's halves on Metal5 just above and below a rail both halves pass
+set jumps {}
+set used {}
+foreach net {GATEP MIDP S} {
+    set other [swap $net]
+    lassign [span_of $net L] a0 a1
+    lassign [span_of $other L] b0 b1
+    set low [expr {max($a0, $b0) + 0.5}]
+    set high [expr {min($a1, $b1) - 0.5}]
+    set rail ""
+    foreach {ry supply} $rails {
+        if {$ry > $low && $ry < $high && $ry ni $used} {set rail $ry}
+    }
+    if {$rail eq ""} {error "no rail for the $net crossing"}
+    lappend used $rail
+    lappend jumps $net [expr {$rail - 0.3}] $other [expr {$rail + 0.3}]
+}
+foreach {net jy} $jumps {
+    set x0 [expr {-$slot($net)}]
+    set x1 $slot([swap $net])
+    rect metal5 [expr {$x0 - 0.25}] [expr {$jy - 0.1}] [expr {$x1 + 0.25}] [expr {$jy + 0.1}]
+    via via4 $x0 $jy
+    via via4 $x1 $jy
+    dict lappend reach [list $net L $x0] $jy
+    dict lappend reach [list $net R $x1] $jy
+}
+
+# run each track to its spines, and each spine over its tracks
+foreach spine $spines {
+    lassign $spine net sx side
+    dict lappend reach [list $net $side $sx]
+    foreach key [dict keys $tracks] {
+        lassign $key knet kside ty
+        if {$knet eq $net && ($kside eq $side || $kside eq "C")} {
+            dict lappend tracks $key $sx
+            via via3 $sx $ty
+            dict lappend reach [list $net $side $sx] $ty
+        }
+    }
+}
+# Every track is at least 0.8 um long, to keep the Metal3 minimum area.
+dict for {key xs} $tracks {
+    lassign $key net side ty
+    set xs [lsort -real $xs]
+    set middle [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+    set reach_x [expr {max(0.4, ([lindex $xs end] - [lindex $xs 0]) / 2.0 + 0.15)}]
+    set layer [expr {$net in $local ? "metal2" : "metal3"}]
+    rect $layer [expr {$middle - $reach_x}] [expr {$ty - 0.1}] [expr {$middle + $reach_x}] [expr {$ty + 0.1}]
+}
+
+# place the input resistors beside the pair, mirrored, with their gate ends in its row
 set k [cif scale out]
 set hints {}
 lassign $band($pair_row) bottom top
-foreach {name input gate column} {rinp INP GATEP 0.0 rinn INN GATEN 2.5} {
-    set level [expr {$bottom + ($gate eq "GATEP" ? 0.7 : 1.6)}]
-    box ${column}um 0 ${column}um 0
+set level [expr {$bottom + 1.0}]
+set column [expr {$edge + 0.6 + 1.2 + 1.27}]
+foreach {name input gate sign} {rinp INP GATEP -1 rinn INN GATEN 1} {
+    box 0um 0um 0um 0um
     magic::gencell sg13g2::rppd $name w 0.5 l 19 bar 0
     lassign [where $name/R1] hx hy
     select cell $name
-    move n [expr {$level - $hy}]um
+    shift [expr {$sign * $column - $hx}] [expr {$level - $hy}]
+    if {$sign > 0} {sideways}
     select clear
     lassign [where $name/R1] hx hy
     lassign [where $name/R2] lx ly
 
-    # wire the gate end to its spine and the input end out to the left edge
+    # wire the gate end to its spine and the input end out to the edge
     foreach {px py} [list $hx $hy $lx $ly] {
         rect metal2 [expr {$px - 0.2}] [expr {$py - 0.2}] [expr {$px + 0.2}] [expr {$py + 0.2}]
         via via2 $px $py
     }
-    set sx [spine $gate]
-    rect metal3 [expr {$hx - 0.15}] [expr {$hy - 0.1}] [expr {$sx + 0.15}] [expr {$hy + 0.1}]
+    set sx [expr {$sign * $slot(GATEP)}]
+    rect metal3 [expr {min($hx, $sx) - 0.15}] [expr {$hy - 0.1}] [expr {max($hx, $sx) + 0.15}] [expr {$hy + 0.1}]
     via via3 $sx $hy
-    dict lappend reach $gate $hy
-    labelled $input metal3 -1.5 [expr {$ly - 0.1}] [expr {$lx + 0.15}] [expr {$ly + 0.1}]
+    dict lappend reach [list $gate [expr {$sign < 0 ? "L" : "R"}] $sx] $hy
+    set outer [expr {$lx + $sign * 2.3}]
+    labelled $input metal3 [expr {min($lx, $outer) - 0.15}] [expr {$ly - 0.1}] [expr {max($lx, $outer) + 0.15}] [expr {$ly + 0.1}]
 
     # tie the guard ring to the nearest VSS rail below it on Metal1
     set yc [expr {($hy + $ly) / 2.0}]
-    set tie -1
+    set tie ""
     foreach {ry net} $rails {
         if {$net eq "VSS" && $ry < $yc - 10.6} {set tie $ry}
     }
-    rect metal1 -0.5 [expr {$tie - 0.18}] $rail_left [expr {$tie + 0.18}]
-    rect metal1 [expr {$hx - 0.96}] [expr {$tie - 0.18}] [expr {$hx - 0.66}] [expr {$yc - 10.41}]
+    if {$tie eq ""} {error "no VSS rail below $name"}
+    set inside [expr {$hx + $sign * 0.66}]
+    set outside [expr {$hx + $sign * 0.96}]
+    rect metal1 [expr {min($outside, $sign * $edge)}] [expr {$tie - 0.18}] [expr {max($outside, $sign * $edge)}] [expr {$tie + 0.18}]
+    rect metal1 [expr {min($inside, $outside)}] [expr {$tie - 0.18}] [expr {max($inside, $outside)}] [expr {$yc - 10.41}]
 
     # add the extension block that Magic leaves out of rppd
     foreach value [list [expr {$hx - 0.43}] [expr {$yc - 10.11}] [expr {$hx + 0.43}] [expr {$yc + 10.11}]] {
@@ -326,9 +413,31 @@ units internal
 property MASKHINTS_EXTBLOCK $hints
 units microns
 
-# run each spine over every track and rail of its net, and label the ports
-dict for {net levels} $reach {
-    set sx [spine $net]
+# draw each rail as a tap strip under a wide Metal3 track, joined by a supply spine at each edge
+array set supply_x [list VDD [expr {0.3 - $edge}] VSS [expr {$edge - 0.3}]]
+foreach {ry net} $rails {
+    set tap [expr {$net eq "VDD" ? "nsd" : "psd"}]
+    set contact [expr {$net eq "VDD" ? "nsc" : "psc"}]
+    rect $tap [expr {-$edge}] [expr {$ry - 0.18}] $edge [expr {$ry + 0.18}]
+    rect $contact [expr {0.1 - $edge}] [expr {$ry - 0.08}] [expr {$edge - 0.1}] [expr {$ry + 0.08}]
+    rect metal1 [expr {-$edge}] [expr {$ry - 0.18}] $edge [expr {$ry + 0.18}]
+    rect metal3 [expr {-$edge}] [expr {$ry - 0.4}] $edge [expr {$ry + 0.4}]
+    set sx $supply_x($net)
+    rect metal2 [expr {$sx - 0.2}] [expr {$ry - 0.2}] [expr {$sx + 0.2}] [expr {$ry + 0.2}]
+    via via1 $sx $ry
+    via via2 $sx $ry
+    via via3 $sx $ry
+    dict lappend reach [list $net C $sx] $ry
+}
+
+# cover each PMOS row and its rails with well
+foreach {y0 y1} $wells {
+    rect nwell [expr {-$edge - 0.6}] $y0 [expr {$edge + 0.6}] $y1
+}
+
+# draw the spines and label the ports
+dict for {key levels} $reach {
+    lassign $key net side sx
     set levels [lsort -real $levels]
     set y0 [expr {[lindex $levels 0] - 0.15}]
     set y1 [expr {[lindex $levels end] + 0.15}]
@@ -339,19 +448,9 @@ dict for {net levels} $reach {
     }
 }
 
-# run the spine shields over the whole height, tied at every VSS rail
-set last [lindex $rails end-1]
-foreach offset $spine_shields {
-    set sx [expr {$spine_x0 + $offset}]
-    rect metal4 [expr {$sx - 0.1}] -0.25 [expr {$sx + 0.1}] [expr {$last + 0.25}]
-    foreach {ry net} $rails {
-        if {$net eq "VSS"} {via via3 $sx $ry}
-    }
-}
-
 # write the GDS
 select top cell
 file mkdir build/gds
 gds write build/gds/sorli_latch.gds
-puts "sorli_latch: [llength $spines] spines to x = [expr {$spine_x0 + $spine_span}], wrote build/gds/sorli_latch.gds"
+puts "sorli_latch: [llength $spines] spines, [format %.1f [expr {2 * $edge}]] um wide, wrote build/gds/sorli_latch.gds"
 quit -noprompt
