@@ -94,13 +94,13 @@ proc swap {name} {
 # delayed clock and the SR latch.
 set rows {
     VDD core {-    canp cann cann canp dpi}
-    VDD core {tail inp inn inn inp dpi}
+    VDD core {-    inp inn inn inp dpi}
     VDD core {-    lps dpl bsp}
     VDD core {-    lpr dpl}
     VSS core {-    lns dnl rs bsn}
     VSS core {-    lnr dnl rmn}
     VSS full {gn1 gn2 dan dbn hn1 hn2 kn1 kn2 kn3 on}
-    VDD full {gp1 gp2 dap dbp hp1 hp2 kp1 kp2 kp3 op}
+    VDD full {gp1 gp2 dap dbp tail hp1 hp2 kp1 kp2 kp3 op}
 }
 set pair_row 1
 
@@ -109,7 +109,7 @@ set local {GATEMID HOLD1 HOLDB1 HOLDB2}
 
 # Spine distance from the axis. A twin's right-half spine mirrors its twin's left-half
 # spine, so each net of a twin pair joins its halves once, on Metal5 over a rail.
-array set slot {CLKB 0 R 1.6 S 2.2 MIDP 2.8 MIDN 3.4 GATEP 4.0 GATEN 4.6 SB 5.4 CLKD 7.0}
+array set slot {TAIL 0 R 1.6 S 2.2 MIDP 2.8 MIDN 3.4 GATEP 4.0 GATEN 4.6 SB 5.4 CLKB 6.2 CLKD 7.0}
 
 set gap 0.5
 set pitch 0.45
