@@ -87,29 +87,36 @@ proc swap {name} {
     return [expr {[info exists twin($name)] ? $twin($name) : $name}]
 }
 
-# Rows run from the top. A core row names its centre device, or -, and its left half from
-# the axis outwards. Its right half is the mirror image with every device and net replaced by
-# its twin, so the input pair, its copies and both cross-coupled pairs are common-centroid,
-# each pair with shorted dummies at its ends. The two full rows hold the clock gate, the
-# delayed clock and the SR latch.
+# Rows run from the top. A core row names its left half from the axis outwards. Its right
+# half is the mirror image with every device and net replaced by its twin, so the input pair,
+# its copies and both cross-coupled pairs are common-centroid, each pair with shorted dummies
+# at its ends. The full rows above the core hold the clock
+# gate, the tail and the delayed clock, and those below it hold the SR latch.
 set rows {
-    VDD core {-    canp cann cann canp dpi}
-    VDD core {-    inp inn inn inp dpi}
-    VDD core {-    lps dpl bsp}
-    VDD core {-    lpr dpl}
-    VSS core {-    lns dnl rs bsn}
-    VSS core {-    lnr dnl rmn}
-    VSS full {gn1 gn2 dan dbn hn1 hn2 kn1 kn2 kn3 on}
-    VDD full {gp1 gp2 dap dbp tail hp1 hp2 kp1 kp2 kp3 op}
+    VSS full {gn1 gn2 dan dbn}
+    VDD full {gp1 gp2 tail dap dbp}
+    VDD core {canp cann cann canp dpi}
+    VDD core {inp inn inn inp dpi}
+    VDD core {lps dpl bsp}
+    VDD core {lpr dpl}
+    VSS core {lns dnl rs bsn}
+    VSS core {lnr dnl rmn}
+    VSS full {hn1 hn2 kn1 kn2 kn3 on}
+    VDD full {hp1 hp2 kp1 kp2 kp3 op}
 }
-set pair_row 1
+set pair_row 3
 
 # Nodes inside a series stack join neighbouring devices on Metal2 above the row.
 set local {GATEMID HOLD1 HOLDB1 HOLDB2}
 
 # Spine distance from the axis. A twin's right-half spine mirrors its twin's left-half
-# spine, so each net of a twin pair joins its halves once, on Metal5 over a rail.
-array set slot {TAIL 0 R 1.6 S 2.2 MIDP 2.8 MIDN 3.4 GATEP 4.0 GATEN 4.6 SB 5.4 CLKB 6.2 CLKD 7.0}
+# spine, so each net of a twin pair joins its halves once, on Metal5. The gate
+# spines share places with the latch spines, which start below them. A net that passes the
+# core without a twin gets a spine on the axis or a mirrored pair, so both halves see it alike.
+array set slot {
+    TAIL 0  GATEP 1.2  GATEN 2.2  R 1.2  S 2.2  MIDP 3.2  MIDN 4.2
+    SB 5.2  CLKB 6.2  CLKD 7.2  EN 8.2
+}
 
 set gap 0.5
 set pitch 0.45
@@ -121,7 +128,7 @@ proc stack {nets} {
     return [list $places [expr {[llength $nets] * $pitch}]]
 }
 
-# place a device with its left edge at x, or its right edge at x mirrored, or centred on x
+# place a device with its left edge at x, or mirrored with its right edge at x
 proc place {name instance x bottom side} {
     global kind
     lassign $kind($name) model w l
@@ -134,8 +141,6 @@ proc place {name instance x bottom side} {
     if {$side eq "L"} {
         shift [expr {-$span}] 0
         sideways
-    } elseif {$side eq "C"} {
-        shift [expr {-$span / 2.0}] 0
     }
     select clear
     return [list $span [expr {$y1 - $y0}]]
@@ -149,23 +154,23 @@ set y 0.0
 set half 0.0
 set index 0
 set previous ""
+set previous_form ""
 for {set r [expr {[llength $rows] / 3 - 1}]} {$r >= 0} {incr r -1} {
     lassign [lrange $rows [expr {3 * $r}] [expr {3 * $r + 2}]] supply form names
 
-    # leave room between an NMOS row and a well
+    # leave room between an NMOS row and a well, and in the core for the latch lines
     if {$previous ne "" && $previous ne $supply} {
         lappend rails $y $previous
-        set y [expr {$y + 2.0}]
+        set y [expr {$y + ($form eq "core" && $previous_form eq "core" ? 3.0 : 2.0)}]
     }
     lappend rails $y $supply
     set previous $supply
+    set previous_form $form
 
-    # list the devices with their side: L and R mirrored, C centred, F in a full row
+    # list the devices with their side: L and R mirrored, F in a full row
     set devices {}
     if {$form eq "core"} {
-        set centre [lindex $names 0]
-        if {$centre ne "-"} {lappend devices $centre C}
-        foreach name [lrange $names 1 end] {lappend devices $name L [swap $name] R}
+        foreach name $names {lappend devices $name L [swap $name] R}
     } else {
         foreach name $names {lappend devices $name F}
     }
@@ -192,10 +197,7 @@ for {set r [expr {[llength $rows] / 3 - 1}]} {$r >= 0} {incr r -1} {
     set x 0.0
     foreach {name side} $devices {
         set instance $name[incr index]
-        if {$side eq "C"} {
-            lassign [place $name $instance 0.0 $bottom C] span h
-            set inner [expr {$span / 2.0 + $gap}]
-        } elseif {$side eq "L"} {
+        if {$side eq "L"} {
             lassign [place $name $instance [expr {-$inner}] $bottom L] span h
         } elseif {$side eq "R"} {
             lassign [place $name $instance $inner $bottom R] span h
@@ -256,7 +258,7 @@ for {set r [expr {[llength $rows] / 3 - 1}]} {$r >= 0} {incr r -1} {
     set y $next_rail
 }
 lappend rails $y $previous
-set edge [expr {$half + 1.0}]
+set edge [expr {$half + 1.6}]
 
 # give each twin a spine in each half it reaches, and each shared net one on the axis or a pair
 set spines {}
@@ -302,7 +304,7 @@ dict for {net lists} $count {
     lassign [span_of $net C] y0 y1
     for {set step 0} {$step < 200} {incr step} {
         set x [expr {$centre + ($step % 2 ? 1 : -1) * ($step / 2) * 0.1}]
-        set clear [expr {abs($x) < $edge - 0.9}]
+        set clear [expr {abs($x) < $edge - 1.5}]
         foreach spine $spines {
             lassign $spine other ox oside
             lassign [span_of $other $oside] oy0 oy1
@@ -313,31 +315,40 @@ dict for {net lists} $count {
     lappend spines [list $net [expr {round($x * 100) / 100.0}] C]
 }
 
-# join each twin's halves on Metal5 just above and below a rail both halves pass
-set jumps {}
-set used {}
-foreach net {GATEP MIDP S} {
-    set other [swap $net]
-    lassign [span_of $net L] a0 a1
-    lassign [span_of $other L] b0 b1
-    set low [expr {max($a0, $b0) + 0.5}]
-    set high [expr {min($a1, $b1) - 0.5}]
-    set rail ""
-    foreach {ry supply} $rails {
-        if {$ry > $low && $ry < $high && $ry ni $used} {set rail $ry}
-    }
-    if {$rail eq ""} {error "no rail for the $net crossing"}
-    lappend used $rail
-    lappend jumps $net [expr {$rail - 0.3}] $other [expr {$rail + 0.3}]
+# join each twin's halves with a Metal5 line from its left spine to its right one
+# A rail does not shield these lines from the channels on either side of it. The latch lines
+# therefore nest in the wide gap between the core's last VDD rail and first VSS rail, where
+# each twin sees the same rails and spines as its partner.
+lassign [span_of S L] a0 a1
+lassign [span_of R L] b0 b1
+set middle ""
+foreach {ry supply} [lrange $rails 0 end-2] {next_ry next_supply} [lrange $rails 2 end] {
+    set centre [expr {($ry + $next_ry) / 2.0}]
+    if {$supply ne $next_supply && $centre > max($a0, $b0) && $centre < min($a1, $b1)} {set middle $centre}
 }
-foreach {net jy} $jumps {
+if {$middle eq ""} {error "no gap for the latch lines"}
+set lines [list MIDP [expr {$middle - 0.75}] S [expr {$middle - 0.25}] R [expr {$middle + 0.25}] MIDN [expr {$middle + 0.75}]]
+
+# run the gate lines just below and above the rail between the pair and its copies
+lassign [span_of GATEP L] a0 a1
+lassign [span_of GATEN L] b0 b1
+foreach {ry supply} $rails {
+    if {$ry > max($a0, $b0) + 0.5 && $ry < min($a1, $b1) - 0.5} {set gate_rail $ry}
+}
+lappend lines GATEP [expr {$gate_rail - 0.35}] GATEN [expr {$gate_rail + 0.35}]
+
+# Spines that end at a latch line run across all four, so every line passes the same spines.
+foreach {net ly} $lines {
     set x0 [expr {-$slot($net)}]
     set x1 $slot([swap $net])
-    rect metal5 [expr {$x0 - 0.25}] [expr {$jy - 0.1}] [expr {$x1 + 0.25}] [expr {$jy + 0.1}]
-    via via4 $x0 $jy
-    via via4 $x1 $jy
-    dict lappend reach [list $net L $x0] $jy
-    dict lappend reach [list $net R $x1] $jy
+    rect metal5 [expr {$x0 - 0.25}] [expr {$ly - 0.1}] [expr {$x1 + 0.25}] [expr {$ly + 0.1}]
+    foreach {side x} [list L $x0 R $x1] {
+        via via4 $x $ly
+        dict lappend reach [list $net $side $x] $ly
+        if {$net in {S R MIDP MIDN}} {
+            dict lappend reach [list $net $side $x] [expr {$middle - 0.75}] [expr {$middle + 0.75}]
+        }
+    }
 }
 
 # run each track to its spines, and each spine over its tracks
@@ -353,14 +364,15 @@ foreach spine $spines {
         }
     }
 }
+
 # Every track is at least 0.8 um long, to keep the Metal3 minimum area.
 dict for {key xs} $tracks {
     lassign $key net side ty
     set xs [lsort -real $xs]
-    set middle [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
-    set reach_x [expr {max(0.4, ([lindex $xs end] - [lindex $xs 0]) / 2.0 + 0.15)}]
+    set centre [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+    set half_length [expr {max(0.4, ([lindex $xs end] - [lindex $xs 0]) / 2.0 + 0.15)}]
     set layer [expr {$net in $local ? "metal2" : "metal3"}]
-    rect $layer [expr {$middle - $reach_x}] [expr {$ty - 0.1}] [expr {$middle + $reach_x}] [expr {$ty + 0.1}]
+    rect $layer [expr {$centre - $half_length}] [expr {$ty - 0.1}] [expr {$centre + $half_length}] [expr {$ty + 0.1}]
 }
 
 # place the input resistors beside the pair, mirrored, with their gate ends in its row
@@ -413,8 +425,8 @@ units internal
 property MASKHINTS_EXTBLOCK $hints
 units microns
 
-# draw each rail as a tap strip under a wide Metal3 track, joined by a supply spine at each edge
-array set supply_x [list VDD [expr {0.3 - $edge}] VSS [expr {$edge - 0.3}]]
+# draw each rail as a tap strip under a wide Metal3 track, joined by supply spines at both edges
+set supply_x [list VDD [expr {0.3 - $edge}] VDD [expr {$edge - 0.3}] VSS [expr {0.9 - $edge}] VSS [expr {$edge - 0.9}]]
 foreach {ry net} $rails {
     set tap [expr {$net eq "VDD" ? "nsd" : "psd"}]
     set contact [expr {$net eq "VDD" ? "nsc" : "psc"}]
@@ -422,12 +434,14 @@ foreach {ry net} $rails {
     rect $contact [expr {0.1 - $edge}] [expr {$ry - 0.08}] [expr {$edge - 0.1}] [expr {$ry + 0.08}]
     rect metal1 [expr {-$edge}] [expr {$ry - 0.18}] $edge [expr {$ry + 0.18}]
     rect metal3 [expr {-$edge}] [expr {$ry - 0.4}] $edge [expr {$ry + 0.4}]
-    set sx $supply_x($net)
-    rect metal2 [expr {$sx - 0.2}] [expr {$ry - 0.2}] [expr {$sx + 0.2}] [expr {$ry + 0.2}]
-    via via1 $sx $ry
-    via via2 $sx $ry
-    via via3 $sx $ry
-    dict lappend reach [list $net C $sx] $ry
+    foreach {supply sx} $supply_x {
+        if {$supply ne $net} continue
+        rect metal2 [expr {$sx - 0.2}] [expr {$ry - 0.2}] [expr {$sx + 0.2}] [expr {$ry + 0.2}]
+        via via1 $sx $ry
+        via via2 $sx $ry
+        via via3 $sx $ry
+        dict lappend reach [list $net C $sx] $ry
+    }
 }
 
 # cover each PMOS row and its rails with well
@@ -435,13 +449,15 @@ foreach {y0 y1} $wells {
     rect nwell [expr {-$edge - 0.6}] $y0 [expr {$edge + 0.6}] $y1
 }
 
-# draw the spines and label the ports
+# draw the spines and label the ports, each once
+set ports {}
 dict for {key levels} $reach {
     lassign $key net side sx
     set levels [lsort -real $levels]
     set y0 [expr {[lindex $levels 0] - 0.15}]
     set y1 [expr {[lindex $levels end] + 0.15}]
-    if {$net in {VDD VSS CLK EN Q}} {
+    if {$net in {VDD VSS CLK EN Q} && $net ni $ports} {
+        lappend ports $net
         labelled $net metal4 [expr {$sx - 0.1}] $y0 [expr {$sx + 0.1}] $y1
     } else {
         rect metal4 [expr {$sx - 0.1}] $y0 [expr {$sx + 0.1}] $y1
