@@ -111,17 +111,65 @@ Data latch
    the delayed-clock inverter restores the timing.
 7. The latch takes 0.23 pJ per bit at typ, so the plan's 0.25 pJ line for predrivers, the receiver
    clock and the latch is nearer 0.35 pJ.
-8. Open: the drawn latch is about four times slower than its schematic and has a systematic
-   offset. On nominal devices (offset_dat, typ, 1.2 V, --samples 0) the extracted latch gives
-   6.40 mV of offset, 10.2 ns from the clock to Q and 842 fJ per cycle, against 0.05 mV, 2.7 ns
-   and 226 fJ for the schematic. The extracted wiring puts 32 to 36 fF on MIDN, MIDP, S and R and
-   50 to 67 fF on SB, RB, HOLD, HOLDB and CLKB, and the halves differ (MIDN 36.1 against MIDP
-   34.3 fF, S 33.7 against R 32.4 fF, RB 52.2 against SB 49.8 fF). The sigma row does not see a
-   systematic offset. At ss, -40 C and 1.08 V the offset search is voided, because it reads Q
-   15 ns after the clock source's edge and the latch needs 14.5 ns there even at 75 mV
-   (offset_dat and latch_delay at slow_cold_low and slow_cold_bcs, in the Crossings document).
-   The same deck reading Q at 100 ns finds 4.93 mV there, and 6.79 and 6.30 mV at slow_cold
-   1.32 V and fast_hot 1.08 V, as with the 40 ns read.
+8. The first drawn latch was about four times slower than its schematic and had a systematic
+   offset. On nominal devices it gave 6.40 mV of offset, 10.2 ns from the clock to Q and 842 fJ
+   per cycle, against 0.05 mV, 2.7 ns and 226 fJ for the schematic (offset_dat, typ, 1.2 V,
+   `--samples 0`, extracted and schematic). Every net ran to a column of spines at the cell's
+   left edge on shielded Metal3 tracks, which put 32 to 36 fF on MIDN, MIDP, S and R, and the two
+   halves differed by 1.3 to 1.8 fF. A plain 1 fF capacitor added to the schematic moves the
+   offset by 7.7 mV on MIDN, 12.7 mV on S, 0.1 mV on GATEN and not at all on SB (offset_dat,
+   typ, schematic), so the halves must match to about 0.1 fF.
+
+   The latch is now drawn as two mirror images about a vertical axis. A core row lists its left
+   half from the axis, and the right half repeats it mirrored with every device and net replaced
+   by its twin. The input pair and its copies are ABBA BAAB rows with dummies at both ends, and
+   each cross-coupled pair is a cross-quad over two rows with a dummy outside each device. Each
+   half of a twin net has its own short tracks and a Metal4 spine at a mirrored place, and a
+   Metal5 line joins it to the other half. TAIL, CLKB, CLKD and EN pass the core on a spine on
+   the axis or on a mirrored pair, and the supply spines stand at both edges. The shields were
+   dropped, because a clock beside S now lies beside R as well. The clock gate, the tail and the
+   delayed clock sit in two rows above the core, and the SR latch in two rows below it. The
+   halves were joined in four ways (offset_dat, typ, 1.2 V, `--samples 0`, extracted):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Joining of the halves
+        - Offset (mV)
+        - Clock to Q (ns)
+        - Energy (fJ)
+        - What was left unequal
+      * - Metal5 lines 0.3 um below and above a rail, tail at the centre of the pair row
+        - 0.63
+        - 4.61
+        - 367
+        - The tail's drain and source straps lie on opposite sides of the axis, so MIDP had
+          4.15 fF to TAIL and MIDN 4.02 fF, and the reverse to VDD.
+      * - The same, with the tail in the clock row and TAIL on an axis spine
+        - 0.54
+        - 4.90
+        - 384
+        - A rail does not shield a Metal5 line from the channel on its own side. GATEP had
+          0.91 fF to MIDN and GATEN 0.82 fF to MIDP, and S 3.31 fF to VSS against 3.25 fF for R.
+      * - Clock rows above the core, spines 1 um apart, and the lines twisted at the axis with
+          one net of each pair crossing on Metal4
+        - -0.44
+        - 4.59
+        - 370
+        - The Metal4 piece lies over the VDD rail, so MIDP had 2.91 fF to VDD and MIDN 2.78 fF,
+          and S 0.08 fF more than R.
+      * - The four latch lines nested in a 3 um gap between the core's last VDD rail and its
+          first VSS rail, each pair placed evenly about the middle of the gap
+        - -0.15
+        - 4.82
+        - 371
+        - MIDN has 17.19 fF of wiring and MIDP 17.20 fF, and S and R 13.81 fF each.
+
+   The last layout is kept. Its sign-off run passes DRC, LVS and the clock-to-Q row at all three
+   corners, with 6.86 ns at slow_cold against 14.5 ns before (latch_delay, extracted), and the
+   cell measures 2625 um2 against 3057 um2. The offset sigma is 5.86 mV over 30 samples with a mean of
+   -0.96 mV (offset_dat, typ, 1.2 V, extracted). The gate lines still run below and above one
+   rail, since GATEN and GATEP differ by 0.01 fF and the offset moves by only 0.1 mV per fF there.
 
 Trim bench
 ----------
