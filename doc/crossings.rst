@@ -397,32 +397,32 @@ Extracted layout.
      - fast_hot_wcs
    * - Clock to Q, worse edge (ns)
      - at most 25
-     - 14.5
-     - 8.9
-     - 10.9
-     - 14.5
-     - 8.1
+     - 6.86
+     - 4.17
+     - 5.18
+     - 6.86
+     - 3.88
    * - Clock to Q, rising Q (ns)
      -
-     - 14.5
-     - 8.9
-     - 10.9
-     - 14.5
-     - 8.1
+     - 6.86
+     - 4.17
+     - 4.98
+     - 6.86
+     - 3.73
    * - Clock to Q, falling Q (ns)
      -
-     - 13.4
-     - 8.2
-     - 10.5
-     - 13.4
-     - 7.8
+     - 6.79
+     - 4.16
+     - 5.18
+     - 6.78
+     - 3.88
    * - Kickback on V_TH (mV)
      -
-     - 2.21
-     - 2.42
-     - 2.98
-     - 2.90
-     - 2.52
+     - 1.13
+     - 0.98
+     - 1.27
+     - 1.58
+     - 0.75
    * - Exit status
      -
      - 0
@@ -432,17 +432,16 @@ Extracted layout.
      - 0
    * - CPU time (s)
      -
-     - 25.3
-     - 26.8
-     - 26.8
-     - 27.3
-     - 27.5
+     - 29.4
+     - 29.4
+     - 28.6
+     - 29.0
+     - 27.1
 
 Data latch offset (offset_dat)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Extracted layout, `--samples 0`. The runs at slow_cold_low and slow_cold_bcs were voided by the
-bench (see the failures below), so they have no figures.
+Extracted layout, `--samples 0`.
 
 .. list-table::
    :header-rows: 1
@@ -456,60 +455,60 @@ bench (see the failures below), so they have no figures.
      - fast_hot_wcs
    * - Systematic offset (mV)
      -
-     - void
-     - 6.79
-     - 6.30
-     - void
-     - 7.96
+     - -0.15
+     - -0.15
+     - -0.15
+     - -0.15
+     - -0.15
    * - Kickback on V_TH (mV)
      -
-     - void
-     - 2.42
-     - 3.27
-     - void
-     - 3.26
+     - 1.22
+     - 1.37
+     - 2.48
+     - 1.55
+     - 2.20
    * - Clock to Q, worse edge (ns)
      -
-     - void
-     - 8.9
-     - 10.9
-     - void
-     - 8.1
+     - 6.86
+     - 4.17
+     - 5.17
+     - 6.86
+     - 3.88
    * - Sleep current (nA)
      -
-     - void
+     - 0.53
      - 0.63
      - 26.5
-     - void
+     - 0.54
      - 32.8
    * - Idle current, larger state (nA)
      -
-     - void
-     - 2.06
+     - 1.29
+     - 1.40
      - 39.3
-     - void
+     - 1.29
      - 49.6
    * - Energy per clock cycle (fJ)
      -
-     - void
-     - 1005
-     - 729
-     - void
-     - 1150
+     - 286
+     - 439
+     - 337
+     - 286
+     - 545
    * - Exit status
      -
-     - **1**
      - 0
      - 0
-     - **1**
+     - 0
+     - 0
      - 0
    * - CPU time (s)
      -
-     - 7.3
-     - 62.0
-     - 62.4
-     - 7.6
-     - 58.3
+     - 73
+     - 73
+     - 70
+     - 68
+     - 69
 
 Sleep current (sleep)
 ~~~~~~~~~~~~~~~~~~~~~
@@ -617,11 +616,19 @@ Schematic, with the extracted clock comparator and data latch. PRBS7, 127 bits, 
 The whole `make crossings`, 35 runs three at a time, took 815 s of wall time and 2106 s of CPU
 time. The five link runs make up 1686 s of that.
 
+The two data latch tables come from a later run of those two benches alone, made after the latch
+was redrawn as two mirrored halves (`make crossings CROSS_BENCHES="latch_delay offset_dat"
+CROSS_JOBS=2`, 10 runs, 495 s of CPU time). The sleep and link runs above used the first drawn
+latch.
+
 Failures and missed rows
 ------------------------
 
 Every row judged at a crossing was met, except the sleep current at the two fast and hot
-crossings. Two offset_dat runs were voided. None of these cases has been fixed yet.
+crossings, which has not been fixed yet. The first drawn latch also voided the offset_dat runs at
+slow_cold_low and slow_cold_bcs, because it took 14.5 ns from the clock to Q there, and showed
+6.3 to 8.0 mV of offset without mismatch at the other three crossings. The redrawn latch decides
+in 6.86 ns at both slow crossings and shows -0.15 mV at all five (see the Design notes).
 
 .. list-table::
    :header-rows: 1
@@ -629,16 +636,6 @@ crossings. Two offset_dat runs were voided. None of these cases has been fixed y
    * - Run
      - What happened
      - Cause
-   * - offset_dat.slow_cold_low.log, offset_dat.slow_cold_bcs.log
-     - The bench stopped with "decision low at the high end of the search, 0.05 V".
-     - The search reads Q at 40 ns, 15 ns after the clock source starts its edge. At this
-       crossing the extracted latch takes 14.5 ns from the clock to Q even at 75 mV of
-       overdrive (latch_delay log), and longer at the search's 50 mV, so Q is still low when it
-       is read. The latch's own row is met.
-   * - offset_dat at slow_cold_high, fast_hot_low and fast_hot_wcs
-     - No row, but the extracted latch shows 6.3 to 8.0 mV of offset without mismatch.
-     - Unequal wiring on the two halves of the drawn latch. See the data latch entries in the
-       Design notes.
    * - sleep.fast_hot_low.log, sleep.fast_hot_wcs.log
      - sleep_na missed, 144.6 and 168.0 nA against 40 nA.
      - Leakage of ff devices at 85 C. The row holds at typical and 27 C only. The transmitter's

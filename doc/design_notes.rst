@@ -168,8 +168,11 @@ Data latch
    The last layout is kept. Its sign-off run passes DRC, LVS and the clock-to-Q row at all three
    corners, with 6.86 ns at slow_cold against 14.5 ns before (latch_delay, extracted), and the
    cell measures 2625 um2 against 3057 um2. The offset sigma is 5.86 mV over 30 samples with a mean of
-   -0.96 mV (offset_dat, typ, 1.2 V, extracted). The gate lines still run below and above one
-   rail, since GATEN and GATEP differ by 0.01 fF and the offset moves by only 0.1 mV per fF there.
+   -0.96 mV (offset_dat, typ, 1.2 V, extracted). At all five crossings the systematic offset is
+   -0.15 mV, and the search at ss, -40 C and 1.08 V, which the first latch voided, now decides in
+   time (offset_dat and latch_delay, extracted, in the Crossings document). The gate lines still
+   run below and above one rail, since GATEN and GATEP differ by 0.01 fF and the offset moves by
+   only 0.1 mV per fF there.
 
 Trim bench
 ----------
