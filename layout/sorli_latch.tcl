@@ -90,8 +90,8 @@ proc swap {name} {
 # Rows run from the top. A core row names its left half from the axis outwards. Its right
 # half is the mirror image with every device and net replaced by its twin, so the input pair,
 # its copies and both cross-coupled pairs are common-centroid, each pair with shorted dummies
-# at its ends. The full rows above the core hold the clock
-# gate, the tail and the delayed clock, and those below it hold the SR latch.
+# at its ends. The full rows above the core hold the clock gate, the tail and the delayed
+# clock, and those below it hold the SR latch.
 set rows {
     VSS full {gn1 gn2 dan dbn}
     VDD full {gp1 gp2 tail dap dbp}
@@ -109,10 +109,10 @@ set pair_row 3
 # Nodes inside a series stack join neighbouring devices on Metal2 above the row.
 set local {GATEMID HOLD1 HOLDB1 HOLDB2}
 
-# Spine distance from the axis. A twin's right-half spine mirrors its twin's left-half
-# spine, so each net of a twin pair joins its halves once, on Metal5. The gate
-# spines share places with the latch spines, which start below them. A net that passes the
-# core without a twin gets a spine on the axis or a mirrored pair, so both halves see it alike.
+# Spine distance from the axis. A twin's right-half spine mirrors its twin's left-half spine,
+# and a Metal5 line joins the two halves of each twin. The gate spines share places with the
+# latch spines, which start below them. A net that passes the core without a twin gets a spine
+# on the axis or a mirrored pair, so both halves see it alike.
 array set slot {
     TAIL 0  GATEP 1.2  GATEN 2.2  R 1.2  S 2.2  MIDP 3.2  MIDN 4.2
     SB 5.2  CLKB 6.2  CLKD 7.2  EN 8.2
@@ -280,7 +280,7 @@ foreach key [dict keys $tracks] {
     if {$spine ni $spines} {lappend spines $spine}
 }
 
-# a full-row net in two channels gets a spine near its pins, clear of every other spine
+# give a full-row net in two channels a spine near its pins, clear of every other spine
 proc span_of {net side} {
     global tracks
     set levels {}
