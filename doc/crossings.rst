@@ -121,18 +121,21 @@ a crossing are for reference and are not failures of the specification.
 Results
 -------
 
-The figures come from one `make crossings` run on the design at commit 03a991e. The sleep logs
-were then written again by `make crossings CROSS_BENCHES=sleep`, with the same figures and the
-CPU times shown. Each column of a table is the log build/crossings/BENCH.CROSSING.log of that
-bench, and the figures are rounded from it. A limit is given where the configuration has a row
-on that figure. CPU time is the user and system time of the whole `signoff sim` run, including
-the extraction of the drawn blocks.
+The clock comparator's two tables come from one `make crossings` run on the design at commit
+03a991e. Neither the comparator nor the bias cell it uses has changed since. The data latch
+tables were run again after the latch was redrawn as two mirrored halves, and the rail, sleep and
+link tables after that and after the rail's gate window was widened (commit fca22e2). Each column
+of a table is the log build/crossings/BENCH.CROSSING.log of that bench, and the figures are
+rounded from it. A limit is given where the configuration has a row on that figure. CPU time is
+the user and system time of the whole `signoff sim` run, including the extraction of the drawn
+blocks.
 
 Swing rail (rail)
 ~~~~~~~~~~~~~~~~~
 
-Schematic. These runs are of the rail as it stood before the repair of its gate margins, and
-will be run again on the repaired rail.
+Schematic, on the repaired rail (`make crossings CROSS_BENCHES=rail`, 23 s of CPU time). The
+rail error misses its 5 mV stretch row at every crossing, as it does at the sign-off corners
+(see the design notes, swing rail loop).
 
 .. list-table::
    :header-rows: 1
@@ -146,81 +149,88 @@ will be run again on the repaired rail.
      - fast_hot_wcs
    * - Phase margin, worst case (deg)
      - at least 45
-     - 65.8
-     - 69.8
-     - 61.0
-     - 60.7
-     - 69.2
+     - 66.2
+     - 66.8
+     - 61.9
+     - 62.3
+     - 67.5
    * - Phase margin, code 0 (deg)
      -
-     - 68.7
-     - 74.7
-     - 75.1
-     - 64.1
-     - 82.4
+     - 71.4
+     - 75.0
+     - 74.8
+     - 67.1
+     - 82.3
    * - Phase margin, code 7 (deg)
      -
-     - 65.8
-     - 69.8
-     - 61.0
-     - 60.7
-     - 69.2
+     - 66.2
+     - 66.8
+     - 61.9
+     - 62.3
+     - 67.5
    * - Settling to 5 %, code 0 (us)
      -
-     - 1.81
-     - 1.42
-     - 1.59
-     - 1.34
-     - 1.79
+     - 1.71
+     - 1.33
+     - 1.44
+     - 1.29
+     - 1.65
    * - Settling to 5 %, code 7 (us)
      -
-     - 1.99
+     - 2.26
+     - 2.06
      - 1.76
-     - 1.72
-     - 1.55
      - 1.82
-   * - Rail error, code 0 (mV)
+     - 2.15
+   * - Rail error, code 0 with the line (mV)
      -
-     - -0.05
-     - 0.37
-     - -0.25
-     - -0.03
-     - 0.40
-   * - Rail error, code 7 (mV)
+     - 5.21
+     - 6.38
+     - 4.12
+     - 5.22
+     - 5.95
+   * - Rail error, code 7 with the line (mV)
      -
-     - -11.1
-     - -11.0
-     - -16.8
-     - -11.1
-     - -15.8
+     - -1.09
+     - -0.13
+     - -5.56
+     - -1.06
+     - -3.65
+   * - Rail error, worst magnitude (mV)
+     - at most 5 (stretch)
+     - **5.63**
+     - **6.75**
+     - **5.56**
+     - **5.63**
+     - **6.66**
    * - Gate margin, high (mV)
-     -
-     - 36.4
-     - 72.4
-     - **-2.3**
-     - 36.8
-     - 32.8
+     - at least 20
+     - 58.1
+     - 92.2
+     - 25.1
+     - 58.6
+     - 57.2
    * - Gate margin, low (mV)
-     -
-     - 223.1
-     - 227.3
-     - 3.5
-     - 222.9
-     - 8.3
+     - at least 20
+     - 235.4
+     - 239.8
+     - 23.8
+     - 235.2
+     - 30.8
    * - VSW at the end of the code 6 burst (mV)
      -
-     - 168.9
-     - 168.1
-     - 167.0
-     - 168.3
-     - 166.6
+     - 175.6
+     - 176.2
+     - 173.1
+     - 175.8
+     - 174.3
    * - VSW at the next wake (mV)
      -
-     - -0.005
-     - -0.008
+     - -0.002
+     - -0.010
+     - -0.004
      - -0.003
      - -0.007
-     - -0.010
    * - Exit status
      -
      - 0
@@ -230,11 +240,11 @@ will be run again on the repaired rail.
      - 0
    * - CPU time (s)
      -
-     - 4.2
-     - 4.2
-     - 4.4
+     - 4.9
+     - 4.3
      - 4.6
-     - 4.5
+     - 4.8
+     - 4.4
 
 Clock comparator delay (clkcmp_delay)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -528,11 +538,11 @@ and 27 C.
      - fast_hot_wcs
    * - Sleep current, both halves with the bench sinks (nA)
      - at most 40 (typ)
-     - 0.30
-     - 0.58
-     - **144.6**
-     - 0.30
-     - **168.0**
+     - 0.3
+     - 0.6
+     - **154.3**
+     - 0.3
+     - **178.5**
    * - Exit status
      -
      - 0
@@ -542,11 +552,11 @@ and 27 C.
      - 1
    * - CPU time (s)
      -
-     - 3.4
-     - 3.4
-     - 3.3
-     - 3.4
-     - 3.3
+     - 2.9
+     - 2.9
+     - 2.9
+     - 2.9
+     - 2.8
 
 Link at 2 Mb/s (link)
 ~~~~~~~~~~~~~~~~~~~~~
@@ -579,25 +589,25 @@ Schematic, with the extracted clock comparator and data latch. PRBS7, 127 bits, 
      - 1
    * - Wake-up, EN to the first correct bit (us)
      - at most 3
-     - 0.94
-     - 0.83
      - 0.86
      - 0.79
-     - 0.93
+     - 0.79
+     - 0.78
+     - 0.85
    * - Energy per bit (pJ)
      - at most 10 (typ)
-     - 5.00
-     - 7.42
-     - 5.97
-     - 5.10
-     - 8.71
+     - 5.27
+     - 7.93
+     - 6.49
+     - 5.37
+     - 9.52
    * - VSW at 66 us (mV)
      -
-     - 142.7
-     - 142.6
-     - 139.1
-     - 142.5
-     - 139.5
+     - 151.3
+     - 152.1
+     - 148.3
+     - 151.1
+     - 149.8
    * - Exit status
      -
      - 0
@@ -607,28 +617,22 @@ Schematic, with the extracted clock comparator and data latch. PRBS7, 127 bits, 
      - 0
    * - CPU time (s)
      -
-     - 334
-     - 350
-     - 312
-     - 346
-     - 345
+     - 374
+     - 405
+     - 358
+     - 371
+     - 379
 
-The whole `make crossings`, 35 runs three at a time, took 815 s of wall time and 2106 s of CPU
-time. The five link runs make up 1686 s of that.
-
-The two data latch tables come from a later run of those two benches alone, made after the latch
-was redrawn as two mirrored halves (`make crossings CROSS_BENCHES="latch_delay offset_dat"
-CROSS_JOBS=2`, 10 runs, 495 s of CPU time). The sleep and link runs above used the first drawn
-latch.
+The first whole `make crossings`, 35 runs three at a time, took 815 s of wall time and 2106 s of
+CPU time, of which the five link runs took 1686 s. The later runs took 495 s of CPU time for the
+two data latch benches, 23 s for the rail and 1903 s for the sleep and link benches.
 
 Failures and missed rows
 ------------------------
 
-Every row judged at a crossing was met, except the sleep current at the two fast and hot
-crossings, which has not been fixed yet. The first drawn latch also voided the offset_dat runs at
-slow_cold_low and slow_cold_bcs, because it took 14.5 ns from the clock to Q there, and showed
-6.3 to 8.0 mV of offset without mismatch at the other three crossings. The redrawn latch decides
-in 6.86 ns at both slow crossings and shows -0.15 mV at all five (see the Design notes).
+Every row judged at a crossing is met, except two. The sleep current misses 40 nA at the two fast
+and hot crossings, where the row does not apply, and the rail error misses its stretch row at
+every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -637,15 +641,22 @@ in 6.86 ns at both slow crossings and shows -0.15 mV at all five (see the Design
      - What happened
      - Cause
    * - sleep.fast_hot_low.log, sleep.fast_hot_wcs.log
-     - sleep_na missed, 144.6 and 168.0 nA against 40 nA.
-     - Leakage of ff devices at 85 C. The row holds at typical and 27 C only. The transmitter's
-       rail cell alone leaks 37.2 nA and its one-shot 15.3 nA at fast_hot_low (rail log), and the
-       extracted latch 26.5 nA (offset_dat log).
-   * - rail.fast_hot_low.log
-     - No row, but the high gate margin is -2.3 mV and the low one 3.5 mV, with 16.8 mV of rail
-       error at code 7.
-     - The known narrow gate window at fast_hot with a low supply, from the design before its
-       repair.
+     - sleep_na missed, 154.3 and 178.5 nA against 40 nA.
+     - Leakage of ff devices at 85 C. The row holds at typical and 27 C only, where the figure
+       is 4.6 nA (sleep, typ). At fast_hot_low the transmitter's rail cell alone leaks
+       46.8 nA and its one-shot 15.3 nA (rail log), and the drawn latch 26.5 nA (offset_dat
+       log).
+   * - rail.*.log
+     - rail_error missed, 5.6 to 6.8 mV against the 5 mV stretch row.
+     - The five-transistor OTA's gain against the gate's swing from code 0 to code 7 (see the
+       design notes, swing rail loop).
+
+Two failures of earlier runs have been mended. The first drawn latch voided the offset_dat runs
+at slow_cold_low and slow_cold_bcs, because it took 14.5 ns from the clock to Q there, and it
+showed 6.3 to 8.0 mV of offset without mismatch at the other three crossings. The redrawn latch
+decides in 6.86 ns at both slow crossings and shows -0.15 mV at all five. Before its repair the
+rail's follower gate lay 2.3 mV beyond the OTA's ceiling at fast_hot_low, with 3.5 mV of low
+margin and 16.8 mV of rail error at code 7. The gate margins are now rows at both supply limits.
 
 The clock comparator's delay at slow_cold_low (23.9 ns) meets its 25 ns row with 1.1 ns to spare,
 the smallest margin of any row met here.

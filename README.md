@@ -94,6 +94,9 @@ tcllib, and the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk).
 |---|---|
 | `make` | runs the link bench at the typical corner |
 | `make test` | runs the project's own tests and then `signoff run` whole on each configuration in signoff/, which is what CI runs |
+| `make layout` | draws the clock comparator and the data latch with Magic into build/gds/ |
+| `make rules` | measures LU.b and the wide-metal spacing on both layouts |
+| `make pictures` | redraws the layout pictures in doc/ |
 | `make crossings` | runs each block's shortest bench once at the supply, temperature and passive crossings outside CI, three runs at a time (CROSS_BENCHES picks benches); see the Crossings document |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on
