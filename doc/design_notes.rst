@@ -259,3 +259,9 @@ Link benches
    later start still failed, so the latch's decision at a few millivolts of overdrive depended on
    the time step. Every link bench now sets `trtol=1`, which makes the link run take 5.5 minutes
    of CPU instead of 3.8.
+4. Open: the energy per bit at the trimmed code, 4.14 pJ on the schematic receiver, rose to
+   5.33 pJ with the first drawn receiver and is 5.72 pJ with the redrawn latch and the repaired
+   rail, against the 5 pJ stretch row (trim_energy, typ, code 1, extracted receiver). At code 1
+   the lines take about 0.5 pJ and the rest is static current at 0.6 pJ per uA. The clock
+   comparator's tail is 1.4 uA for its 8 Mb/s delay, and the rail's sink is 2 uA for its gate
+   window.
