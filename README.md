@@ -46,31 +46,83 @@ energy per bit is close to C_line x V_S x VDD plus the static current.
 
 ## Results
 
-Every figure below comes from the schematic (transistors and kit passives with estimated wire
-loads), from the whole `signoff run signoff/sorli.toml` that CI ran on a clean clone of the
-committed design (`make test`). None comes from the model or from an extracted layout yet.
-signoff/pending, which CI prints, lists what is not met or not built.
+The figures below come from the whole `make test` that CI ran on a clean clone of commit 5fc0bef
+(8 cores, 25.5 minutes). In every bench that contains them, the clock comparator (sorli_clkcmp)
+and the data latch (sorli_latch) are simulated from their extracted layouts (capacitance only).
+Every other block is simulated from its schematic with estimated wire loads, so a row that holds
+the whole link is marked "extracted receiver" and the rest "schematic". No figure comes from the
+model, which is not built yet. signoff/pending, which CI prints, lists what is not met or not
+built.
 
-| Figure | Limit | typ | slow_cold | fast_hot |
-|---|---|---|---|---|
-| PRBS7 errors of 127 at 2 Mb/s, code 5 (link) | 0 | 0 | 0 | 0 |
-| Wake-up, EN to the first bit after which none is wrong (link) | at most 3 us | 0.82 us | 0.94 us | 0.78 us |
-| Energy per bit at 2 Mb/s, code 5 (link) | at most 10 pJ at typ | 5.41 pJ | 4.08 pJ | 7.22 pJ |
-| Swing-rail phase margin, worst of codes 0 and 7 with and without line load (rail) | at least 45 deg | 65.4 deg | 65.8 deg | 64.4 deg |
-| Rail settling to 5 %, code 0 and code 7 (rail) | (plan: 1.5 us typ, 2.0 us slow_cold) | 1.57, 1.66 us | 1.81, 1.99 us | 1.29, 1.42 us |
-| Follower gate margins, high at code 7 and low at code 0 (rail) | (own figures) | 38.7, 111.9 mV | 36.4, 223.1 mV | 33.3, 8.0 mV |
-| PRBS7 errors of 127 at 8 Mb/s, code 5 (link8, stretch) | 0 | 0 | 0 | 0 |
+| Figure | Limit | typ | slow_cold | fast_hot | Netlist |
+|---|---|---|---|---|---|
+| PRBS7 errors of 127 at 2 Mb/s, code 5 (link) | 0 | 0 | 0 | 0 | extracted receiver |
+| Wake-up, EN to the first bit after which none is wrong (link) | at most 3 us | 0.78 us | 0.86 us | 0.77 us | extracted receiver |
+| Energy per bit at 2 Mb/s, code 5 (link) | at most 10 pJ at typ | 7.19 pJ | | | extracted receiver |
+| PRBS7 errors of 127 at 8 Mb/s, code 5 (link8, stretch) | 0 | 0 | 0 | 0 | extracted receiver |
+| Swing-rail phase margin, worst of codes 0 and 7 with and without line load (rail) | at least 45 deg | 65.3 deg | 66.2 deg | 64.1 deg | schematic |
+| Follower gate under the OTA's ceiling, code 7, at 1.08 and 1.32 V (rail) | at least 20 mV | 44.6, 78.3 mV | 58.1, 92.2 mV | 25.1, 57.7 mV | schematic |
+| Follower gate over the OTA's floor, code 0, at 1.08 and 1.32 V (rail) | at least 20 mV | 128.6, 133.7 mV | 235.4, 239.7 mV | 23.8, 30.5 mV | schematic |
+| VSW against V_REFSEL, worst of codes 0 and 7 with and without the line, at 1.08, 1.2 and 1.32 V (rail, stretch) | at most 5 mV | 6.3, 6.9, 7.5 mV | 5.6, 6.2, 6.8 mV | 5.6, 5.8, 6.7 mV | schematic |
+| Clock comparator delay at code 5 (sorli_clkcmp) | at most 25 ns | 18.5 ns | 23.9 ns | 16.0 ns | extracted |
+| Data latch clock to Q at code 5 (sorli_latch) | at most 25 ns | 4.83 ns | 6.86 ns | 3.87 ns | extracted |
 
-| Figure | Limit | Value | Bench, corner |
+| Figure | Limit | Value | Bench, corner, netlist |
 |---|---|---|---|
-| Sleep current, both halves with the bench sinks | at most 40 nA | 4.2 nA | sleep, typ |
-| Clock comparator offset, sigma of 30 samples | at most 8 mV | 4.00 mV | offset_clk, typ |
-| Data latch offset, sigma of 30 samples | at most 8 mV | 6.24 mV | offset_dat, typ |
-| Trim engine code against per-code runs, 10 samples | 0 codes | 0 in every sample (codes 1 to 3) | trim, typ |
-| Energy per bit at the trimmed code (stretch) | at most 5 pJ | 4.14 pJ at code 1 | trim_energy, typ |
+| Sleep current, both halves with the bench sinks | at most 40 nA | 4.56 nA | sleep, typ, schematic |
+| Clock comparator offset, sigma of 30 samples | at most 8 mV | 4.39 mV (mean 0.39 mV) | offset_clk, typ, extracted comparator with the schematic bias cell |
+| Data latch offset, sigma of 30 samples | at most 8 mV | 5.86 mV (mean -0.96 mV) | offset_dat, typ, extracted latch |
+| Trim engine code against per-code runs, 10 samples | 0 codes | 0 in every sample (codes 1 and 2) | trim, typ, extracted receiver |
+| Energy per bit at the trimmed code (stretch) | at most 5 pJ | 5.72 pJ at code 1, missed | trim_energy, typ, extracted receiver |
 
-The specification asks for the link errors and the offsets on the extracted receiver, which is
-not drawn yet, so those rows are met on the schematic only.
+The stretch rows gate nothing in `signoff run`, so the two that are missed, the rail error and
+the trimmed-code energy, stand in signoff/pending under keys of the project's own. The Design
+notes give their causes.
+
+### Trim on the mismatch samples
+
+The trim bench prints each sample's clock comparator and data latch offsets, measured in the same
+ngspice draw as its trim and per-code runs. The receiver offset is the larger of the two.
+
+| Sample | Clock comparator | Data latch | Receiver | Engine code | code_error |
+|---|---|---|---|---|---|
+| 1 | 2.16 mV | -6.45 mV | 6.45 mV | 1 | 0 |
+| 2 | 1.23 mV | -1.42 mV | 1.42 mV | 1 | 0 |
+| 3 | 2.42 mV | 0.01 mV | 2.42 mV | 1 | 0 |
+| 4 | -3.92 mV | 4.89 mV | 4.89 mV | 1 | 0 |
+| 5 | -4.33 mV | 0.95 mV | 4.33 mV | 1 | 0 |
+| 6 | 0.56 mV | -2.58 mV | 2.58 mV | 1 | 0 |
+| 7 | 0.64 mV | -7.50 mV | 7.50 mV | 2 | 0 |
+| 8 | 2.94 mV | 2.52 mV | 2.94 mV | 1 | 0 |
+| 9 | 2.10 mV | -3.84 mV | 3.84 mV | 1 | 0 |
+| 10 | -1.12 mV | -1.26 mV | 1.26 mV | 1 | 0 |
+
+Sample 7 has the largest receiver offset, 7.50 mV in its data latch, and the engine's code there
+(code 2, the lowest passing code 1 plus one step) matches the per-code runs.
+
+### Drawn blocks
+
+| Block | Area | DRC | LVS | Picture |
+|---|---|---|---|---|
+| sorli_clkcmp | 931.74 um2 | clean | match | doc/sorli_clkcmp.png |
+| sorli_latch | 2624.7 um2 | clean | match | doc/sorli_latch.png |
+
+Both layouts also pass the project's own rule measurements (rules bench): no N+ area outside a
+well lies farther than 20 um from a substrate tie (LU.b), and no gap beside a wide Metal1 to
+Metal5 or TopMetal2 line is under the kit's wide-metal spacing.
+
+### Planted faults
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| tests/faults/bias_switch_phase.patch, the gates of the bias cell's IBIAS switch exchanged, so it conducts in sleep | sorli | the sleep current row (sleep_na) |
+| tests/faults/clkcmp_pair_gate.patch, the last finger of each row of the comparator's input pair with its gate on INN instead of INP | sorli_clkcmp | LVS |
+
+### Crossings
+
+Each block's shortest bench was also run once outside CI at the supply, temperature and passive
+crossings (`make crossings`). The link makes no error at any of them, and the rows that apply are
+met except the rail error's stretch row. The Crossings document has every figure and its run.
 
 ## Using the macro
 
@@ -126,17 +178,21 @@ the pending list, signoff/pending.
 ## CPU time per bench
 
 Each bench runs one ngspice thread. The times are the wall time of each run in the CI run
-above, in which eight runs shared eight cores, so they are close to the CPU time of one run.
+above (from the first to the last file that the run wrote), in which eight runs shared eight
+cores, so they are close to the CPU time of one run.
 
 | Bench | Runs | Simulated time | Time per run |
 |---|---|---|---|
-| link | 3 corners | 68 us | 5.5 min |
-| link8 | 3 corners | 20 us at 8 Mb/s | 5.8 to 6.0 min |
-| trim | 10 samples | engine run and per-code runs up to the engine's code | 3.0 to 9.0 min |
-| trim_energy | 1 | engine run and a link run at the trimmed code | 7.0 min |
-| offset_dat | 30 samples | threshold bisection and a full-swing run | 42 to 55 s |
-| offset_clk | 30 samples | 30 us | 3 to 5 s |
-| rail | 3 corners | AC runs and three transients | 4 to 5 s |
-| sleep | 1 | 40 us | 1 s |
+| link | 3 corners | 68 us | 7.6 to 7.7 min |
+| link8 | 3 corners | 20 us at 8 Mb/s | 7.6 to 8.0 min |
+| trim | 10 samples | engine run and per-code runs up to the engine's code | 5.8 to 6.1 min (code 1), 10.3 min (code 2) |
+| trim_energy | 1 | engine run and a link run at the trimmed code | 9.4 min |
+| offset_dat | 30 samples | threshold bisection and a full-swing run | 85 to 109 s |
+| offset_clk | 30 samples | 30 us | 8 to 14 s |
+| rail | 3 corners, and 3 supplies at each | AC runs and three transients | 4 to 6 s |
+| sleep | 1 | 40 us | 2 s |
+| rules | 1 per corner | none, the layouts are measured | 5 to 6 s |
+| clkcmp_delay | 3 corners | extracted comparator | 1.5 to 1.7 s |
+| latch_delay | 3 corners | extracted latch | 34 to 35 s |
 
-The whole `make test` took 17 minutes on 8 cores and 110 minutes of CPU time.
+The whole `make test` took 25.5 minutes on 8 cores and 174 minutes of CPU time.
