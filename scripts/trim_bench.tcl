@@ -482,7 +482,8 @@ proc trim::main {mode} {
     write_reference_deck $reference_deck $vdd $highest $probes
     puts "trim: running the per-code runs from code 0 to $highest"
     set reference_log [run_ngspice $reference_deck [file join $dir reference.log]]
-    if {[read_probes $engine_log $probes] ne [read_probes $reference_log $probes]} {
+    set drawn [read_probes $engine_log $probes]
+    if {[read_probes $reference_log $probes] ne $drawn} {
         error "the engine and per-code sessions drew different mismatch"
     }
 
@@ -494,7 +495,7 @@ proc trim::main {mode} {
     write_offset_deck $offset_deck $vdd $probes
     puts "trim: measuring the receiver offsets"
     set offset_log [run_ngspice $offset_deck [file join $dir offset.log]]
-    if {[read_probes $engine_log $probes] ne [read_probes $offset_log $probes]} {
+    if {[read_probes $offset_log $probes] ne $drawn} {
         error "the engine and offset sessions drew different mismatch"
     }
     set wave [read_offset_wave [file join $dir offset.dat]]
