@@ -88,13 +88,14 @@ crossings: layout
 	    exit $$status
 
 # run one bench at one crossing and keep its output, its CPU time and its exit status
+build/crossings/%.log: bench = $(basename $*)
+build/crossings/%.log: crossing = $(subst .,,$(suffix $*))
 build/crossings/%.log: FORCE
 	@mkdir -p build/crossings
-	@bench=$(basename $*); crossing=$(subst .,,$(suffix $*)); \
-	    echo "crossings: $$bench at $$crossing"; \
+	@echo "crossings: $(bench) at $(crossing)"; \
 	    /usr/bin/time -o $@.time -f 'cpu %U s user %S s system' \
-	        signoff sim $(or $(config_$(basename $*)),crossings/sorli.toml) $$bench -j 1 \
-	        --corner $(corner_$(subst .,,$(suffix $*))) --at vdd=$(vdd_$(subst .,,$(suffix $*))) \
-	        $(options_$(basename $*)) --out build/crossings/runs/$* > $@ 2>&1; \
+	        signoff sim $(or $(config_$(bench)),crossings/sorli.toml) $(bench) -j 1 \
+	        --corner $(corner_$(crossing)) --at vdd=$(vdd_$(crossing)) \
+	        $(options_$(bench)) --out build/crossings/runs/$* > $@ 2>&1; \
 	    status=$$?; grep '^cpu' $@.time >> $@; rm -f $@.time; echo "exit $$status" >> $@; \
-	    echo "crossings: $$bench at $$crossing, exit $$status"; exit $$status
+	    echo "crossings: $(bench) at $(crossing), exit $$status"; exit $$status
