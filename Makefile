@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 MAGIC := PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all link test check rtl patterns layout rules pictures signoff crossings FORCE
+.PHONY: all link test check rtl patterns layout rules pictures noise sleep_corners signoff crossings FORCE
 
 # run the link bench at the typical corner
 all: link
@@ -41,6 +41,14 @@ rules: layout
 # draw the layout pictures for the documents
 pictures: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) scripts/layout_picture.py build/gds/$$cell.gds doc/$$cell.png || exit 1; done
+
+# estimate the receiver's input-referred noise at the three corners
+noise: layout
+	signoff sim signoff/sorli.toml noise --corner typ,slow_cold,fast_hot -j 3 --out build/noise
+
+# run the sleep bench at every corner, though its row holds at typical alone
+sleep_corners: layout
+	signoff sim signoff/sorli.toml sleep --corner typ,slow_cold,fast_hot -j 3 --out build/sleep_corners
 
 # run the project's own measurement tests
 check: rtl patterns

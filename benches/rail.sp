@@ -55,6 +55,8 @@ CWVBN vbn 0 5f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(vsw) v(inn) v(g) v(inp) v(en) v(pre) v(vdd) v(xrail.cc) v(xota.tail)
 save vdd#branch vddb#branch vddo#branch vddr#branch
 save @n.xota.xm2.nsg13_lv_pmos[vdss] @n.xota.xm4.nsg13_lv_nmos[vdss]
@@ -143,6 +145,7 @@ foreach code 0 7
   let pre_us = (t_pre_fall - t_pre_rise)*1e6
   let idd_sleep_na = -(i_sleep_logic + i_sleep_bias + i_sleep_ota + i_sleep_rail)*1e9
   echo "wake code $code: final $&v_final V, settled $&settle us after EN, PRE $&pre_us us, sleep $&idd_sleep_na nA"
+  wrdata wake_code$code v(en) v(vsw)
   set tranplot = $curplot
   setplot const
   let settle_case[k] = {$tranplot}.settle
