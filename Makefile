@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 MAGIC := PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all link test check rtl patterns layout rules pictures signoff crossings FORCE
+.PHONY: all link test check rtl patterns layout rules pictures flow signoff crossings FORCE
 
 # run the link bench at the typical corner
 all: link
@@ -41,6 +41,10 @@ rules: layout
 # draw the layout pictures for the documents
 pictures: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) scripts/layout_picture.py build/gds/$$cell.gds doc/$$cell.png || exit 1; done
+
+# run the trim engine through the stock OpenROAD flow into build/flow
+flow:
+	tclsh flow/run_flow.tcl build/flow
 
 # run the project's own measurement tests
 check: rtl patterns
