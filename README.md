@@ -111,6 +111,24 @@ Both layouts also pass the project's own rule measurements (rules bench): no N+ 
 well lies farther than 20 um from a substrate tie (LU.b), and no gap beside a wide Metal1 to
 Metal5 or TopMetal2 line is under the kit's wide-metal spacing.
 
+### Trim engine layout
+
+The trim engine is placed and routed for 8 Mb/s by the stock OpenROAD flow for IHP SG13G2
+(`signoff sim signoff/sorli.toml flow --corner typ`, run outside CI). It has 235 cells with
+3175 um2 of cell area in a 9117 um2 core. The flow repairs and times it at the kit's slow and
+fast Liberty corners with a 5 % derate on every delay, early and late.
+
+| Figure | Limit | Value |
+|---|---|---|
+| DRC violations after detailed routing | 0 | 0 |
+| Worst setup slack, slow and fast corners | at least 0 | 1.45 ns (rx_d, slow) |
+| Worst hold slack, slow and fast corners | at least 0 | 0.17 ns (fast) |
+| Leakage, the cells' Liberty leakage at typical (stretch) | none | 37.95 nW |
+
+The constraints take RXD as arriving 60 ns after the rising clock edge, with the clock driver
+and line at 10 ns and the clock comparator and data latch at their 25 ns limits. That leaves the
+engine 2.5 ns to read rx_d, and the wiring from RXD back to the engine is not included.
+
 ### Planted faults
 
 | Fault | Configuration | Caught by |
@@ -140,7 +158,9 @@ receiver with a large offset could never see the other chip's swing.
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off command), ngspice 45
 with the XSPICE code models and the Icarus co-simulation library, Icarus Verilog, tclsh with
-tcllib, and the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk).
+tcllib, and the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk). The trim engine's layout
+needs OpenROAD, a Yosys with read_slang, and the OpenROAD flow scripts under $FLOW_HOME (default
+/opt/orfs/flow).
 
 | Command | What it does |
 |---|---|
@@ -149,6 +169,7 @@ tcllib, and the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk).
 | `make layout` | draws the clock comparator and the data latch with Magic into build/gds/ |
 | `make rules` | measures LU.b and the wide-metal spacing on both layouts |
 | `make pictures` | redraws the layout pictures in doc/ |
+| `make flow` | runs the trim engine through the stock OpenROAD flow into build/flow |
 | `make crossings` | runs each block's shortest bench once at the supply, temperature and passive crossings outside CI, three runs at a time (CROSS_BENCHES picks benches); see the Crossings document |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on
@@ -160,6 +181,7 @@ the pending list, signoff/pending.
 | benches/ | ngspice testbenches and the generated link stimulus |
 | layout/ | one Magic script per drawn block |
 | rtl/ | the trim engine |
+| flow/ | the trim engine's flow configuration, constraints and flow script |
 | scripts/ | link scoring, stimulus writer, trim bench, rule measurements and layout pictures |
 | tests/ | tests of the scripts, with their inputs in tests/cases/ |
 | doc/ | the design review table, the design notes, the crossing runs and the layout pictures |
@@ -171,6 +193,7 @@ the pending list, signoff/pending.
 |---|---|
 | `tclsh scripts/score_link.tcl WAVE PATTERN` | scores a link record against its stimulus file and prints errors, lead_errors and wake_us. WAVE is an ngspice wrdata file (wr_singlescale, wr_vecnames) with the columns time, v(rxclk), v(rxd) and v(vdd), and PATTERN is benches/link_pattern.inc or benches/link8_pattern.inc. |
 | `tclsh scripts/trim_bench.tcl [energy]` | the trim bench, run by signoff as a command bench with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. Per mismatch sample it runs the trim engine in d_cosim against the whole link, the per-code runs from code 0 up to the engine's choice, and the receiver offset run, each in its own ngspice session, and fails when the sessions drew different mismatch. It prints code_error, clock_offset_mv, latch_offset_mv and receiver_offset_mv. With energy it runs the link at the trimmed code instead and prints energy_pj. |
+| `tclsh flow/run_flow.tcl [DIR]` | runs the stock OpenROAD flow on the trim engine through its final report in DIR (default $SIGNOFF_DIR), and prints route_violations, setup_slack_ns and hold_slack_ns (worst of the slow and fast corners) and leakage_nw (typical Liberty) |
 | `tclsh scripts/make_patterns.tcl DIR` | writes the link stimulus files into DIR |
 | `$PYTHON_EXE scripts/measure_rules.py GDS ...` | measures LU.b and the wide-metal spacing on each layout and prints lu_b_violations and wide_space_violations |
 | `$PYTHON_EXE scripts/layout_picture.py GDS PNG` | draws a layout picture with the PDK's layer colours |
