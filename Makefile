@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 MAGIC := PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all link test check rtl patterns layout rules pictures noise sleep_corners signoff crossings FORCE
+.PHONY: all link test check rtl patterns layout rules pictures noise sleep_corners flow signoff crossings FORCE
 
 # run the link bench at the typical corner
 all: link
@@ -49,6 +49,10 @@ noise: layout
 # run the sleep bench at every corner, though its row holds at typical alone
 sleep_corners: layout
 	signoff sim signoff/sorli.toml sleep --corner typ,slow_cold,fast_hot -j 3 --out build/sleep_corners
+
+# run the trim engine through the stock OpenROAD flow into build/flow
+flow:
+	tclsh flow/run_flow.tcl build/flow
 
 # run the project's own measurement tests
 check: rtl patterns
