@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 MAGIC := PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all link test check rtl patterns layout rules pictures signoff crossings FORCE
+.PHONY: all link test check rtl patterns layout rules pictures signoff crossings records FORCE
 
 # run the link bench at the typical corner
 all: link
@@ -99,3 +99,9 @@ build/crossings/%.log: FORCE
 	        $(options_$(bench)) --out build/crossings/runs/$* > $@ 2>&1; \
 	    status=$$?; grep '^cpu' $@.time >> $@; rm -f $@.time; echo "exit $$status" >> $@; \
 	    echo "crossings: $(bench) at $(crossing), exit $$status"; exit $$status
+
+# Records outside CI: the link model at typical (energy and wake per code, VSW records, trim
+# over drawn receiver offsets), then the link on transistors at every code, three at a time
+records: layout
+	signoff sim records/sorli.toml model_records --corner typ --out build/records/model
+	signoff sim signoff/sorli.toml link --corner typ --at code=0,1,2,3,4,5,6,7 -j 3 --out build/records/link
