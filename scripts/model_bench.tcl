@@ -960,6 +960,78 @@ proc model::link {dir arguments} {
     }
 }
 
+# Return a plusarg's value from an argument list
+proc model::argument {arguments name} {
+    foreach argument $arguments {
+        if {[regexp "^\\+$name=(\\S+)$" $argument -> value]} { return $value }
+    }
+    error "no plusarg $name"
+}
+
+# Write rows as a CSV file with a header
+proc model::write_csv {path header rows} {
+    set channel [open $path w]
+    puts $channel [join $header ,]
+    foreach row $rows {
+        puts $channel [join $row ,]
+    }
+    close $channel
+    puts "model_bench: wrote $path ([llength $rows] rows)"
+}
+
+# Convert a whitespace-separated wave file with a header line to CSV
+proc model::wave_to_csv {from to} {
+    if {![file readable $from]} {
+        error "the model wrote no wave file $from"
+    }
+    set channel [open $from]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $header]} {
+            error "$from: '$line' does not match its header"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "$from: '$value' is not a number"
+            }
+        }
+        lappend rows $values
+    }
+    if {[llength $rows] < 2} {
+        error "$from holds no samples"
+    }
+    write_csv $to $header $rows
+}
+
+# Model records at this corner: every code, VSW at codes 0 and 7, the trim over offsets
+proc model::records {dir arguments} {
+    set vvp [compile $dir]
+    set rows {}
+    for {set code 0} {$code < 8} {incr code} {
+        puts "model_bench: running the model at code $code"
+        set result [run_model $vvp $arguments $code]
+        lappend rows [list $code \
+            [format %.2f [expr {1e3 * [argument $arguments vs$code]}]] \
+            [format %.2f [expr {1e3 * [argument $arguments vth$code]}]] \
+            [dict get $result energy_pj] [dict get $result wake_us] [dict get $result errors] [dict get $result vsw_mv]]
+        puts "energy_pj_code$code = [dict get $result energy_pj]"
+        puts "wake_us_code$code = [dict get $result wake_us]"
+    }
+    write_csv [file join $dir model_codes.csv] {code vs_mv vth_mv energy_pj wake_us errors vsw_mv} $rows
+
+    # VSW records for plots
+    foreach code {0 7} {
+        puts "model_bench: recording VSW at code $code"
+        set wave [file join $dir vsw_code$code.txt]
+        run_model $vvp $arguments $code [list +wave=$wave]
+        wave_to_csv $wave [file join $dir vsw_code$code.csv]
+    }
+}
+
 proc model::main {mode} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists ::env($name)]} { error "$name is not set" }
