@@ -25,6 +25,8 @@ module sorli_link_model (
     real vs  [0:7];
     real vth [0:7];
     real tau [0:7];
+    real i_tx_code [0:7];
+    real i_rx_code [0:7];
     bit  strict;
     bit  nominal_used;
 
@@ -99,6 +101,8 @@ module sorli_link_model (
             vs[c]  = parameter_value($sformatf("vs%0d", c), (c + 1) * 25e-3);
             vth[c] = parameter_value($sformatf("vth%0d", c), (c + 1) * 12.5e-3);
             tau[c] = parameter_value($sformatf("tau%0d", c), 0.33e-6);
+            i_tx_code[c] = parameter_value($sformatf("i_tx%0d", c), i_tx);
+            i_rx_code[c] = parameter_value($sformatf("i_rx%0d", c), i_rx);
         end
         if (nominal_used)
             $display("sorli_link_model: no +strict, nominal values stand in for the parameters not given");
@@ -217,8 +221,9 @@ module sorli_link_model (
         clk_pin = clk_node[SECTIONS];
         dat_pin = dat_node[SECTIONS];
 
-        // static current of both halves
-        if (applied_en) energy += (i_tx + i_rx) * vdd * dt;
+        // Static current of both halves at the applied code. The rail's sink and the clock
+        // comparator draw more as V_S and V_TH rise, so each code has its own figure.
+        if (applied_en) energy += (i_tx_code[c] + i_rx_code[c]) * vdd * dt;
 
         if (moving) step_ns = FINE_STEP_NS;
         else if (applied_en) step_ns = COARSE_STEP_NS;
