@@ -7,7 +7,8 @@ namespace eval model {
     variable names {
         vdd vs0 vs1 vs2 vs3 vs4 vs5 vs6 vs7 vth0 vth1 vth2 vth3 vth4 vth5 vth6 vth7 t_preset
         tau0 tau1 tau2 tau3 tau4 tau5 tau6 tau7 c_res r_line c_line c_pin r_drive i_tx i_rx
-        t_cmp hyst t_latch e_latch e_drive
+        t_cmp hyst t_latch e_latch e_drive i_tx0 i_tx1 i_tx2 i_tx3 i_tx4 i_tx5 i_tx6 i_tx7
+        i_rx0 i_rx1 i_rx2 i_rx3 i_rx4 i_rx5 i_rx6 i_rx7
     }
     variable code 5
     variable enable 1e-6
@@ -473,11 +474,10 @@ proc model::read_tx {dir vdd} {
         dict set result vs$index $final
         dict set result preset$index [expr {$preset_end - $rise}]
         dict set result wave$index [list $times [dict get $wave v(xtx.vsw)] $rise]
-        if {$index == $code} {
-            set supply [lmap a [dict get $wave i(vddt)] b [dict get $wave i(vreft)] {expr {-($a + $b)}}]
-            dict set result i_tx [average $times $supply [expr {$tx_stop - 1e-6}] $tx_stop]
-        }
+        set supply [lmap a [dict get $wave i(vddt)] b [dict get $wave i(vreft)] {expr {-($a + $b)}}]
+        dict set result i_tx$index [average $times $supply [expr {$tx_stop - 1e-6}] $tx_stop]
     }
+    dict set result i_tx [dict get $result i_tx$code]
 
     # one preset for every code, then each code's time constant after it
     dict set result t_preset [dict get $result preset$code]
@@ -534,11 +534,10 @@ proc model::read_rx {dir} {
         set wave [score::read_wave [file join $dir rx_$index.dat] {v(xrx.vth) i(vddr) i(vrefr)}]
         set times [dict get $wave time]
         dict set result vth$index [average $times [dict get $wave v(xrx.vth)] $from $rx_stop]
-        if {$index == $code} {
-            set supply [lmap a [dict get $wave i(vddr)] b [dict get $wave i(vrefr)] {expr {-($a + $b)}}]
-            dict set result i_rx [average $times $supply $from $rx_stop]
-        }
+        set supply [lmap a [dict get $wave i(vddr)] b [dict get $wave i(vrefr)] {expr {-($a + $b)}}]
+        dict set result i_rx$index [average $times $supply $from $rx_stop]
     }
+    dict set result i_rx [dict get $result i_rx$code]
     return $result
 }
 

@@ -131,7 +131,7 @@ foreach name $model::names index [lsearch -all $model::names *] {
 set path [file join $work model.plusargs]
 set arguments [model::write_plusargs $path $parameters]
 check "every parameter written" {[llength $arguments] == [llength $model::names]}
-check "plusarg form" {[lindex $arguments 0] eq "+vdd=0.0015" && [lindex $arguments end] eq "+e_drive=[format %.6g [expr {[llength $model::names] * 1.5e-3}]]"}
+check "plusarg form" {[lindex $arguments 0] eq "+vdd=0.0015" && [lindex $arguments end] eq "+[lindex $model::names end]=[format %.6g [expr {[llength $model::names] * 1.5e-3}]]"}
 check "plusargs read back" {[model::read_plusargs $path] eq $arguments}
 check "missing parameter fails" {[catch {model::write_plusargs $path [dict remove $parameters hyst]}]}
 check "unknown parameter fails" {[catch {model::write_plusargs $path [dict merge $parameters {v_s5 0.15}]}]}
@@ -174,6 +174,8 @@ check "final VSW at code 7" {[near [dict get $tx vs7] 0.2 1e-3]}
 check "time constant at code 0" {[near [dict get $tx tau0] 0.2e-6 0.02]}
 check "time constant at code 7" {[near [dict get $tx tau7] 0.34e-6 0.02]}
 check "transmit static current at code 5" {[near [dict get $tx i_tx] 4.0e-6 1e-6]}
+check "transmit static current at code 0" {[near [dict get $tx i_tx0] 3.5e-6 1e-6]}
+check "transmit static current at code 7" {[near [dict get $tx i_tx7] 4.2e-6 1e-6]}
 
 # Receive half records: V_TH per code and the static current
 set dir [file join $work rx]
@@ -189,6 +191,7 @@ set rx [model::read_rx $dir]
 check "threshold at code 0" {[near [dict get $rx vth0] 0.0125 1e-9]}
 check "threshold at code 6" {[near [dict get $rx vth6] 0.0875 1e-9]}
 check "receive static current at code 5" {[near [dict get $rx i_rx] 4.0e-6 1e-6]}
+check "receive static current at code 2" {[near [dict get $rx i_rx2] 3.7e-6 1e-6]}
 file delete [file join $dir rx_3.dat]
 check "missing receive record fails" {[catch {model::read_rx $dir}]}
 
