@@ -1006,10 +1006,91 @@ proc model::wave_to_csv {from to} {
     write_csv $to $header $rows
 }
 
+# Receiver offsets for the trim records: normal draws with the offset benches' sigmas
+namespace eval model {
+    variable trim_samples 200
+    variable trim_seed 7
+    variable sigma_clk 4.39e-3
+    variable sigma_dat 5.86e-3
+}
+
+# Return count pairs of normal draws, clock comparator then data latch, from a fixed seed
+proc model::offset_pairs {count seed sigma_clk sigma_dat} {
+    expr {srand($seed)}
+    set pairs {}
+    for {set index 0} {$index < $count} {incr index} {
+        set draws {}
+        foreach sigma [list $sigma_clk $sigma_dat] {
+            # Box-Muller, with the first uniform kept off zero for the logarithm
+            set first [expr {1.0 - rand()}]
+            set second [expr {rand()}]
+            lappend draws [expr {$sigma * sqrt(-2.0 * log($first)) * cos(2.0 * acos(-1) * $second)}]
+        }
+        lappend pairs $draws
+    }
+    return $pairs
+}
+
+# Read one trim engine run's result
+proc model::read_trim {log} {
+    set result [figures $log {fuse_code fail done}]
+    if {[dict get $result done] != 1} {
+        error "the trim engine never raised done"
+    }
+    return [list [dict get $result fuse_code] [dict get $result fail]]
+}
+
+# Trim engine against the model at each offset pair, at 2 Mb/s
+proc model::trim_records {dir arguments energies} {
+    variable trim_samples
+    variable trim_seed
+    variable sigma_clk
+    variable sigma_dat
+    set vvp [file join $dir trim.vvp]
+    set sources [list benches/sorli_trim_tb.sv model/sorli_link_model.sv rtl/sorli_trim.sv]
+    set paths [lmap source $sources {file join $::root $source}]
+    if {[catch {exec iverilog -g2012 -Psorli_trim_tb.PERIOD_NS=500 -o $vvp {*}$paths 2>@1} message]} {
+        error "iverilog failed on the trim testbench: $message"
+    }
+    puts "model_bench: trimming at $trim_samples offset pairs (seed $trim_seed)"
+    flush stdout
+    set rows {}
+    set counts [lrepeat 8 0]
+    set failures 0
+    set energy 0.0
+    foreach pair [offset_pairs $trim_samples $trim_seed $sigma_clk $sigma_dat] index [lsearch -all [lrepeat $trim_samples x] *] {
+        lassign $pair clock data
+        set options [list +offset_clk=[format %.6g $clock] +offset_dat=[format %.6g $data]]
+        if {[catch {exec vvp -n $vvp +strict {*}$arguments {*}$options 2>@1} log]} {
+            error "the trim testbench failed at sample $index: $log"
+        }
+        lassign [read_trim $log] fuse fail
+        lappend rows [list [expr {$index + 1}] [format %.3f [expr {1e3 * $clock}]] [format %.3f [expr {1e3 * $data}]] $fuse $fail]
+        if {$fail} {
+            incr failures
+        } else {
+            lset counts $fuse [expr {[lindex $counts $fuse] + 1}]
+            set energy [expr {$energy + [lindex $energies $fuse]}]
+        }
+    }
+    write_csv [file join $dir trim_offsets.csv] {sample offset_clk_mv offset_dat_mv fuse_code fail} $rows
+    set summary {}
+    for {set code 0} {$code < 8} {incr code} {
+        lappend summary [list $code [lindex $counts $code] [lindex $energies $code]]
+        puts "trim_count_code$code = [lindex $counts $code]"
+    }
+    write_csv [file join $dir trim_codes.csv] {fuse_code count energy_pj} $summary
+    puts "trim_failures = $failures"
+    if {$failures < $trim_samples} {
+        puts "trim_mean_energy_pj = [format %.4f [expr {$energy / ($trim_samples - $failures)}]]"
+    }
+}
+
 # Model records at this corner: every code, VSW at codes 0 and 7, the trim over offsets
 proc model::records {dir arguments} {
     set vvp [compile $dir]
     set rows {}
+    set energies {}
     for {set code 0} {$code < 8} {incr code} {
         puts "model_bench: running the model at code $code"
         set result [run_model $vvp $arguments $code]
@@ -1017,6 +1098,7 @@ proc model::records {dir arguments} {
             [format %.2f [expr {1e3 * [argument $arguments vs$code]}]] \
             [format %.2f [expr {1e3 * [argument $arguments vth$code]}]] \
             [dict get $result energy_pj] [dict get $result wake_us] [dict get $result errors] [dict get $result vsw_mv]]
+        lappend energies [dict get $result energy_pj]
         puts "energy_pj_code$code = [dict get $result energy_pj]"
         puts "wake_us_code$code = [dict get $result wake_us]"
     }
@@ -1029,6 +1111,8 @@ proc model::records {dir arguments} {
         run_model $vvp $arguments $code [list +wave=$wave]
         wave_to_csv $wave [file join $dir vsw_code$code.csv]
     }
+
+    trim_records $dir $arguments $energies
 }
 
 proc model::main {mode} {

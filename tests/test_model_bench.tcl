@@ -274,3 +274,43 @@ check "latch clock to Q, mean of both edges" {[near [dict get $latch t_latch] 5e
 check "latch energy per decision" {[near [dict get $latch e_latch] [expr {0.3e-12 * $vdd}] 0.01]}
 model_record [file join $dir latch.dat] [dict create v(rxclk) $clock v(rxd) {0 0 5.2e-6 0} i(vddl) $supply]
 check "a wrong decision fails" {[catch {model::read_latch $dir $vdd}]}
+
+# Draw the receiver offsets for the trim records
+puts "test_model_bench: trim records"
+set pairs [model::offset_pairs 2000 7 4e-3 8e-3]
+check "offset draws repeat from the seed" {[model::offset_pairs 3 7 4e-3 8e-3] eq [lrange $pairs 0 2]}
+check "another seed draws otherwise" {[model::offset_pairs 3 8 4e-3 8e-3] ne [lrange $pairs 0 2]}
+foreach column {0 1} want {4e-3 8e-3} {
+    set sum 0.0
+    set squares 0.0
+    foreach pair $pairs {
+        set value [lindex $pair $column]
+        set sum [expr {$sum + $value}]
+        set squares [expr {$squares + $value * $value}]
+    }
+    set mean [expr {$sum / [llength $pairs]}]
+    set sigma [expr {sqrt($squares / [llength $pairs] - $mean * $mean)}]
+    check "offset sigma, column $column" {[near $sigma $want 0.05]}
+    check "offset mean, column $column" {abs($mean) < 0.1 * $want}
+}
+
+# Read a trim run and the model's wave files
+check "trim result read" {[model::read_trim "x\nfuse_code = 2\nfail = 0\ndone = 1\n"] eq {2 0}}
+check "trim without done fails" {[catch {model::read_trim "fuse_code = 2\nfail = 0\ndone = 0\n"}]}
+check "trim without a code fails" {[catch {model::read_trim "fail = 0\ndone = 1\n"}]}
+set path [file join $work wave.txt]
+set channel [open $path w]
+puts $channel "time vsw clk_pin dat_pin\n0 0 0 0\n1e-8 1.5e-1 0 0"
+close $channel
+model::wave_to_csv $path [file join $work wave.csv]
+set channel [open [file join $work wave.csv]]
+set text [read $channel]
+close $channel
+check "wave written as CSV" {$text eq "time,vsw,clk_pin,dat_pin\n0,0,0,0\n1e-8,1.5e-1,0,0\n"}
+set channel [open $path w]
+puts $channel "time vsw clk_pin dat_pin\n0 0 0 0\n1e-8 x 0 0"
+close $channel
+check "garbled wave fails" {[catch {model::wave_to_csv $path [file join $work wave.csv]}]}
+check "missing wave fails" {[catch {model::wave_to_csv [file join $work none.txt] [file join $work wave.csv]}]}
+check "plusarg value found" {[model::argument {+vs0=0.03 +vs5=0.15} vs5] == 0.15}
+check "missing plusarg fails" {[catch {model::argument {+vs0=0.03} vs5}]}
