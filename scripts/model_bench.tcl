@@ -378,11 +378,12 @@ proc model::ladder_lines {prefix near far line} {
     return [join $lines \n]
 }
 
-# Return code pin sources and the control lines that set a code
+# Return the code pin sources
 proc model::code_sources {} {
     return "VC0 c0_src 0 0\nVC1 c1_src 0 0\nVC2 c2_src 0 0\nRC0 c0_src c0 10k\nRC1 c1_src c1 10k\nRC2 c2_src c2 10k"
 }
 
+# Return the control lines that set the code pins
 proc model::code_alters {code vdd} {
     set lines {}
     foreach bit {0 1 2} {
@@ -391,15 +392,16 @@ proc model::code_alters {code vdd} {
     return [join $lines \n]
 }
 
-# Return the enable source, rising at time
+# Return the enable source, rising at a time
 proc model::enable_source {time} {
     return "VEN en_src 0 PWL(0 0 [format %.6g $time] 0 [format %.6g [expr {$time + 2e-9}]] {vdd})\nREN en_src en 1k"
 }
 
-# Measure the reservoir's capacitors at this corner, in parallel at V_S of code 5
+# Measure the reservoir's capacitors in parallel at this corner
 proc model::measure_reservoir {dir netlist} {
+    set devices [reservoir_devices $netlist]
     set lines {}
-    foreach device [reservoir_devices $netlist] index [lsearch -all [reservoir_devices $netlist] *] {
+    foreach device $devices index [lsearch -all $devices *] {
         lassign $device w l
         lappend lines "XCR$index vsw 0 cap_cmim w=[format %.6g $w] l=[format %.6g $l]"
     }
@@ -423,7 +425,7 @@ print c_res
     return [dict get [figures $log c_res] c_res]
 }
 
-# Transmit half with both lines attached and idle: an EN step at each code
+# Write the transmit half's session: both lines attached and idle, an EN step at each code
 proc model::write_tx_deck {path setup line vdd} {
     variable enable
     variable tx_stop
@@ -479,7 +481,7 @@ proc model::read_tx {dir vdd} {
     }
     dict set result i_tx [dict get $result i_tx$code]
 
-    # one preset for every code, then each code's time constant after it
+    # fit each code's time constant after the one preset
     dict set result t_preset [dict get $result preset$code]
     for {set index 0} {$index < 8} {incr index} {
         lassign [dict get $result wave$index] times values rise
@@ -491,7 +493,7 @@ proc model::read_tx {dir vdd} {
     return $result
 }
 
-# Receive half with idle pins: V_TH at each code and the static current
+# Write the receive half's session with idle pins, one run at each code
 proc model::write_rx_deck {path setup line vdd} {
     variable enable
     variable rx_stop
@@ -541,8 +543,8 @@ proc model::read_rx {dir} {
     return $result
 }
 
-# Line driver from a fixed VSW into the line: eight input transitions, then a test current
-# drawn from the pin with the input high and pushed into it with the input low
+# Driver session timing: eight input transitions from a fixed VSW into the line, then a test
+# current drawn from the pin with the input high and pushed into it with the input low
 namespace eval model {
     variable driver_times {idle 1e-6 toggles 2e-6 high 4e-6 low 5.5e-6 stop 7e-6}
 }
@@ -605,13 +607,13 @@ proc model::read_driver {dir vdd} {
     set supply [lmap value [dict get $wave i(vddd)] {expr {-$value}}]
     set pad [dict get $wave v(pad)]
 
-    # predriver energy per transition, less the idle current
+    # take the predriver energy per transition, less the idle current
     set leak [average $times $supply $idle [expr {$toggles - 0.1e-6}]]
     set from [expr {$toggles - 50e-9}]
     set to [expr {$toggles + 2e-6 - 50e-9}]
     set energy [expr {$vdd * ([integral $times $supply $from $to] - $leak * ($to - $from))}]
 
-    # switch resistance from the pin's step under the test current
+    # take each switch's resistance from the pin's step under the test current
     set up [expr {([average $times $pad [expr {$high + 0.3e-6}] [expr {$high + 0.5e-6}]] \
         - [average $times $pad [expr {$high + 0.8e-6}] [expr {$high + 1e-6}]]) / $test_current}]
     set down [expr {([average $times $pad [expr {$low + 0.8e-6}] [expr {$low + 1e-6}]] \
@@ -620,9 +622,9 @@ proc model::read_driver {dir vdd} {
     return [dict create e_drive [expr {$energy / 8.0}] r_drive [expr {($up + $down) / 2.0}]]
 }
 
-# Clock comparator on the receiver's bias cell: a slow triangle through V_TH for the
-# hysteresis, then four pulses of V_S through the line for the delay. The data latch
-# loads its output, as in the receiver.
+# Comparator session timing: a slow triangle through V_TH for the hysteresis, then four
+# pulses of V_S through the line for the delay. The comparator runs on the receiver's bias
+# cell, and the data latch loads its output as in the receiver.
 namespace eval model {
     variable comparator_times {triangle 3e-6 ramp 4e-6 pulses 12e-6 stop 14.2e-6}
     variable triangle_span 0.02
@@ -691,7 +693,7 @@ proc model::read_comparator {dir vdd} {
     set input [lmap a $pin b $threshold {expr {$a - $b}}]
     set half [expr {$vdd / 2.0}]
 
-    # trip points on the triangle
+    # find the trip points on the triangle
     set up [first_crossing $times $out $half rise $triangle]
     set down [first_crossing $times $out $half fall $up]
     if {$up > $triangle + $ramp || $down > $triangle + 2 * $ramp} {
@@ -699,7 +701,7 @@ proc model::read_comparator {dir vdd} {
     }
     set hyst [expr {[score::value_at $times $input $up] - [score::value_at $times $input $down]}]
 
-    # delay from the pin crossing V_TH to the output crossing VDD/2, every edge of the pulses
+    # time every edge of the pulses, from the pin crossing V_TH to the output crossing VDD/2
     set delays {}
     foreach way {rise fall} {
         foreach edge [crossings $times $input 0 $way] {
@@ -718,8 +720,8 @@ proc model::read_comparator {dir vdd} {
     return [dict create hyst $hyst t_cmp [expr {[tcl::mathop::+ {*}$delays] / 8.0}]]
 }
 
-# Data latch with its clock inverter on the measured supply: eight decisions on V_S and 0
-# through the line, after an idle stretch for the leakage
+# Latch session timing: an idle stretch for the leakage, then eight decisions on V_S and 0
+# through the line. The clock inverter shares the latch's supply, so the clock load counts.
 namespace eval model {
     variable latch_times {idle 0.5e-6 first 1e-6 stop 5.2e-6}
 }
@@ -785,7 +787,7 @@ proc model::read_latch {dir vdd} {
     set q [dict get $wave v(rxd)]
     set half [expr {$vdd / 2.0}]
 
-    # every decision right, and the clock to Q of each edge of Q
+    # check every decision and time each edge of Q from its clock edge
     set edges {}
     foreach edge [crossings $times $clock $half rise] {
         if {$edge > $first} { lappend edges $edge }
@@ -806,7 +808,7 @@ proc model::read_latch {dir vdd} {
         }
     }
 
-    # energy per decision, less the idle current
+    # take the energy per decision, less the idle current
     set supply [lmap value [dict get $wave i(vddl)] {expr {-$value}}]
     set leak [average $times $supply $idle [expr {$first - 0.05e-6}]]
     set to [expr {$first + [llength $decisions] * 500e-9}]
@@ -825,7 +827,7 @@ proc model::block_runs {dir} {
     file mkdir $blocks
     set before [child_cpu]
 
-    # line and pin from the link setup
+    # read the line and pin from the link setup
     set line [read_setup $setup_path]
     puts "model_bench: [dict get $line sections] sections in each line of the link setup"
     set parameters [dict create vdd $vdd]
@@ -833,29 +835,29 @@ proc model::block_runs {dir} {
         dict set parameters $name [dict get $line $name]
     }
 
-    # reservoir
+    # measure the reservoir
     dict set parameters c_res [measure_reservoir $blocks $::env(SIGNOFF_NETLIST)]
 
-    # transmit half
+    # run the transmit half
     set deck [file join $blocks tx.sp]
     write_tx_deck $deck $setup $line $vdd
     run_block "transmit half" $deck
     set parameters [dict merge $parameters [read_tx $blocks $vdd]]
 
-    # receive half
+    # run the receive half
     set deck [file join $blocks rx.sp]
     write_rx_deck $deck $setup $line $vdd
     run_block "receive half" $deck
     set parameters [dict merge $parameters [read_rx $blocks]]
 
-    # line driver
+    # run the line driver at code 5
     set vs [dict get $parameters vs$code]
     set deck [file join $blocks driver.sp]
     write_driver_deck $deck $setup $line $vs
     run_block driver $deck
     set parameters [dict merge $parameters [read_driver $blocks $vdd]]
 
-    # clock comparator and data latch at code 5
+    # run the clock comparator and data latch at code 5
     set vth [dict get $parameters vth$code]
     set r_drive [dict get $parameters r_drive]
     set deck [file join $blocks comparator.sp]
@@ -867,9 +869,10 @@ proc model::block_runs {dir} {
     run_block "data latch" $deck
     set parameters [dict merge $parameters [read_latch $blocks $vdd]]
 
-    # plusarg file
+    # write the plusarg file and read it back for the model
     set path [file join $dir model.plusargs]
-    set arguments [write_plusargs $path $parameters]
+    write_plusargs $path $parameters
+    set arguments [read_plusargs $path]
     puts "model_bench: block runs took [format %.1f [expr {[child_cpu] - $before}]] s of CPU, parameters in $path"
     foreach argument $arguments {
         regexp {^\+(\w+)=(\S+)$} $argument -> name value
@@ -916,7 +919,7 @@ proc model::error_pct {value reference} {
     return [expr {100.0 * abs($value - $reference) / abs($reference)}]
 }
 
-# Model and transistors on the same burst at code 5
+# Run the model and the transistors on the same burst at code 5
 proc model::compare {dir arguments} {
     variable code
     set vvp [compile $dir]
@@ -942,7 +945,7 @@ proc model::compare {dir arguments} {
     puts "energy_error_pct = [format %.2f [error_pct [dict get $result energy_pj] $energy]]"
 }
 
-# Model alone at code 5, then at every code
+# Run the model alone at code 5, then at every code
 proc model::link {dir arguments} {
     variable code
     set vvp [compile $dir]
@@ -1006,7 +1009,7 @@ proc model::wave_to_csv {from to} {
     write_csv $to $header $rows
 }
 
-# Receiver offsets for the trim records: normal draws with the offset benches' sigmas
+# Trim records: receiver offsets drawn with the sigmas of the offset benches, about zero
 namespace eval model {
     variable trim_samples 200
     variable trim_seed 7
@@ -1040,7 +1043,7 @@ proc model::read_trim {log} {
     return [list [dict get $result fuse_code] [dict get $result fail]]
 }
 
-# Trim engine against the model at each offset pair, at 2 Mb/s
+# Run the trim engine against the model at each offset pair, at 2 Mb/s
 proc model::trim_records {dir arguments energies} {
     variable trim_samples
     variable trim_seed
@@ -1086,7 +1089,7 @@ proc model::trim_records {dir arguments energies} {
     }
 }
 
-# Model records at this corner: every code, VSW at codes 0 and 7, the trim over offsets
+# Write the model records at this corner: every code, VSW at codes 0 and 7, the trim over offsets
 proc model::records {dir arguments} {
     set vvp [compile $dir]
     set rows {}
@@ -1104,7 +1107,7 @@ proc model::records {dir arguments} {
     }
     write_csv [file join $dir model_codes.csv] {code vs_mv vth_mv energy_pj wake_us errors vsw_mv} $rows
 
-    # VSW records for plots
+    # record VSW for plots
     foreach code {0 7} {
         puts "model_bench: recording VSW at code $code"
         set wave [file join $dir vsw_code$code.txt]
