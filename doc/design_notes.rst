@@ -265,3 +265,20 @@ Link benches
    the lines take about 0.5 pJ and the rest is static current at 0.6 pJ per uA. The clock
    comparator's tail is 1.4 uA for its 8 Mb/s delay, and the rail's sink is 2 uA for its gate
    window.
+
+Link model
+----------
+
+1. The first model took one static current for each half, measured at code 5 (4.31 uA for the
+   transmitter and 3.77 uA for the receiver at typ). At code 1 it gave 6.19 pJ per bit against
+   5.72 pJ for the link on transistors at that code (trim_energy, typ), 8 % over. The static
+   current falls with the code. The transmit half draws 3.42 uA at code 0 and 4.41 uA at code 7,
+   and the receive half 3.50 and 3.83 uA (model_link block runs, typ). In a transmit half run
+   with the sink's current probed, the rail's sink carried 1.35 uA at code 0 and 2.35 uA at
+   code 7, because its drain sits at VSW. The model now takes each half's static current at each
+   code (i_tx0 to i_tx7 and i_rx0 to i_rx7) and gives 5.78 pJ at code 1. At code 5 it still
+   gives 7.33 pJ against 7.19 pJ on transistors, a 2.04 % error (model bench, typ).
+2. Open: the block runs take each half's static current with the lines idle and RXCLK low. The
+   clock comparator draws 2.53 uA with RXCLK low and 1.66 uA with it high (clock comparator block
+   run, typ), and RXCLK is high for half of every bit, so the model counts about 0.27 pJ per bit
+   that the receiver does not draw. The rest of the 2 % at code 5 has not been broken down.

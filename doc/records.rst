@@ -1,0 +1,187 @@
+Model records
+=============
+
+The link model (model/sorli_link_model.sv) is a real-number SystemVerilog model of both halves
+and both lines. The swing rail is held near 0 for the preset after EN rises and then settles to
+V_S with one time constant. Each line is a five-section RC ladder with the pin capacitance, and at
+every rising edge the reservoir shares its charge with the line. The clock comparator has
+hysteresis and a fixed delay, and the data latch samples the data pin against V_TH at each rising
+edge of RXCLK. The model counts the energy drawn from VDD: every charge that the rail takes, the
+static current of each half, and a fixed energy per latch decision and per predriver transition.
+
+The model types in none of its parameters. At each corner the model bench measures them in short
+ngspice runs of single blocks or of one half, writes them to a plusarg file and runs the model
+with `+strict`, which stops at any missing parameter. Every figure below comes from the model,
+except the transistor column of the first table.
+
+Parameters
+----------
+
+The block runs take the clock comparator and the data latch from their extracted layouts and the
+other blocks from their schematics, as the link bench does, with the link bench's supplies,
+reference and IBIAS sinks. The values are those at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+     - How it is taken
+     - typ
+   * - vs0 to vs7
+     - transmit half with both lines attached and idle, an EN step at each code in one session
+     - VSW averaged over the last 0.5 us of an 8 us wake
+     - 31.8, 55.4, 79.3, 103.3, 127.4, 151.5, 175.7, 199.9 mV
+   * - t_preset
+     - the same, code 5
+     - from EN to the fall of PRE, both at VDD/2
+     - 0.409 us
+   * - tau0 to tau7
+     - the same
+     - least squares of ln(1 - VSW/V_S) against the time after the preset, from 10 % to 90 % of V_S
+     - 350, 343, 312, 288, 274, 267, 267, 270 ns
+   * - i_tx0 to i_tx7 (i_tx at code 5)
+     - the same
+     - VDD and VREF current averaged over the last 1 us
+     - 3.42 to 4.41 uA (4.31 uA)
+   * - vth0 to vth7
+     - receive half with idle pins, one run at each code
+     - V_TH averaged over the last 1 us of a 4 us run
+     - 12.5 to 99.8 mV
+   * - i_rx0 to i_rx7 (i_rx at code 5)
+     - the same
+     - VDD and VREF current averaged over the last 1 us, RXCLK low
+     - 3.50 to 3.83 uA (3.77 uA)
+   * - r_line, c_line, c_pin
+     - none
+     - read from the link setup netlist, walking each line from the transmitter's pin
+     - 20 ohm, 1 pF, 2 pF
+   * - c_res
+     - the rail's cap_cmim plates on VSW, read from the netlist
+     - measured in an AC run at 1 MHz at the corner
+     - 77.9 pF
+   * - r_drive
+     - line driver from a fixed VSW at vs5
+     - mean of the pull-up and pull-down under a 50 uA test current (213 and 166 ohm)
+     - 190 ohm
+   * - e_drive
+     - the same
+     - driver supply energy over eight input transitions, less its idle current
+     - 34 fJ
+   * - t_cmp, hyst
+     - clock comparator on the receiver's bias cell, with the data latch as its load
+     - delay from the pin crossing V_TH to RXCLK at VDD/2, mean of eight edges of V_S pulses;
+       trip points on a 10 mV/us triangle
+     - 14.9 ns, 5.85 mV
+   * - t_latch, e_latch
+     - data latch with its clock inverter on the same supply, code 5
+     - clock to Q, mean of four edges of Q; supply energy over eight decisions, less the idle
+       current
+     - 4.78 ns, 0.353 pJ
+
+The static current of both halves rises with the code, while the VREF current stays at 0.53 uA.
+The rail's sink has its drain at VSW, so it carries less current at the low V_S of code 0, and
+the clock comparator draws more as V_TH rises. The model therefore takes a static current for
+each half at each code (i_tx0 to i_tx7 and i_rx0 to i_rx7).
+
+Agreement with the transistors
+------------------------------
+
+The model bench runs the model and the link bench (benches/link.sp, both halves on transistors)
+on the same PRBS7 burst at code 5 and compares the energy per bit from EN to the end of the last
+bit. The specification allows the model 10 % of error at the typical corner.
+
+================================= ============ ===========
+Figure, code 5, typ               Model        Transistors
+================================= ============ ===========
+Energy per bit                    7.333 pJ     7.187 pJ
+Wake-up                           0.769 us     0.783 us
+PRBS7 errors of 127               0            0
+VSW 1.5 us before the end         154.1 mV     151.5 mV
+================================= ============ ===========
+
+The energy error is 2.04 %. The model's VSW has a sawtooth of about 11 mV from the line charge at
+each clock edge, so a single sample of it can lie a few millivolts from the transistors' rail.
+
+Energy and wake-up per code
+---------------------------
+
+These figures come from the model at the typical corner, on the link bench's burst.
+
+==== ======= ======= ================= ========= ==============
+Code V_S     V_TH    Energy per bit    Wake-up   PRBS7 errors
+==== ======= ======= ================= ========= ==============
+0    31.8 mV 12.5 mV 5.18 pJ           0.770 us  0
+1    55.4 mV 25.0 mV 5.78 pJ           0.770 us  0
+2    79.3 mV 37.4 mV 6.24 pJ           0.769 us  0
+3    103 mV  49.9 mV 6.63 pJ           0.769 us  0
+4    127 mV  62.4 mV 6.99 pJ           0.769 us  0
+5    152 mV  74.8 mV 7.33 pJ           0.769 us  0
+6    176 mV  87.3 mV 7.67 pJ           0.769 us  0
+7    200 mV  99.8 mV 8.01 pJ           0.769 us  0
+==== ======= ======= ================= ========= ==============
+
+Without receiver offsets every code passes, and the wake-up is set by the preset and the rail's
+time constant, so it hardly moves with the code. The model's energy at code 1, 5.78 pJ, is 1 %
+above the 5.72 pJ of the trimmed-code link run on transistors (trim_energy, typ, code 1).
+
+The model also wrote VSW and both pin voltages every 10 ns at codes 0 and 7 (vsw_code0.csv and
+vsw_code7.csv in the run folder) for plots. After the wake, the model's VSW runs from 29.2 to
+33.5 mV at code 0 (mean 31.8 mV) and from 185 to 209 mV at code 7 (mean 199.6 mV).
+
+Trim over receiver offsets
+--------------------------
+
+The trim engine (rtl/sorli_trim.sv) was run against the model at 2 Mb/s once for each of 200 pairs
+of receiver offsets. The pairs are normal draws about zero from a fixed seed (7), with the sigmas
+of the offset benches: 4.39 mV for the clock comparator and 5.86 mV for the data latch. The
+largest drawn offsets are 12.0 mV in the clock comparator and 16.2 mV in the data latch.
+
+=========== ======= ===========================
+Fused code  Pairs   Model energy per bit there
+=========== ======= ===========================
+1           191     5.78 pJ
+2           9       6.24 pJ
+=========== ======= ===========================
+
+No pair failed, and no pair was fused at code 0 or above code 2. Code 1 is the lowest passing
+code 0 plus the engine's step. The nine pairs fused at code 2 fail code 0, each with a clock
+comparator offset below -9.9 mV or a data latch offset below -12.6 mV. Over the 200 pairs the
+mean energy per bit at the fused code is 5.80 pJ (model). trim_offsets.csv lists each pair and its
+result, and trim_codes.csv the counts.
+
+Differences from the transistors
+--------------------------------
+
+The block runs take each half's static current with the lines idle, so RXCLK is low. The clock
+comparator draws 2.53 uA with RXCLK low and 1.66 uA with it high (clock comparator block run,
+typ), and RXCLK is high for half of every bit, so the model counts about 0.27 pJ per bit that the
+receiver does not draw. What makes up the rest of the 2 % has not been measured.
+
+The block runs measure r_drive, e_drive, t_cmp, hyst, t_latch and e_latch at code 5 only, and the
+model uses them at every code.
+
+Running the records
+-------------------
+
+You write the records with::
+
+    make records
+
+The target first runs the bench model_records of records/sorli.toml at the typical corner into
+build/records/model/. That configuration includes signoff/sorli.toml and adds only this bench,
+so CI never runs it. The target then runs the link bench on transistors at codes 0 to 7, three
+at a time, into build/records/link/. That second run takes about 60 minutes of CPU time and has
+not been run for this document.
+
+The figures above come from commit e36da5c. The model records were written by::
+
+    signoff sim records/sorli.toml model_records --corner typ --out build/run-model/records
+
+which took 153 s of CPU time (75 s of block runs, then the model at each code, the two VSW
+records and the 200 trims). The agreement table comes from::
+
+    signoff sim signoff/sorli.toml model --corner typ --out build/run-model/model
+
+which took 518 s of CPU time, 440 s of it in the link run on transistors. The CSV files lie in
+the run folder under spec/model_records/typ/.
