@@ -150,6 +150,7 @@ tcllib, and the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk).
 | `make rules` | measures LU.b and the wide-metal spacing on both layouts |
 | `make pictures` | redraws the layout pictures in doc/ |
 | `make crossings` | runs each block's shortest bench once at the supply, temperature and passive crossings outside CI, three runs at a time (CROSS_BENCHES picks benches); see the Crossings document |
+| `make records` | runs the link model's records at typical and then the link on transistors at every code, outside CI; see the Model records document |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on
 the pending list, signoff/pending.
@@ -162,8 +163,9 @@ the pending list, signoff/pending.
 | rtl/ | the trim engine |
 | scripts/ | link scoring, stimulus writer, trim bench, rule measurements and layout pictures |
 | tests/ | tests of the scripts, with their inputs in tests/cases/ |
-| doc/ | the design review table, the design notes, the crossing runs and the layout pictures |
+| doc/ | the design review table, the design notes, the crossing runs, the model records and the layout pictures |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
+| records/ | the configuration of the model records, which CI does not read |
 
 ### Scripts
 
@@ -171,6 +173,7 @@ the pending list, signoff/pending.
 |---|---|
 | `tclsh scripts/score_link.tcl WAVE PATTERN` | scores a link record against its stimulus file and prints errors, lead_errors and wake_us. WAVE is an ngspice wrdata file (wr_singlescale, wr_vecnames) with the columns time, v(rxclk), v(rxd) and v(vdd), and PATTERN is benches/link_pattern.inc or benches/link8_pattern.inc. |
 | `tclsh scripts/trim_bench.tcl [energy]` | the trim bench, run by signoff as a command bench with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. Per mismatch sample it runs the trim engine in d_cosim against the whole link, the per-code runs from code 0 up to the engine's choice, and the receiver offset run, each in its own ngspice session, and fails when the sessions drew different mismatch. It prints code_error, clock_offset_mv, latch_offset_mv and receiver_offset_mv. With energy it runs the link at the trimmed code instead and prints energy_pj. |
+| `tclsh scripts/model_bench.tcl model\|link\|records` | the model bench, run by signoff as a command bench like the trim bench. Its block runs measure every parameter of the link model at the run's corner and write them to model.plusargs in SIGNOFF_DIR. With model it then runs the model and the link on transistors at code 5 and prints energy_error_pct, with link the model alone at code 5 and at every code, and with records the model records of the Model records document as CSV files. |
 | `tclsh scripts/make_patterns.tcl DIR` | writes the link stimulus files into DIR |
 | `$PYTHON_EXE scripts/measure_rules.py GDS ...` | measures LU.b and the wide-metal spacing on each layout and prints lu_b_violations and wide_space_violations |
 | `$PYTHON_EXE scripts/layout_picture.py GDS PNG` | draws a layout picture with the PDK's layer colours |
