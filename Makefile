@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 MAGIC := PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all link test check rtl patterns layout rules pictures noise sleep_corners flow records signoff crossings FORCE
+.PHONY: all link test check rtl patterns layout rules pictures plots noise sleep_corners flow records signoff crossings FORCE
 
 # run the link bench at the typical corner
 all: link
@@ -41,6 +41,16 @@ rules: layout
 # draw the layout pictures for the documents
 pictures: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) scripts/layout_picture.py build/gds/$$cell.gds doc/$$cell.png || exit 1; done
+
+# draw the datasheet plots from the records and a rail run at typical
+plots: build/venv-plots/bin/python
+	signoff sim signoff/sorli.toml rail --corner typ --out build/plots/rail
+	build/venv-plots/bin/python scripts/plot_figures.py --rail build/plots/rail/spec/rail/typ \
+	    --model build/records/model/spec/model_records/typ --link build/records/link/spec/values.csv --out doc
+
+build/venv-plots/bin/python:
+	python3 -m venv build/venv-plots
+	build/venv-plots/bin/pip install -q matplotlib
 
 # estimate the receiver's input-referred noise at the three corners
 noise: layout

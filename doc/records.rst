@@ -106,28 +106,36 @@ each clock edge, so a single sample of it can lie a few millivolts from the tran
 Energy and wake-up per code
 ---------------------------
 
-These figures come from the model at the typical corner, on the link bench's burst.
+The model figures come from the model at the typical corner, on the link bench's burst. The
+transistor column is the link bench itself at each code (typ, extracted receiver), and each of
+those runs made no bit error.
 
-==== ======= ======= ================= ========= ==============
-Code V_S     V_TH    Energy per bit    Wake-up   PRBS7 errors
-==== ======= ======= ================= ========= ==============
-0    31.8 mV 12.5 mV 5.18 pJ           0.770 us  0
-1    55.4 mV 25.0 mV 5.78 pJ           0.770 us  0
-2    79.3 mV 37.4 mV 6.24 pJ           0.769 us  0
-3    103 mV  49.9 mV 6.63 pJ           0.769 us  0
-4    127 mV  62.4 mV 6.99 pJ           0.769 us  0
-5    152 mV  74.8 mV 7.33 pJ           0.769 us  0
-6    176 mV  87.3 mV 7.67 pJ           0.769 us  0
-7    200 mV  99.8 mV 8.01 pJ           0.769 us  0
-==== ======= ======= ================= ========= ==============
+==== ======= ======= ============= ============= ========= ==============
+Code V_S     V_TH    Energy, model Energy,       Wake-up,  PRBS7 errors,
+                                   transistors   model     model
+==== ======= ======= ============= ============= ========= ==============
+0    31.8 mV 12.5 mV 5.18 pJ       5.17 pJ       0.770 us  0
+1    55.4 mV 25.0 mV 5.78 pJ       5.72 pJ       0.770 us  0
+2    79.3 mV 37.4 mV 6.24 pJ       6.16 pJ       0.769 us  0
+3    103 mV  49.9 mV 6.63 pJ       6.52 pJ       0.769 us  0
+4    127 mV  62.4 mV 6.99 pJ       6.86 pJ       0.769 us  0
+5    152 mV  74.8 mV 7.33 pJ       7.19 pJ       0.769 us  0
+6    176 mV  87.3 mV 7.67 pJ       7.51 pJ       0.769 us  0
+7    200 mV  99.8 mV 8.01 pJ       7.83 pJ       0.769 us  0
+==== ======= ======= ============= ============= ========= ==============
 
-Without receiver offsets every code passes, and the wake-up is set by the preset and the rail's
-time constant, so it hardly moves with the code. The model's energy at code 1, 5.78 pJ, is 1 %
-above the 5.72 pJ of the trimmed-code link run on transistors (trim_energy, typ, code 1).
+The model stays within 2.3 % of the transistors at every code. Without receiver offsets every
+code passes, and the wake-up is set by the preset and the rail's time constant, so it hardly
+moves with the code. On transistors the wake-up runs from 0.83 us at code 0 to 0.78 us at code 7.
 
 The model also wrote VSW and both pin voltages every 10 ns at codes 0 and 7 (vsw_code0.csv and
 vsw_code7.csv in the run folder) for plots. After the wake, the model's VSW runs from 29.2 to
 33.5 mV at code 0 (mean 31.8 mV) and from 185 to 209 mV at code 7 (mean 199.6 mV).
+
+.. image:: vsw_wake.png
+
+The plot compares the model's wake with the rail bench's (typ, schematic), which loads VSW with
+the lines' mean current through a resistor and so shows no sawtooth.
 
 Trim over receiver offsets
 --------------------------
@@ -150,6 +158,8 @@ comparator offset below -9.9 mV or a data latch offset below -12.6 mV. Over the 
 mean energy per bit at the fused code is 5.80 pJ (model). trim_offsets.csv lists each pair and its
 result, and trim_codes.csv the counts.
 
+.. image:: trim_codes.png
+
 Differences from the transistors
 --------------------------------
 
@@ -171,8 +181,9 @@ You write the records with::
 The target first runs the bench model_records of records/sorli.toml at the typical corner into
 build/records/model/. That configuration includes signoff/sorli.toml and adds only this bench,
 so CI never runs it. The target then runs the link bench on transistors at codes 0 to 7, three
-at a time, into build/records/link/. That second run takes about 60 minutes of CPU time and has
-not been run for this document.
+at a time, into build/records/link/. That second run takes about 60 minutes of CPU time.
+`make plots` then draws the plots of this document and of the datasheet into doc/ from both
+runs and from a rail bench run at typical.
 
 The figures above come from commit e36da5c. The model records were written by::
 
@@ -184,4 +195,13 @@ records and the 200 trims). The agreement table comes from::
     signoff sim signoff/sorli.toml model --corner typ --out build/run-model/model
 
 which took 518 s of CPU time, 440 s of it in the link run on transistors. The CSV files lie in
-the run folder under spec/model_records/typ/.
+the run folder under spec/model_records/typ/. The same command at commit 23412bb, with the
+output folder build/records/model, wrote the same files.
+
+The transistor column comes from two runs on the cells of commit a605f42, which have not changed
+since::
+
+    signoff sim signoff/sorli.toml link --corner typ --at code=0,1,2,3,4,6,7 -j 2 --out build/records/link
+    signoff sim signoff/sorli.toml link --corner typ --at code=5 --out build/records/link5
+
+The first took 3280 s of CPU time (31 minutes on two cores). The second was not timed.
