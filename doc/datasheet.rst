@@ -125,4 +125,333 @@ halves. The Tester procedure gives the trim.
 Results
 -------
 
-RESULTS_PLACEHOLDER
+Every figure below names the run that made it and the netlist it was simulated from:
+"extracted" for the clock comparator and data latch from their layouts (capacitance only),
+"schematic" for the other blocks with estimated wire loads, and "model" for the real-number
+link model. A whole-link figure marked "extracted receiver" has the drawn receiver pair and the
+other blocks on their schematics. The sign-off figures come from the CI run (`make test`) on a
+clean clone of commit 5fc0bef. The cells, benches and layouts that they depend on have not
+changed since, and the CI run of commit a605f42 printed the same values.
+
+Link over the corners
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ
+     - slow_cold
+     - fast_hot
+     - Run, netlist
+   * - PRBS7 errors of 127 at 2 Mb/s, code 5
+     - 0
+     - 0
+     - 0
+     - 0
+     - link, CI, extracted receiver
+   * - Wake-up, EN to the first bit after which none is wrong
+     - at most 3 us
+     - 0.78 us
+     - 0.86 us
+     - 0.77 us
+     - link, CI, extracted receiver
+   * - Energy per bit at 2 Mb/s, code 5, bench currents included
+     - at most 10 pJ at typ
+     - 7.19 pJ
+     -
+     -
+     - link, CI, extracted receiver
+   * - PRBS7 errors of 127 at 8 Mb/s, code 5 (stretch)
+     - 0
+     - 0
+     - 0
+     - 0
+     - link8, CI, extracted receiver
+   * - Sleep current, both halves and the bench sinks
+     - at most 40 nA at typ, 27 C
+     - 4.56 nA
+     - 0.30 nA
+     - 178.5 nA
+     - sleep, CI at typ, `make sleep_corners` at commit f0eee92, schematic with the extracted receiver
+   * - Swing-rail phase margin, worst of codes 0 and 7 with and without line load
+     - at least 45 deg
+     - 65.3 deg
+     - 66.2 deg
+     - 64.1 deg
+     - rail, CI, schematic
+   * - Follower gate under the OTA's ceiling, code 7, at 1.08 and 1.32 V
+     - at least 20 mV
+     - 44.6, 78.3 mV
+     - 58.1, 92.2 mV
+     - 25.1, 57.7 mV
+     - rail, CI, schematic
+   * - Follower gate over the OTA's floor, code 0, at 1.08 and 1.32 V
+     - at least 20 mV
+     - 128.6, 133.7 mV
+     - 235.4, 239.7 mV
+     - 23.8, 30.5 mV
+     - rail, CI, schematic
+   * - VSW against V_REFSEL, worst of codes 0 and 7, at 1.08, 1.2 and 1.32 V (stretch)
+     - at most 5 mV
+     - 6.3, 6.9, 7.5 mV
+     - 5.6, 6.2, 6.8 mV
+     - 5.6, 5.8, 6.7 mV
+     - rail, CI, schematic
+   * - Clock comparator delay, code 5
+     - at most 25 ns
+     - 18.5 ns
+     - 23.9 ns
+     - 16.0 ns
+     - clkcmp_delay, CI, extracted
+   * - Data latch clock to Q, code 5
+     - at most 25 ns
+     - 4.83 ns
+     - 6.86 ns
+     - 3.87 ns
+     - latch_delay, CI, extracted
+   * - Clock comparator input-referred noise, rms (estimate)
+     -
+     - 0.47 mV
+     - 0.41 mV
+     - 0.49 mV
+     - noise, `make noise` at commit f0eee92, extracted
+   * - Data latch input-referred noise, rms (estimate)
+     -
+     - 0.27 mV
+     - 0.24 mV
+     - 0.29 mV
+     - noise, `make noise` at commit f0eee92, schematic copy of the input pair
+
+The sleep current is specified at typical and 27 C. At fast_hot (85 C) the leakage of the two
+halves reaches 178.5 nA, so budget for it if your chip sleeps hot.
+
+The noise figures are estimates, because ngspice has no periodic noise analysis and its devices
+are silent in transient. For the clock comparator, the output noise of its first stage over the
+whole band is divided by its gain at 1 kHz, with the clock pin held 10 mV above V_TH through the
+line and V_TH on its 2 pF node. A hysteretic stage has no stable balanced point, so that is as
+close to the trip point as .noise can look. The data latch regenerates at any DC point with its
+clock high, so its estimate is the input noise of a copy of its input resistors, tail and input
+pair, integrated from 1 kHz to 100 MHz (the latch integrates for about 5 ns). Both are an order
+of magnitude under the receivers' offset sigma.
+
+Mismatch
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+     - Run, netlist
+   * - Clock comparator offset, sigma of 30 samples
+     - at most 8 mV
+     - 4.39 mV (mean 0.39 mV)
+     - offset_clk, CI, typ, extracted comparator with the schematic bias cell
+   * - Data latch offset, sigma of 30 samples
+     - at most 8 mV
+     - 5.86 mV (mean -0.96 mV)
+     - offset_dat, CI, typ, extracted
+   * - Trim engine code against per-code runs, 10 samples
+     - 0 codes
+     - 0 in every sample (code 1 in nine, code 2 in the sample with the largest receiver
+       offset, 7.50 mV)
+     - trim, CI, typ, extracted receiver, engine in Icarus through d_cosim
+   * - Energy per bit at the trimmed code (stretch)
+     - at most 5 pJ
+     - 5.72 pJ at code 1, missed
+     - trim_energy, CI, typ, extracted receiver
+
+Crossings
+~~~~~~~~~
+
+Each block's shortest bench was also run once at the crossings of the specification's ranges
+that the corners leave out: slow and cold at 1.08 and 1.32 V, fast and hot at 1.08 V, and the
+passives' corners against the transistors' (`make crossings`, see the Crossings document for
+each figure and its commit). The link makes no error at any crossing, wakes within 0.86 us and
+takes 5.27 to 9.52 pJ per bit. The clock comparator's delay stays within 23.9 ns and the latch's
+clock to Q within 6.86 ns. The sleep current reaches 154.3 and 178.5 nA at the two fast and hot
+crossings, where the row does not apply.
+
+Energy against code
+~~~~~~~~~~~~~~~~~~~
+
+You set the energy per bit with the code. The link bench at typical gives the figures below
+(`signoff sim signoff/sorli.toml link --corner typ --at code=N`, on the cells of commit a605f42,
+extracted receiver). Each run made no bit error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - V_S
+     - Energy per bit
+     - Wake-up
+   * - 0
+     - 25 mV
+     - 5.17 pJ
+     - 0.83 us
+   * - 1
+     - 50 mV
+     - 5.72 pJ
+     - 0.83 us
+   * - 2
+     - 75 mV
+     - 6.16 pJ
+     - 0.81 us
+   * - 3
+     - 100 mV
+     - 6.52 pJ
+     - 0.79 us
+   * - 4
+     - 125 mV
+     - 6.86 pJ
+     - 0.79 us
+   * - 5
+     - 150 mV
+     - 7.19 pJ
+     - 0.78 us
+   * - 6
+     - 175 mV
+     - 7.51 pJ
+     - 0.78 us
+   * - 7
+     - 200 mV
+     - 7.83 pJ
+     - 0.78 us
+
+Each step of code adds about 0.26 pJ of line charge (7 pF x 25 mV x 1.2 V for each rising edge,
+1.25 of them per bit) and about 0.09 pJ of static current, because the rail's sink draws more at
+a higher V_S. At code 0 the lines take about 0.34 pJ, so most of the 5.17 pJ is static current,
+the bench currents included. Each microampere of static current costs 0.6 pJ per bit at 2 Mb/s,
+so the energy per bit falls at higher bit rates and rises at lower ones. The model curve is the
+link model at typical (Model records document).
+
+.. image:: energy_code.png
+
+Trim engine
+~~~~~~~~~~~
+
+The trim engine (rtl/sorli_trim.sv) runs from the bit clock, which also drives TXCLK. It is
+built for one clock period (the parameter CLK_PERIOD_NS, 500 ns for 2 Mb/s or 125 ns for
+8 Mb/s), from which it counts its 1 us of sleep and 3 us of wake before each code. The Tester
+procedure gives its ports and its use at production test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+     - Run
+   * - Engine failures on the eight model cases (lowest passing code 0 to 6, and none), at 500
+       and 125 ns
+     - 0
+     - 0 of 16
+     - logic, `signoff sim` at commit 97fb7a2, engine in Icarus against the model
+   * - Unknown outputs after reset (before start, in sleep, in the wake wait, mid-burst, after
+       done)
+     - 0
+     - 0
+     - logic, the same run
+   * - DRC violations after detailed routing
+     - 0
+     - 0
+     - flow, `signoff sim` at commit 1c47e3c, stock OpenROAD flow at 125 ns
+   * - Worst setup slack, slow and fast corners, 5 % derate
+     - at least 0
+     - 1.45 ns (rx_d, slow)
+     - flow, the same run
+   * - Worst hold slack, slow and fast corners, 5 % derate
+     - at least 0
+     - 0.17 ns (fast)
+     - flow, the same run
+   * - Leakage, the cells' Liberty leakage at typical (stretch)
+     -
+     - 37.95 nW
+     - flow, the same run
+
+The routed engine has 235 cells, 3175 um2 of cell area in a 9117 um2 core. Its constraints take
+RXD as arriving 60 ns after the rising clock edge, with the clock comparator and the data latch
+at their 25 ns limits, so place the engine near the receiver's RXD.
+
+Over 200 draws of the two receiver offsets with the measured sigmas, the engine fuses code 1 on
+191 and code 2 on 9, and none fails (model, Model records document). A pair fused at code 1
+takes 5.72 pJ per bit (transistors), against the stretch figure of 5 pJ.
+
+.. image:: trim_codes.png
+
+Model
+~~~~~
+
+The link model (model/sorli_link_model.sv) is a real-number SystemVerilog model of both halves
+and both lines, for records too long to run on transistors. Its parameters are measured at each
+corner by short block runs on transistors and never typed in. The Model records document gives
+them, their block runs and the model's records over the codes and the offsets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ
+     - slow_cold
+     - fast_hot
+     - Run
+   * - Model energy per bit against the transistors, code 5
+     - at most 10 %
+     - 2.04 % (7.33 against 7.19 pJ)
+     -
+     -
+     - model, `signoff sim` at commit e36da5c
+   * - Model energy per bit, code 5
+     - at most 10 pJ at typ
+     - 7.33 pJ
+     - 5.35 pJ
+     - 9.73 pJ
+     - model_link, `signoff sim` at commit e36da5c
+   * - Model wake-up, code 5
+     - at most 3 us
+     - 0.769 us
+     - 0.784 us
+     - 0.766 us
+     - model_link, the same runs
+   * - Model PRBS7 errors of 127, code 5
+     - 0
+     - 0
+     - 0
+     - 0
+     - model_link, the same runs
+
+.. image:: vsw_wake.png
+
+The plot shows VSW waking at codes 0 and 7 in the rail bench (typ, schematic) and in the model on
+the link burst, whose sawtooth is the line charge at each clock edge.
+
+Layout
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - DRC
+     - LVS
+   * - sorli_clkcmp
+     - 931.74 um2
+     - clean
+     - match
+   * - sorli_latch
+     - 2624.7 um2
+     - clean
+     - match
+
+Both layouts also pass the project's own measurements of LU.b and of the kit's wide-metal spacing
+(rules bench, CI).
+
+.. image:: sorli_clkcmp.png
+
+.. image:: sorli_latch.png

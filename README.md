@@ -46,13 +46,17 @@ energy per bit is close to C_line x V_S x VDD plus the static current.
 
 ## Results
 
-The figures below come from the whole `make test` that CI ran on a clean clone of commit 5fc0bef
-(8 cores, 25.5 minutes). In every bench that contains them, the clock comparator (sorli_clkcmp)
-and the data latch (sorli_latch) are simulated from their extracted layouts (capacitance only).
-Every other block is simulated from its schematic with estimated wire loads, so a row that holds
-the whole link is marked "extracted receiver" and the rest "schematic". No figure comes from the
-model, which is not built yet. signoff/pending, which CI prints, lists what is not met or not
-built.
+The datasheet (doc/datasheet.rst) is the user guide, with every figure below, the sleep current
+and noise at each corner, the energy at every code, the model and the plots.
+
+The sign-off figures below come from the whole `make test` that CI ran on a clean clone of commit
+5fc0bef (8 cores, 25.5 minutes). The cells, benches and layouts they depend on have not changed
+since. In every bench that contains them, the clock comparator (sorli_clkcmp) and the data latch
+(sorli_latch) are simulated from their extracted layouts (capacitance only). Every other block is
+simulated from its schematic with estimated wire loads, so a row that holds the whole link is
+marked "extracted receiver" and the rest "schematic". The model, logic bench and flow figures
+that follow come from `signoff sim` runs of those benches at the commits named there.
+signoff/pending, which CI prints, lists what is not met.
 
 | Figure | Limit | typ | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
@@ -111,19 +115,37 @@ Both layouts also pass the project's own rule measurements (rules bench): no N+ 
 well lies farther than 20 um from a substrate tie (LU.b), and no gap beside a wide Metal1 to
 Metal5 or TopMetal2 line is under the kit's wide-metal spacing.
 
-### Trim engine layout
+### Link model
 
-The trim engine is placed and routed for 8 Mb/s by the stock OpenROAD flow for IHP SG13G2
-(`signoff sim signoff/sorli.toml flow --corner typ`, run outside CI). It has 235 cells with
+The link model (model/sorli_link_model.sv) takes every parameter from block runs on transistors
+at the same corner, in the model and model_link benches (`signoff sim` at commit e36da5c). The
+Model records document gives its parameters and its records over the codes and offsets.
+
+| Figure | Limit | typ | slow_cold | fast_hot | Netlist |
+|---|---|---|---|---|---|
+| Model energy per bit against the transistors, code 5 (model) | at most 10 % | 2.04 % (7.33 against 7.19 pJ) | | | model, extracted receiver |
+| Model energy per bit, code 5 (model_link) | at most 10 pJ at typ | 7.33 pJ | 5.35 pJ | 9.73 pJ | model |
+| Model wake-up, code 5 (model_link) | at most 3 us | 0.769 us | 0.784 us | 0.766 us | model |
+| Model PRBS7 errors of 127, code 5 (model_link) | 0 | 0 | 0 | 0 | model |
+
+### Trim engine logic and layout
+
+The logic bench runs the trim engine in Icarus against the link model at its nominal parameters,
+on eight cases at each of the 500 and 125 ns clocks, and resets it at five points
+(`signoff sim signoff/sorli.toml logic --corner typ` at commit 97fb7a2, 50 s of CPU time). The
+trim engine is placed and routed for 8 Mb/s by the stock OpenROAD flow for IHP SG13G2
+(`signoff sim signoff/sorli.toml flow --corner typ` at commit 1c47e3c). It has 235 cells with
 3175 um2 of cell area in a 9117 um2 core. The flow repairs and times it at the kit's slow and
 fast Liberty corners with a 5 % derate on every delay, early and late.
 
 | Figure | Limit | Value |
 |---|---|---|
-| DRC violations after detailed routing | 0 | 0 |
-| Worst setup slack, slow and fast corners | at least 0 | 1.45 ns (rx_d, slow) |
-| Worst hold slack, slow and fast corners | at least 0 | 0.17 ns (fast) |
-| Leakage, the cells' Liberty leakage at typical (stretch) | none | 37.95 nW |
+| Engine failures on the eight model cases at both clocks (logic) | 0 | 0 of 16 |
+| Unknown outputs after reset (logic) | 0 | 0 |
+| DRC violations after detailed routing (flow) | 0 | 0 |
+| Worst setup slack, slow and fast corners (flow) | at least 0 | 1.45 ns (rx_d, slow) |
+| Worst hold slack, slow and fast corners (flow) | at least 0 | 0.17 ns (fast) |
+| Leakage, the cells' Liberty leakage at typical (flow, stretch) | none | 37.95 nW |
 
 The constraints take RXD as arriving 60 ns after the rising clock edge, with the clock driver
 and line at 10 ns and the clock comparator and data latch at their 25 ns limits. That leaves the
@@ -135,6 +157,8 @@ engine 2.5 ns to read rx_d, and the wiring from RXD back to the engine is not in
 |---|---|---|
 | tests/faults/bias_switch_phase.patch, the gates of the bias cell's IBIAS switch exchanged, so it conducts in sleep | sorli | the sleep current row (sleep_na) |
 | tests/faults/clkcmp_pair_gate.patch, the last finger of each row of the comparator's input pair with its gate on INN instead of INP | sorli_clkcmp | LVS |
+| tests/faults/bias_vbn_ratio.patch, the bias cell's VBN branch drawn as five units instead of one, so the rail's sink copies VBP 1:1 | sorli | the model's energy row (model_energy_pj): the block runs give the model 13.4 uA of transmit current and 13.29 pJ per bit (model_link, typ, at commit e36da5c) |
+| tests/faults/trim_no_step.patch, the engine fuses the lowest passing code without the step | sorli | the logic bench's cases (trim_cases): 16 failures (by hand at commit 97fb7a2) |
 
 ### Crossings
 
@@ -160,7 +184,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off com
 with the XSPICE code models and the Icarus co-simulation library, Icarus Verilog, tclsh with
 tcllib, and the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk). The trim engine's layout
 needs OpenROAD, a Yosys with read_slang, and the OpenROAD flow scripts under $FLOW_HOME (default
-/opt/orfs/flow).
+/opt/orfs/flow). `make plots` installs matplotlib from PyPI into build/venv-plots.
 
 | Command | What it does |
 |---|---|
@@ -172,6 +196,9 @@ needs OpenROAD, a Yosys with read_slang, and the OpenROAD flow scripts under $FL
 | `make flow` | runs the trim engine through the stock OpenROAD flow into build/flow |
 | `make crossings` | runs each block's shortest bench once at the supply, temperature and passive crossings outside CI, three runs at a time (CROSS_BENCHES picks benches); see the Crossings document |
 | `make records` | runs the link model's records at typical and then the link on transistors at every code, outside CI; see the Model records document |
+| `make plots` | draws the datasheet plots into doc/ from the records and a rail run at typical |
+| `make noise` | estimates the receiver's input-referred noise from .noise at the three corners |
+| `make sleep_corners` | runs the sleep bench at the three corners, though its row holds at typical |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on
 the pending list, signoff/pending.
@@ -179,13 +206,14 @@ the pending list, signoff/pending.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block |
-| benches/ | ngspice testbenches and the generated link stimulus |
+| benches/ | ngspice testbenches, the generated link stimulus, and the Icarus testbenches of the model and the trim engine |
 | layout/ | one Magic script per drawn block |
 | rtl/ | the trim engine |
+| model/ | the real-number link model |
 | flow/ | the trim engine's flow configuration, constraints and flow script |
-| scripts/ | link scoring, stimulus writer, trim bench, rule measurements and layout pictures |
+| scripts/ | link scoring, stimulus writer, trim, model and logic benches, rule measurements, layout pictures and plots |
 | tests/ | tests of the scripts, with their inputs in tests/cases/ |
-| doc/ | the design review table, the design notes, the crossing runs, the model records and the layout pictures |
+| doc/ | the datasheet, the tester procedure, the design review table, the design notes, the crossing runs, the model records and the plots |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | records/ | the configuration of the model records, which CI does not read |
 
@@ -196,11 +224,12 @@ the pending list, signoff/pending.
 | `tclsh scripts/score_link.tcl WAVE PATTERN` | scores a link record against its stimulus file and prints errors, lead_errors and wake_us. WAVE is an ngspice wrdata file (wr_singlescale, wr_vecnames) with the columns time, v(rxclk), v(rxd) and v(vdd), and PATTERN is benches/link_pattern.inc or benches/link8_pattern.inc. |
 | `tclsh scripts/trim_bench.tcl [energy]` | the trim bench, run by signoff as a command bench with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. Per mismatch sample it runs the trim engine in d_cosim against the whole link, the per-code runs from code 0 up to the engine's choice, and the receiver offset run, each in its own ngspice session, and fails when the sessions drew different mismatch. It prints code_error, clock_offset_mv, latch_offset_mv and receiver_offset_mv. With energy it runs the link at the trimmed code instead and prints energy_pj. |
 | `tclsh flow/run_flow.tcl [DIR]` | runs the stock OpenROAD flow on the trim engine through its final report in DIR (default $SIGNOFF_DIR), and prints route_violations, setup_slack_ns and hold_slack_ns (worst of the slow and fast corners) and leakage_nw (typical Liberty) |
-
 | `tclsh scripts/model_bench.tcl model\|link\|records` | the model bench, run by signoff as a command bench like the trim bench. Its block runs measure every parameter of the link model at the run's corner and write them to model.plusargs in SIGNOFF_DIR. With model it then runs the model and the link on transistors at code 5 and prints energy_error_pct, with link the model alone at code 5 and at every code, and with records the model records of the Model records document as CSV files. |
+| `tclsh scripts/logic_bench.tcl [trim PERIOD_NS OFFSET_CLK OFFSET_DAT]` | the logic bench, run by signoff with no corner: it compiles the trim engine at 500 and 125 ns with the link model and benches/sorli_trim_tb.sv, runs the eight cases and the reset test at each, and prints case_failures and unknown_outputs. With trim it runs one trim at the given receiver offsets (in volts) and prints fuse_code, fail and done. |
 | `tclsh scripts/make_patterns.tcl DIR` | writes the link stimulus files into DIR |
 | `$PYTHON_EXE scripts/measure_rules.py GDS ...` | measures LU.b and the wide-metal spacing on each layout and prints lu_b_violations and wide_space_violations |
 | `$PYTHON_EXE scripts/layout_picture.py GDS PNG` | draws a layout picture with the PDK's layer colours |
+| `python scripts/plot_figures.py --rail DIR --model DIR --link CSV... --out DIR` | draws the wake, energy and trim plots from a rail run, the model records and the link runs' values.csv (`make plots` gives the paths) |
 
 ## CPU time per bench
 
@@ -222,4 +251,15 @@ cores, so they are close to the CPU time of one run.
 | clkcmp_delay | 3 corners | extracted comparator | 1.5 to 1.7 s |
 | latch_delay | 3 corners | extracted latch | 34 to 35 s |
 
-The whole `make test` took 25.5 minutes on 8 cores and 174 minutes of CPU time.
+The benches added since that run were timed in their `signoff sim` runs at typical (CPU time).
+
+| Bench | Runs | What a run holds | Time per run |
+|---|---|---|---|
+| model | 1 | block runs, the model, and the link at code 5 | 518 s (74 s of block runs, 440 s of link) |
+| model_link | 3 corners | block runs and the model at every code | 87 to 94 s |
+| logic | 1 | Icarus, 16 cases and the reset test | 50 s |
+| flow | 1 | stock OpenROAD flow, two cores | 231 s (174 s wall) |
+| noise | 3 corners | AC and two noise runs | under 2 s |
+
+The whole `make test` took 25.5 minutes on 8 cores and 174 minutes of CPU time before those
+benches were added.
