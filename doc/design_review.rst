@@ -7,8 +7,7 @@ own figures at the worst corner with real loads. C1 to C6 came from the same kin
 the plan as the first-cut circuits changed it. Neither round ran a simulation. D1 to D3 came
 from a reading of the first cut itself: its cells and benches, the rail bench's operating points
 and a clean-clone CI run. No requirement was eased. The last column names the bench or test that
-shows the fix holds. A row whose bench is not built yet says so, and the item is on the pending
-list.
+shows the fix holds.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +32,8 @@ list.
      - High
      - The lead-in lasts 3 us from EN at every rate and is scored for wake_us only. The trim
        engine's EN-low time and wait are cycle counts from a clock-period parameter.
-     - link bench wake_us; link8 bench errors (24-bit lead-in); the logic bench at both clock
-       periods is not built yet
+     - link bench wake_us; link8 bench errors (24-bit lead-in); logic bench, eight cases at each of
+       the 500 and 125 ns clocks
    * - R3
      - In sleep the clamps pull IBIAS to VSS while the bench keeps sinking 0.5 uA from each half,
        about 1000 nA against 40 nA.
@@ -71,8 +70,8 @@ list.
      - Medium
      - EN low discharges the follower gate, the compensation node and VSW within 0.5 us, so every
        wake starts empty.
-     - rail bench vsw_at_wake_mv (code 0 right after a burst at code 6); the logic bench reset
-       case is not built yet
+     - rail bench vsw_at_wake_mv (code 0 right after a burst at code 6); logic bench, reset
+       mid-burst and a fresh trim after it (the model empties its rail while EN is low)
    * - R8
      - Ten mismatch samples of an engine run plus eight per-code runs of 20 us each make about
        2.6 ms of whole-link transient, 13 to 33 minutes on 8 cores before anything else.
@@ -89,7 +88,7 @@ list.
        companion's receiver, with RXD returned to the trim engine, and the code fused into both
        chips. The trim bench already runs that way (separate transmitter and receiver, each with
        its own mismatch), and the README states the rule.
-     - trim bench; the tester procedure and the datasheet that must state it are not built yet
+     - trim bench; the Tester procedure and the datasheet state the rule
    * - S2
      - A receiver that first recovers a clock at 3.0 us: the lead-in bit sampled at 2.75 us is a 0
        and matches RXD's reset value although nothing was received, so wake_us reads 2.75 us and
