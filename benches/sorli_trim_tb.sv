@@ -150,11 +150,8 @@ module sorli_trim_tb #(
         end
     endtask
 
-    // Run one trim from reset, stopping at done or after CASE_CYCLES clock cycles
-    task automatic engine_run(output bit finished);
-        use_engine = 1'b1;
-        assert_reset();
-        release_reset();
+    // Start a trim and wait for done, at most CASE_CYCLES clock cycles
+    task automatic start_and_wait(output bit finished);
         start = 1'b1;
         finished = 1'b0;
         for (int cycle = 0; cycle < CASE_CYCLES && !finished; cycle++) begin
@@ -163,6 +160,14 @@ module sorli_trim_tb #(
             finished = done === 1'b1;
         end
         start = 1'b0;
+    endtask
+
+    // Run one trim from reset, stopping at done or after CASE_CYCLES clock cycles
+    task automatic engine_run(output bit finished);
+        use_engine = 1'b1;
+        assert_reset();
+        release_reset();
+        start_and_wait(finished);
     endtask
 
     // Return the offset for a case from the model's own thresholds. A case holds one receiver's
@@ -295,14 +300,7 @@ module sorli_trim_tb #(
         release_reset();
 
         // a whole trim after the mid-burst reset
-        start = 1'b1;
-        finished = 1'b0;
-        for (int cycle = 0; cycle < CASE_CYCLES && !finished; cycle++) begin
-            @(negedge clk);
-            #(PERIOD_NS / 4.0);
-            finished = done === 1'b1;
-        end
-        start = 1'b0;
+        start_and_wait(finished);
         if (!finished || fuse_code !== 3'd3 || fail !== 1'b0) begin
             $display("sorli_trim_tb: the trim after the mid-burst reset FAILS: done %b fuse_code %0d fail %b, expected 1, 3 and 0",
                      done, fuse_code, fail);

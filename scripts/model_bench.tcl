@@ -30,25 +30,6 @@ proc model::number {word} {
     return [expr {$value * [dict get $scales [string tolower $scale]]}]
 }
 
-# Return a netlist's lines in lower case with continuation lines joined
-proc model::netlist_lines {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set text [string tolower [read $channel]]
-    close $channel
-    regsub -all {\n\+} $text " " text
-    set lines {}
-    foreach line [split $text \n] {
-        regsub {;.*$} $line "" line
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        lappend lines $line
-    }
-    return $lines
-}
-
 # Return the element lines of one subcircuit
 proc model::subckt_lines {lines cell} {
     set inside 0
@@ -141,7 +122,7 @@ proc model::read_ladder {lines start} {
 # Read r_line, c_line and c_pin from the link setup: both lines from the transmitter's
 # pins, equal sections, and the pin's capacitance on top of the last section's
 proc model::read_setup {path} {
-    set lines [netlist_lines $path]
+    set lines [trim::netlist_lines $path]
     set transmitter [lsearch -inline -regexp $lines {\ssorli_tx$}]
     if {$transmitter eq ""} {
         error "$path has no sorli_tx instance"
@@ -178,7 +159,7 @@ proc model::read_setup {path} {
 # Return the reservoir's capacitors in the rail cell, as {w l} in metres
 proc model::reservoir_devices {netlist} {
     set devices {}
-    foreach line [subckt_lines [netlist_lines $netlist] sorli_rail] {
+    foreach line [subckt_lines [trim::netlist_lines $netlist] sorli_rail] {
         set words [regexp -all -inline {\S+} $line]
         if {[lindex $words 3] ne "cap_cmim"} continue
         if {[lsort [lrange $words 1 2]] ne {vss vsw}} continue
@@ -822,7 +803,7 @@ proc model::block_runs {dir} {
     variable code
     set vdd $::env(SIGNOFF_VDD)
     set setup_path [file join $::root benches link_setup.inc]
-    set setup [netlist_lines $setup_path]
+    set setup [trim::netlist_lines $setup_path]
     set blocks [file join $dir blocks]
     file mkdir $blocks
     set before [child_cpu]

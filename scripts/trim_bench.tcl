@@ -65,18 +65,30 @@ proc trim::reference_passes {path} {
     return [expr {[lsearch -exact $wrong 1] < 0}]
 }
 
-# Return the MOS instances of a subcircuit in a netlist, as {name model} in netlist order
-proc trim::mos_devices {netlist cell} {
-    if {![file readable $netlist]} {
-        error "cannot read $netlist"
+# Return a netlist's lines in lower case with continuation lines joined
+proc trim::netlist_lines {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
     }
-    set channel [open $netlist]
+    set channel [open $path]
     set text [string tolower [read $channel]]
     close $channel
     regsub -all {\n\+} $text " " text
+    set lines {}
+    foreach line [split $text \n] {
+        regsub {;.*$} $line "" line
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        lappend lines $line
+    }
+    return $lines
+}
+
+# Return the MOS instances of a subcircuit in a netlist, as {name model} in netlist order
+proc trim::mos_devices {netlist cell} {
     set inside 0
     set devices {}
-    foreach line [split $text \n] {
+    foreach line [netlist_lines $netlist] {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
             .subckt { set inside [expr {[lindex $words 1] eq $cell}] }
