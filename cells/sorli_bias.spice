@@ -10,9 +10,13 @@ XMD VBP VBP VDD VDD sg13_lv_pmos w=5u l=2u ng=5     ; five 1u/2u units, 0.1 uA e
 XSP VBP ENB IBIAS VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; series switch opens IBIAS in sleep
 XSN VBP EN IBIAS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* 1:5 branch into the NMOS diode
-XMB VBN VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1     ; one unit, 0.1 uA
-XMN VBN VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1     ; NMOS unit, 0.1 uA
+* 1:10 branch into the NMOS diode
+* Two units in series carry half a unit's current, and the NMOS diode is stacked the same way,
+* so each NMOS unit that mirrors VBN still runs at 0.1 uA.
+XMB1 MB VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+XMB2 VBN VBP MB VDD sg13_lv_pmos w=1u l=2u ng=1
+XMN1 VBN VBN MN VSS sg13_lv_nmos w=1u l=2u ng=1
+XMN2 MN VBN VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 
 * sleep clamps
 XCP VBP EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1

@@ -2,8 +2,8 @@
 .subckt sorli_rail G VSW VBN EN PRE VDD VSS
 
 * source follower and sink
-XMF VDD G VSW VSS sg13_lv_nmos w=4.25u l=2u ng=1       ; W/L 2.1 centres G in the OTA range with the 2 uA sink
-XMK VSW VBN VSS VSS sg13_lv_nmos w=20u l=2u ng=20      ; twenty NMOS units, 2 uA, to narrow the follower's V_GS spread
+XMF VDD G VSW VSS sg13_lv_nmos w=3.8u l=2u ng=1        ; W/L 1.9 centres G in the OTA range with the 1.6 uA sink
+XMK VSW VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=16      ; sixteen NMOS units, 1.6 uA, to narrow the follower's V_GS spread
 
 * compensation
 XRC0 G RC1 VSS rppd w=0.5u l=825u                      ; R_C 1.26 Mohm in three 420 kohm pieces
@@ -32,7 +32,7 @@ XMNP PREB PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * replica follower for the preset
 XMSF FEED PREB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  ; feed switch, on only while PRE is high
 XRF FEED REP VSS rppd w=0.5u l=590u                    ; 300 kohm, 2 to 4 uA over corners
-XMRP REP REP VSS VSS sg13_lv_nmos w=12.75u l=2u ng=3   ; three follower units at about 1 uA each, just under the code 0 gate
+XMRP REP REP VSS VSS sg13_lv_nmos w=12.75u l=2u ng=3   ; three 4.25u/2u units at about 1 uA each, just under the code 0 gate
 
 * preset G and the C_C node
 XMPG G PRE REP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    ; small, it loads the gate
