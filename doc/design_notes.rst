@@ -259,9 +259,69 @@ Link benches
    later start still failed, so the latch's decision at a few millivolts of overdrive depended on
    the time step. Every link bench now sets `trtol=1`, which makes the link run take 5.5 minutes
    of CPU instead of 3.8.
-4. Open: the energy per bit at the trimmed code, 4.14 pJ on the schematic receiver, rose to
-   5.33 pJ with the first drawn receiver and is 5.72 pJ with the redrawn latch and the repaired
-   rail, against the 5 pJ stretch row (trim_energy, typ, code 1, extracted receiver). At code 1
-   the lines take about 0.5 pJ and the rest is static current at 0.6 pJ per uA. The clock
-   comparator's tail is 1.4 uA for its 8 Mb/s delay, and the rail's sink is 2 uA for its gate
-   window.
+4. The energy per bit at the trimmed code, 4.14 pJ on the schematic receiver, rose to 5.33 pJ
+   with the first drawn receiver and to 5.72 pJ with the redrawn latch and the repaired rail,
+   against the 5 pJ stretch row (trim_energy, typ, code 1, extracted receiver). At code 1 the
+   lines take about 0.5 pJ and the rest is static current at 0.6 pJ per uA. The clock
+   comparator's tail is 1.4 uA for its 8 Mb/s delay, and the rail's sink was 2 uA for its gate
+   window. The Trimmed-code energy section records how it was brought under the row.
+
+Trimmed-code energy
+-------------------
+
+1. An operating point of the link deck at code 1 (typ, EN high, clock and data held, schematic
+   receiver, run outside the benches) draws 7.43 uA from the supplies and both references. Each
+   bias cell carries about 0.59 uA of bench current and 0.12 uA in its VBN branch, and each
+   string 0.5 uA. The OTA takes 0.83 uA, the rail's sink 1.80 uA (it is in triode with VSW at
+   55 mV), and the clock comparator most of the rest. Over the 66.5 us that the link bench
+   integrates, 1 uA costs 0.63 pJ per bit, so 1.15 uA had to go. The bench currents and the clock
+   comparator stay as they are, which leaves the strings, the VBN branches, the OTA tail and the
+   sink. A longer string raises the impedance behind V_TH (2 pF, with the latch's kickback and
+   a wake that starts from VREF, since the string carries no current in sleep). A smaller sink
+   widens the follower's V_GS spread and costs gate margin, of which fast_hot at 1.08 V had
+   only 25.1 mV high and 23.8 mV low. A smaller OTA tail lowers the ceiling and slows the wake,
+   so it was not cut.
+2. The first attempt is the landed design. Each string segment is 197u of rppd (100 kohm, so
+   0.125 uA through a 1.6 Mohm string). The VBN branch is two PMOS units in series into two
+   stacked NMOS units, which halves its current and keeps every sink unit at 0.1 uA. The sink
+   has sixteen units (1.6 uA) and the follower is 3.8u/2u, which centres G in the window. The
+   operating point above then draws 6.19 uA. The link at code 1 takes 4.95 pJ per bit with no
+   errors, a wake of 1.29 us and VSW at 55.8 mV (link bench, typ, `--at code=1`, run
+   build/run-energy/a1_link1, extracted receiver). The rail bench holds every row it held
+   before (run build/run-energy/a1_rail, schematic, three corners), though the fast_hot window
+   at 1.08 V is now nearly used up.
+
+   ========== ====== ========= ========= =========== ======== =================
+   Corner     VDD    High      Low       Worst error PM       Settle, code 0, 7
+   ========== ====== ========= ========= =========== ======== =================
+   typ        1.08 V 39.0 mV   127.4 mV  6.3 mV      62.2 deg 1.75, 2.04 us
+   typ        1.2 V  56.7 mV   130.0 mV  7.0 mV      63.8 deg 1.57, 1.95 us
+   typ        1.32 V 73.5 mV   132.1 mV  7.5 mV      64.9 deg 1.43, 1.89 us
+   slow_cold  1.08 V 51.6 mV   236.6 mV  5.6 mV      65.2 deg 1.85, 2.27 us
+   slow_cold  1.32 V 86.3 mV   240.5 mV  6.7 mV      66.8 deg 1.46, 2.07 us
+   fast_hot   1.08 V 20.9 mV   20.4 mV   5.8 mV      59.4 deg 1.52, 1.75 us
+   fast_hot   1.32 V 54.6 mV   26.7 mV   6.9 mV      62.2 deg 1.26, 1.55 us
+   ========== ====== ========= ========= =========== ======== =================
+
+   At code 5 the link makes no error at any of the three corners. It takes 6.37 pJ per bit at
+   typ against 7.19 pJ before, and its wake is 0.98, 1.29 and 0.90 us at typ, slow_cold and
+   fast_hot against 0.78, 0.86 and 0.77 us (runs build/run-energy/a1_link5_typ and a1_link5).
+   V_TH starts each wake at VREF and now settles through 375 kohm at code 5 (0.75 us with its
+   2 pF) against 88 kohm before, and through 175 kohm at code 1. The trim_energy bench returns
+   code 1 and 4.95 pJ (typ, run build/run-energy/a1_trim_energy, extracted receiver). The sleep
+   current is 4.32 nA (sleep bench, typ, run build/run-energy/a1_sleep).
+
+   The trim bench gives no code error in any of its ten samples, with code 1 in nine and code 2
+   in the first (typ, run build/run-energy/a1_trim, extracted receiver). Its ten mismatch draws
+   are not the earlier ten, likely because the bias cell now holds two more devices. The first
+   sample's clock comparator has -9.25 mV of offset, the largest of the ten. The offset_clk bench,
+   which holds the bias cell as well, gives a sigma of 3.52 mV over 30 samples against 4.39 mV
+   (typ, run build/run-energy/a1_offset_clk). The link at 8 Mb/s makes no error at any corner,
+   with a wake of 1.24, 1.37 and 1.10 us at typ, slow_cold and fast_hot (link8 bench, runs
+   build/run-energy/a1_link8_typ and a1_link8).
+3. A wider window was tried on the rail bench alone. A 1u/8u input pair raised the high margin
+   at fast_hot with 1.08 V from 20.9 to 36.5 mV with sixteen sink units, and with twelve units
+   and a 3.1u/2u follower it held 24.3 mV high and 21.4 mV low. That would save another 0.23 pJ,
+   but the worst rail error rose to 9.3 mV and code 0 took 2.40 us to settle at slow_cold with
+   1.08 V (runs build/run-energy/x_p8, x_p8n12w31 and x_p8n12w31_ts). It was left out, because
+   the first attempt already meets the row without it.
