@@ -56,7 +56,7 @@ Pins
    * - VREF
      - both
      - input
-     - 200 mV reference for the string, about 0.5 uA
+     - 200 mV reference for the string, about 0.13 uA
    * - IBIAS
      - both
      - input
@@ -129,9 +129,11 @@ Every figure below names the run that made it and the netlist it was simulated f
 "extracted" for the clock comparator and data latch from their layouts (capacitance only),
 "schematic" for the other blocks with estimated wire loads, and "model" for the real-number
 link model. A whole-link figure marked "extracted receiver" has the drawn receiver pair and the
-other blocks on their schematics. The sign-off figures come from the CI run (`make test`) on a
-clean clone of commit 5fc0bef. The cells, benches and layouts that they depend on have not
-changed since, and the CI run of commit a605f42 printed the same values.
+other blocks on their schematics. A figure marked "sim" comes from
+`signoff sim` of that bench at its corners on the cells of commit e630a83, the design as it is
+now. A figure marked "CI" comes from the CI run (`make test`) on a clean clone of commit 5fc0bef.
+The blocks that such a bench holds (the drawn clock comparator and data latch) have not changed
+since.
 
 Link over the corners
 ~~~~~~~~~~~~~~~~~~~~~
@@ -150,55 +152,55 @@ Link over the corners
      - 0
      - 0
      - 0
-     - link, CI, extracted receiver
+     - link, sim, extracted receiver
    * - Wake-up, EN to the first bit after which none is wrong
      - at most 3 us
-     - 0.78 us
-     - 0.86 us
-     - 0.77 us
-     - link, CI, extracted receiver
+     - 0.98 us
+     - 1.29 us
+     - 0.90 us
+     - link, sim, extracted receiver
    * - Energy per bit at 2 Mb/s, code 5, bench currents included
      - at most 10 pJ at typ
-     - 7.19 pJ
+     - 6.37 pJ
      -
      -
-     - link, CI, extracted receiver
+     - link, sim, extracted receiver
    * - PRBS7 errors of 127 at 8 Mb/s, code 5 (stretch)
      - 0
      - 0
      - 0
      - 0
-     - link8, CI, extracted receiver
+     - link8, sim, extracted receiver
    * - Sleep current, both halves and the bench sinks
      - at most 40 nA at typ, 27 C
-     - 4.56 nA
+     - 4.32 nA
      - 0.30 nA
-     - 178.5 nA
-     - sleep, CI at typ, `make sleep_corners` at commit f0eee92, schematic with the extracted receiver
+     - 171.9 nA
+     - sleep, `make sleep_corners` at commit bf7cb6b, schematic with the extracted receiver
    * - Swing-rail phase margin, worst of codes 0 and 7 with and without line load
      - at least 45 deg
-     - 65.3 deg
-     - 66.2 deg
-     - 64.1 deg
-     - rail, CI, schematic
+     - 63.8 deg
+     - 65.2 deg
+     - 62.2 deg
+     - rail, sim, schematic
    * - Follower gate under the OTA's ceiling, code 7, at 1.08 and 1.32 V
      - at least 20 mV
-     - 44.6, 78.3 mV
-     - 58.1, 92.2 mV
-     - 25.1, 57.7 mV
-     - rail, CI, schematic
+     - 39.0, 73.5 mV
+     - 51.6, 86.3 mV
+     - 20.9, 54.6 mV
+     - rail, sim, schematic
    * - Follower gate over the OTA's floor, code 0, at 1.08 and 1.32 V
      - at least 20 mV
-     - 128.6, 133.7 mV
-     - 235.4, 239.7 mV
-     - 23.8, 30.5 mV
-     - rail, CI, schematic
+     - 127.4, 132.1 mV
+     - 236.6, 240.5 mV
+     - 20.4, 26.7 mV
+     - rail, sim, schematic
    * - VSW against V_REFSEL, worst of codes 0 and 7, at 1.08, 1.2 and 1.32 V (stretch)
      - at most 5 mV
-     - 6.3, 6.9, 7.5 mV
-     - 5.6, 6.2, 6.8 mV
-     - 5.6, 5.8, 6.7 mV
-     - rail, CI, schematic
+     - 6.3, 7.0, 7.5 mV
+     - 5.6, 6.2, 6.7 mV
+     - 5.8, 6.0, 6.9 mV
+     - rail, sim, schematic
    * - Clock comparator delay, code 5
      - at most 25 ns
      - 18.5 ns
@@ -225,7 +227,7 @@ Link over the corners
      - noise, `make noise` at commit f0eee92, schematic copy of the input pair
 
 The sleep current is specified at typical and 27 C. At fast_hot (85 C) the leakage of the two
-halves reaches 178.5 nA, so budget for it if your chip sleeps hot.
+halves reaches 171.9 nA, so budget for it if your chip sleeps hot.
 
 The noise figures are estimates, because ngspice has no periodic noise analysis and its devices
 are silent in transient. For the clock comparator, the output noise of its first stage over the
@@ -248,8 +250,8 @@ Mismatch
      - Run, netlist
    * - Clock comparator offset, sigma of 30 samples
      - at most 8 mV
-     - 4.39 mV (mean 0.39 mV)
-     - offset_clk, CI, typ, extracted comparator with the schematic bias cell
+     - 3.52 mV (mean -0.73 mV)
+     - offset_clk, sim, typ, extracted comparator with the schematic bias cell
    * - Data latch offset, sigma of 30 samples
      - at most 8 mV
      - 5.86 mV (mean -0.96 mV)
@@ -257,12 +259,12 @@ Mismatch
    * - Trim engine code against per-code runs, 10 samples
      - 0 codes
      - 0 in every sample (code 1 in nine, code 2 in the sample with the largest receiver
-       offset, 7.50 mV)
-     - trim, CI, typ, extracted receiver, engine in Icarus through d_cosim
+       offset, 9.25 mV)
+     - trim, sim, typ, extracted receiver, engine in Icarus through d_cosim
    * - Energy per bit at the trimmed code (stretch)
      - at most 5 pJ
-     - 5.72 pJ at code 1, missed
-     - trim_energy, CI, typ, extracted receiver
+     - 4.95 pJ at code 1
+     - trim_energy, sim, typ, extracted receiver
 
 Crossings
 ~~~~~~~~~

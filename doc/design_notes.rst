@@ -330,7 +330,8 @@ Link model
 ----------
 
 1. The first model took one static current for each half, measured at code 5 (4.31 uA for the
-   transmitter and 3.77 uA for the receiver at typ). At code 1 it gave 6.19 pJ per bit against
+   transmitter and 3.77 uA for the receiver at typ, on the cells before the trimmed-code energy
+   change). At code 1 it gave 6.19 pJ per bit against
    5.72 pJ for the link on transistors at that code (trim_energy, typ), 8 % over. The static
    current falls with the code. The transmit half draws 3.42 uA at code 0 and 4.41 uA at code 7,
    and the receive half 3.50 and 3.83 uA (model_link block runs, typ). In a transmit half run
@@ -342,3 +343,8 @@ Link model
    clock comparator draws 2.53 uA with RXCLK low and 1.66 uA with it high (clock comparator block
    run, typ), and RXCLK is high for half of every bit, so the model counts about 0.27 pJ per bit
    that the receiver does not draw. The rest of the 2 % at code 5 has not been broken down.
+3. After the strings became 1.6 Mohm (Trimmed-code energy, entry 2), the model bench's receive
+   half run, 4 us long, read V_TH between 3 and 4 us, before it had settled from VREF through up
+   to 400 kohm onto C_TH. It gave 81.5 mV at code 5 and 106.3 mV at code 7 against 75 and 100 mV
+   (model bench, typ, run build/run-lead/model), so the model's thresholds sat up to 7 mV high.
+   The run now lasts 10 us, ten of V_TH's time constants.

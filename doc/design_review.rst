@@ -6,8 +6,11 @@ R1 to R8, S1 and S2 were found before any circuit was drawn, by working cases th
 own figures at the worst corner with real loads. C1 to C6 came from the same kind of reading of
 the plan as the first-cut circuits changed it. Neither round ran a simulation. D1 to D3 came
 from a reading of the first cut itself: its cells and benches, the rail bench's operating points
-and a clean-clone CI run. No requirement was eased. The last column names the bench or test that
-shows the fix holds.
+and a clean-clone CI run. E1 to E4 came from a reading of the change that lowered the static
+current for the trimmed-code energy (1.6 Mohm strings, half the VBN branch current, a 1.6 uA
+sink), worked by hand from the specification, the plan and the changed design's measured
+figures, with no simulation. No requirement was eased. The last column names the bench or test
+that shows the fix holds. Where a case is left without a fix, the Fix column gives the reason.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +153,9 @@ shows the fix holds.
        follower units. Both margins are at least 23.8 mV, but the rail error still reaches
        7.5 mV against its 5 mV stretch row (rail bench, run build/rail/attempt3, schematic).
      - rail bench gate_margin_hi_mv and gate_margin_lo_mv at every corner with vdd 1.08 and 1.32;
-       rail_error_c0_mv, rail_error_c7_mv and rail_error_max_mv
+       rail_error_c0_mv, rail_error_c7_mv and rail_error_max_mv. The later change for the
+       trimmed-code energy (sink 1.6 uA, follower 3.8u/2u) leaves 20.9 and 20.4 mV at fast_hot
+       with 1.08 V (Design notes, trimmed-code energy).
    * - D2
      - The specification asks the trim to hold on the mismatch sample with the largest receiver
        offset, but the trim bench printed only six devices' threshold shifts, so nobody could
@@ -170,3 +175,43 @@ shows the fix holds.
      - The table's opening says that the cases were worked from the plan's figures and that no
        simulation was run. The scripts begin with a title, and their use is in the README.
      - this table; the first lines of scripts/score_link.tcl and scripts/trim_bench.tcl
+   * - E1
+     - The strings carry no current in sleep, so V_TH recharges toward VREF only through the
+       upper segments, with a time constant of 1.6 to 3.0 us. In the engine's 1 us of sleep it
+       reaches only 69 to 140 mV at codes 1 to 7, while a separate per-code run starts at 200 mV.
+       At the first sampled bit the per-code run's V_TH is then 0.7 to 1.8 mV further from its
+       final value than the engine's at codes 3 to 7 (typ), so a die within about 1 mV of a code
+       boundary there could pass in the trim and fail alone.
+     - Low
+     - None. The fused code is one step above the lowest passing code, which moves V_TH by
+       12.5 mV, and a fused link always wakes from a long sleep with V_TH at 200 mV, as the link
+       bench does. At codes 0 to 2, where every trim bench sample lands, the two runs differ by
+       at most 0.15 mV.
+     - trim bench, code_error 0 on ten samples at typ
+   * - E2
+     - V_TH settles slowest at codes 6 and 7, through 394 and 400 kohm onto 2 pF (0.8 us at typ),
+       not at code 5, where the link bench measures the wake.
+     - Low
+     - None needed. V_TH settles from above, so it can only delay a 1, and at 3.25 us it is within
+       about 1.7 mV (typ) and 5 mV (slow_cold, estimated) of its final value against a half swing
+       of 87.5 and 100 mV.
+     - link bench at every code, typ, in the Model records document (no error, wake under
+       0.84 us)
+   * - E3
+     - At 8 Mb/s the lines draw about four times the 2 Mb/s current. At code 7, fast_hot and
+       1.08 V, the follower gate then rises at least 41 mV and passes the OTA's ceiling, about
+       6 mV further than before the change. The rail bench holds the gate window only with the
+       2 Mb/s load.
+     - Low
+     - None. The 8 Mb/s row is a stretch row run at code 5, where the link makes no error at every
+       corner. A wider follower would cost the code 0 floor at 2 Mb/s, which has 20.4 mV left.
+     - link8 bench at every corner
+   * - E4
+     - The plan's energy table no longer closes. The static current it budgets gives about
+       3.95 pJ per bit at code 1, against 4.95 pJ measured, so about 1 pJ per bit (1.7 uA) is
+       unbudgeted, more than the 0.05 pJ of margin on the stretch row.
+     - Low
+     - None in the plan, which says the landed cells supersede its budgets. The model bench
+       measures each half's static current at each code, and the clock comparator alone draws
+       2.5 uA with RXCLK low against its 1.5 uA budget (Model records document).
+     - link and trim_energy benches; model bench block runs

@@ -13,7 +13,10 @@ namespace eval model {
     variable code 5
     variable enable 1e-6
     variable tx_stop 9e-6
-    variable rx_stop 4e-6
+
+    # V_TH starts each wake at VREF and settles through up to 400 kohm of string onto C_TH
+    # (about 0.9 us), so the receive half runs for ten time constants before it is read.
+    variable rx_stop 10e-6
     variable test_current 50e-6
     variable decisions {1 1 0 0 1 1 0 0}
 }

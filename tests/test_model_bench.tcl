@@ -182,10 +182,14 @@ set dir [file join $work rx]
 file mkdir $dir
 for {set code 0} {$code < 8} {incr code} {
     set vth [expr {($code + 1) * 0.0125}]
+
+    # code 6 still settles from 20 mV above until 8.5 us, as a long string does
+    set wave [list 0 0 1.5e-6 $vth 10e-6 $vth]
+    if {$code == 6} { set wave [list 0 0 1.5e-6 [expr {$vth + 0.02}] 8.5e-6 [expr {$vth + 0.02}] 8.6e-6 $vth 10e-6 $vth] }
     model_record [file join $dir rx_$code.dat] [dict create \
-        v(xrx.vth) [list 0 0 1.5e-6 $vth 4e-6 $vth] \
-        i(vddr) [list 0 0 2e-6 -[expr {3e-6 + $code * 1e-7}] 4e-6 -[expr {3e-6 + $code * 1e-7}]] \
-        i(vrefr) {0 0 2e-6 -0.5e-6 4e-6 -0.5e-6}]
+        v(xrx.vth) $wave \
+        i(vddr) [list 0 0 2e-6 -[expr {3e-6 + $code * 1e-7}] 10e-6 -[expr {3e-6 + $code * 1e-7}]] \
+        i(vrefr) {0 0 2e-6 -0.5e-6 10e-6 -0.5e-6}]
 }
 set rx [model::read_rx $dir]
 check "threshold at code 0" {[near [dict get $rx vth0] 0.0125 1e-9]}

@@ -49,9 +49,11 @@ energy per bit is close to C_line x V_S x VDD plus the static current.
 The datasheet (doc/datasheet.rst) is the user guide, with every figure below, the sleep current
 and noise at each corner, the energy at every code, the model and the plots.
 
-The sign-off figures below come from the whole `make test` that CI ran on a clean clone of commit
-5fc0bef (8 cores, 25.5 minutes). The cells, benches and layouts they depend on have not changed
-since. In every bench that contains them, the clock comparator (sorli_clkcmp) and the data latch
+The sign-off figures below come from `signoff sim` runs of each bench at its corners on the cells
+of commit e630a83, which lowered the static current (Design notes, trimmed-code energy). The
+clock comparator and latch delays, the data latch offset and the rule measurements come from the
+whole `make test` that CI ran on a clean clone of commit 5fc0bef, and nothing they hold has
+changed since. In every bench that contains them, the clock comparator (sorli_clkcmp) and the data latch
 (sorli_latch) are simulated from their extracted layouts (capacitance only). Every other block is
 simulated from its schematic with estimated wire loads, so a row that holds the whole link is
 marked "extracted receiver" and the rest "schematic". The model, logic bench and flow figures
@@ -61,27 +63,26 @@ signoff/pending, which CI prints, lists what is not met.
 | Figure | Limit | typ | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
 | PRBS7 errors of 127 at 2 Mb/s, code 5 (link) | 0 | 0 | 0 | 0 | extracted receiver |
-| Wake-up, EN to the first bit after which none is wrong (link) | at most 3 us | 0.78 us | 0.86 us | 0.77 us | extracted receiver |
-| Energy per bit at 2 Mb/s, code 5 (link) | at most 10 pJ at typ | 7.19 pJ | | | extracted receiver |
+| Wake-up, EN to the first bit after which none is wrong (link) | at most 3 us | 0.98 us | 1.29 us | 0.90 us | extracted receiver |
+| Energy per bit at 2 Mb/s, code 5 (link) | at most 10 pJ at typ | 6.37 pJ | | | extracted receiver |
 | PRBS7 errors of 127 at 8 Mb/s, code 5 (link8, stretch) | 0 | 0 | 0 | 0 | extracted receiver |
-| Swing-rail phase margin, worst of codes 0 and 7 with and without line load (rail) | at least 45 deg | 65.3 deg | 66.2 deg | 64.1 deg | schematic |
-| Follower gate under the OTA's ceiling, code 7, at 1.08 and 1.32 V (rail) | at least 20 mV | 44.6, 78.3 mV | 58.1, 92.2 mV | 25.1, 57.7 mV | schematic |
-| Follower gate over the OTA's floor, code 0, at 1.08 and 1.32 V (rail) | at least 20 mV | 128.6, 133.7 mV | 235.4, 239.7 mV | 23.8, 30.5 mV | schematic |
-| VSW against V_REFSEL, worst of codes 0 and 7 with and without the line, at 1.08, 1.2 and 1.32 V (rail, stretch) | at most 5 mV | 6.3, 6.9, 7.5 mV | 5.6, 6.2, 6.8 mV | 5.6, 5.8, 6.7 mV | schematic |
+| Swing-rail phase margin, worst of codes 0 and 7 with and without line load (rail) | at least 45 deg | 63.8 deg | 65.2 deg | 62.2 deg | schematic |
+| Follower gate under the OTA's ceiling, code 7, at 1.08 and 1.32 V (rail) | at least 20 mV | 39.0, 73.5 mV | 51.6, 86.3 mV | 20.9, 54.6 mV | schematic |
+| Follower gate over the OTA's floor, code 0, at 1.08 and 1.32 V (rail) | at least 20 mV | 127.4, 132.1 mV | 236.6, 240.5 mV | 20.4, 26.7 mV | schematic |
+| VSW against V_REFSEL, worst of codes 0 and 7 with and without the line, at 1.08, 1.2 and 1.32 V (rail, stretch) | at most 5 mV | 6.3, 7.0, 7.5 mV | 5.6, 6.2, 6.7 mV | 5.8, 6.0, 6.9 mV | schematic |
 | Clock comparator delay at code 5 (sorli_clkcmp) | at most 25 ns | 18.5 ns | 23.9 ns | 16.0 ns | extracted |
 | Data latch clock to Q at code 5 (sorli_latch) | at most 25 ns | 4.83 ns | 6.86 ns | 3.87 ns | extracted |
 
 | Figure | Limit | Value | Bench, corner, netlist |
 |---|---|---|---|
-| Sleep current, both halves with the bench sinks | at most 40 nA | 4.56 nA | sleep, typ, schematic |
-| Clock comparator offset, sigma of 30 samples | at most 8 mV | 4.39 mV (mean 0.39 mV) | offset_clk, typ, extracted comparator with the schematic bias cell |
+| Sleep current, both halves with the bench sinks | at most 40 nA | 4.32 nA | sleep, typ, schematic |
+| Clock comparator offset, sigma of 30 samples | at most 8 mV | 3.52 mV (mean -0.73 mV) | offset_clk, typ, extracted comparator with the schematic bias cell |
 | Data latch offset, sigma of 30 samples | at most 8 mV | 5.86 mV (mean -0.96 mV) | offset_dat, typ, extracted latch |
 | Trim engine code against per-code runs, 10 samples | 0 codes | 0 in every sample (codes 1 and 2) | trim, typ, extracted receiver |
-| Energy per bit at the trimmed code (stretch) | at most 5 pJ | 5.72 pJ at code 1, missed | trim_energy, typ, extracted receiver |
+| Energy per bit at the trimmed code (stretch) | at most 5 pJ | 4.95 pJ at code 1 | trim_energy, typ, extracted receiver |
 
-The stretch rows gate nothing in `signoff run`, so the two that are missed, the rail error and
-the trimmed-code energy, stand in signoff/pending under keys of the project's own. The Design
-notes give their causes.
+The stretch rows gate nothing in `signoff run`, so the one that is missed, the rail error, stands
+in signoff/pending under a key of the project's own. The Design notes give its cause.
 
 ### Trim on the mismatch samples
 
@@ -90,19 +91,20 @@ ngspice draw as its trim and per-code runs. The receiver offset is the larger of
 
 | Sample | Clock comparator | Data latch | Receiver | Engine code | code_error |
 |---|---|---|---|---|---|
-| 1 | 2.16 mV | -6.45 mV | 6.45 mV | 1 | 0 |
-| 2 | 1.23 mV | -1.42 mV | 1.42 mV | 1 | 0 |
-| 3 | 2.42 mV | 0.01 mV | 2.42 mV | 1 | 0 |
-| 4 | -3.92 mV | 4.89 mV | 4.89 mV | 1 | 0 |
-| 5 | -4.33 mV | 0.95 mV | 4.33 mV | 1 | 0 |
-| 6 | 0.56 mV | -2.58 mV | 2.58 mV | 1 | 0 |
-| 7 | 0.64 mV | -7.50 mV | 7.50 mV | 2 | 0 |
-| 8 | 2.94 mV | 2.52 mV | 2.94 mV | 1 | 0 |
-| 9 | 2.10 mV | -3.84 mV | 3.84 mV | 1 | 0 |
-| 10 | -1.12 mV | -1.26 mV | 1.26 mV | 1 | 0 |
+| 1 | -9.25 mV | -6.43 mV | 9.25 mV | 2 | 0 |
+| 2 | 3.94 mV | -0.23 mV | 3.94 mV | 1 | 0 |
+| 3 | -0.82 mV | -0.22 mV | 0.82 mV | 1 | 0 |
+| 4 | 2.48 mV | -2.59 mV | 2.59 mV | 1 | 0 |
+| 5 | 8.26 mV | 4.82 mV | 8.26 mV | 1 | 0 |
+| 6 | 0.68 mV | -1.36 mV | 1.36 mV | 1 | 0 |
+| 7 | -1.95 mV | 4.77 mV | 4.77 mV | 1 | 0 |
+| 8 | -3.33 mV | -5.16 mV | 5.16 mV | 1 | 0 |
+| 9 | -1.01 mV | 4.82 mV | 4.82 mV | 1 | 0 |
+| 10 | -7.99 mV | 4.78 mV | 7.99 mV | 1 | 0 |
 
-Sample 7 has the largest receiver offset, 7.50 mV in its data latch, and the engine's code there
-(code 2, the lowest passing code 1 plus one step) matches the per-code runs.
+Sample 1 has the largest receiver offset, 9.25 mV in its clock comparator, and the engine's code
+there (code 2, the lowest passing code 1 plus one step) matches the per-code runs.
+The draws differ from those of earlier runs because the bias cell gained two devices.
 
 ### Drawn blocks
 
