@@ -124,7 +124,10 @@ Results
 The clock comparator's two tables come from one `make crossings` run on the design at commit
 03a991e. Neither the comparator nor the bias cell it uses has changed since. The data latch
 tables were run again after the latch was redrawn as two mirrored halves, and the rail, sleep and
-link tables after that and after the rail's gate window was widened (commit fca22e2). Each column
+link tables after that and after the rail's gate window was widened (commit fca22e2). The rail,
+clock comparator offset, sleep and link tables were run last on the cells of commit bf7cb6b,
+after the strings, the bias cells' VBN branch and the rail's sink were cut for the trimmed-code
+energy (`make crossings CROSS_BENCHES="rail sleep link offset_clk"`). Each column
 of a table is the log build/crossings/BENCH.CROSSING.log of that bench, and the figures are
 rounded from it. A limit is given where the configuration has a row on that figure. CPU time is
 the user and system time of the whole `signoff sim` run, including the extraction of the drawn
@@ -133,7 +136,7 @@ blocks.
 Swing rail (rail)
 ~~~~~~~~~~~~~~~~~
 
-Schematic, on the repaired rail (`make crossings CROSS_BENCHES=rail`, 23 s of CPU time). The
+Schematic, on the rail with the 1.6 uA sink. The
 rail error misses its 5 mV stretch row at every crossing, as it does at the sign-off corners
 (see the design notes, swing rail loop).
 
@@ -149,88 +152,88 @@ rail error misses its 5 mV stretch row at every crossing, as it does at the sign
      - fast_hot_wcs
    * - Phase margin, worst case (deg)
      - at least 45
-     - 66.2
+     - 65.2
      - 66.8
-     - 61.9
-     - 62.3
-     - 67.5
+     - 59.4
+     - 60.7
+     - 66.4
    * - Phase margin, code 0 (deg)
      -
-     - 71.4
-     - 75.0
-     - 74.8
-     - 67.1
-     - 82.3
+     - 69.5
+     - 73.7
+     - 71.5
+     - 64.9
+     - 79.1
    * - Phase margin, code 7 (deg)
      -
-     - 66.2
+     - 65.2
      - 66.8
-     - 61.9
-     - 62.3
-     - 67.5
+     - 59.4
+     - 60.7
+     - 66.4
    * - Settling to 5 %, code 0 (us)
      -
-     - 1.71
-     - 1.33
-     - 1.44
-     - 1.29
-     - 1.65
+     - 1.85
+     - 1.46
+     - 1.52
+     - 1.39
+     - 1.73
    * - Settling to 5 %, code 7 (us)
      -
-     - 2.26
-     - 2.06
-     - 1.76
+     - 2.27
+     - 2.07
+     - 1.75
      - 1.82
-     - 2.15
+     - 2.08
    * - Rail error, code 0 with the line (mV)
      -
-     - 5.21
-     - 6.38
-     - 4.12
-     - 5.22
-     - 5.95
+     - 5.13
+     - 6.31
+     - 4.13
+     - 5.14
+     - 5.99
    * - Rail error, code 7 with the line (mV)
      -
-     - -1.09
-     - -0.13
-     - -5.56
-     - -1.06
-     - -3.65
+     - -1.29
+     - -0.30
+     - -5.79
+     - -1.26
+     - -3.78
    * - Rail error, worst magnitude (mV)
      - at most 5 (stretch)
-     - **5.63**
-     - **6.75**
-     - **5.56**
-     - **5.63**
-     - **6.66**
+     - **5.60**
+     - **6.73**
+     - **5.79**
+     - **5.60**
+     - **6.85**
    * - Gate margin, high (mV)
      - at least 20
-     - 58.1
-     - 92.2
-     - 25.1
-     - 58.6
-     - 57.2
+     - 51.6
+     - 86.3
+     - 20.9
+     - 52.1
+     - 54.1
    * - Gate margin, low (mV)
      - at least 20
-     - 235.4
-     - 239.8
-     - 23.8
-     - 235.2
-     - 30.8
+     - 236.6
+     - 240.5
+     - 20.4
+     - 236.4
+     - 26.9
    * - VSW at the end of the code 6 burst (mV)
      -
-     - 175.6
-     - 176.2
-     - 173.1
-     - 175.8
-     - 174.3
+     - 175.9
+     - 176.4
+     - 173.9
+     - 175.9
+     - 175.0
    * - VSW at the next wake (mV)
      -
      - -0.002
      - -0.010
-     - -0.004
+     - -0.005
      - -0.003
-     - -0.007
+     - -0.008
    * - Exit status
      -
      - 0
@@ -240,11 +243,11 @@ rail error misses its 5 mV stretch row at every crossing, as it does at the sign
      - 0
    * - CPU time (s)
      -
-     - 4.9
-     - 4.3
-     - 4.6
-     - 4.8
-     - 4.4
+     - 6.0
+     - 6.6
+     - 5.8
+     - 6.5
+     - 6.0
 
 Clock comparator delay (clkcmp_delay)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -328,11 +331,11 @@ Extracted comparator with the schematic bias cell, `--samples 0`.
      - 0.15
    * - Hysteresis (mV)
      -
-     - 8.97
-     - 8.72
-     - 4.74
-     - 8.96
-     - 4.68
+     - 9.0
+     - 8.7
+     - 4.7
+     - 9.0
+     - 4.7
    * - Delay, worse edge (ns)
      -
      - 24.0
@@ -345,7 +348,7 @@ Extracted comparator with the schematic bias cell, `--samples 0`.
      - 21.5
      - 17.5
      - 17.5
-     - 21.4
+     - 21.3
      - 16.0
    * - Delay, falling output (ns)
      -
@@ -365,9 +368,9 @@ Extracted comparator with the schematic bias cell, `--samples 0`.
      -
      - 0.37
      - 0.38
-     - 17.6
+     - 17.64
      - 0.37
-     - 19.5
+     - 19.53
    * - OUT in sleep (mV)
      -
      - 0.000
@@ -384,11 +387,11 @@ Extracted comparator with the schematic bias cell, `--samples 0`.
      - 0
    * - CPU time (s)
      -
-     - 7.9
-     - 7.4
-     - 8.0
-     - 7.7
-     - 7.5
+     - 10.5
+     - 11.9
+     - 11.9
+     - 10.9
+     - 10.9
 
 Data latch delay (latch_delay)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -540,9 +543,9 @@ and 27 C.
      - at most 40 (typ)
      - 0.3
      - 0.6
-     - **154.3**
+     - **148.1**
      - 0.3
-     - **178.5**
+     - **171.8**
    * - Exit status
      -
      - 0
@@ -552,11 +555,11 @@ and 27 C.
      - 1
    * - CPU time (s)
      -
-     - 2.9
-     - 2.9
-     - 2.9
-     - 2.9
-     - 2.8
+     - 3.7
+     - 4.8
+     - 4.1
+     - 3.9
+     - 4.2
 
 Link at 2 Mb/s (link)
 ~~~~~~~~~~~~~~~~~~~~~
@@ -582,32 +585,32 @@ Schematic, with the extracted clock comparator and data latch. PRBS7, 127 bits, 
      - 0
    * - Lead-in errors (not scored)
      -
+     - 2
      - 1
      - 1
      - 1
-     - 1
-     - 1
+     - 2
    * - Wake-up, EN to the first correct bit (us)
      - at most 3
+     - 1.29
+     - 0.96
+     - 0.99
      - 0.86
-     - 0.79
-     - 0.79
-     - 0.78
-     - 0.85
+     - 1.28
    * - Energy per bit (pJ)
      - at most 10 (typ)
-     - 5.27
-     - 7.93
-     - 6.49
-     - 5.37
-     - 9.52
+     - 4.68
+     - 7.13
+     - 5.68
+     - 4.69
+     - 8.52
    * - VSW at 66 us (mV)
      -
-     - 151.3
-     - 152.1
-     - 148.3
-     - 151.1
-     - 149.8
+     - 151.6
+     - 152.3
+     - 148.9
+     - 151.4
+     - 150.4
    * - Exit status
      -
      - 0
@@ -617,15 +620,17 @@ Schematic, with the extracted clock comparator and data latch. PRBS7, 127 bits, 
      - 0
    * - CPU time (s)
      -
-     - 374
-     - 405
-     - 358
-     - 371
-     - 379
+     - 435
+     - 503
+     - 435
+     - 499
+     - 467
 
 The first whole `make crossings`, 35 runs three at a time, took 815 s of wall time and 2106 s of
 CPU time, of which the five link runs took 1686 s. The later runs took 495 s of CPU time for the
-two data latch benches, 23 s for the rail and 1903 s for the sleep and link benches.
+two data latch benches, 23 s for the rail and 1903 s for the sleep and link benches. The last
+run, 20 runs of the rail, clock comparator offset, sleep and link benches three at a time,
+took 2447 s of CPU time.
 
 Failures and missed rows
 ------------------------
@@ -641,10 +646,10 @@ every crossing.
      - What happened
      - Cause
    * - sleep.fast_hot_low.log, sleep.fast_hot_wcs.log
-     - sleep_na missed, 154.3 and 178.5 nA against 40 nA.
+     - sleep_na missed, 148.1 and 171.8 nA against 40 nA.
      - Leakage of ff devices at 85 C. The row holds at typical and 27 C only, where the figure
-       is 4.6 nA (sleep, typ). At fast_hot_low the transmitter's rail cell alone leaks
-       46.8 nA and its one-shot 15.3 nA (rail log), and the drawn latch 26.5 nA (offset_dat
+       is 4.3 nA (sleep, typ). At fast_hot_low the transmitter's rail cell alone leaks
+       40.9 nA and its one-shot 15.3 nA (rail log), and the drawn latch 26.5 nA (offset_dat
        log).
    * - rail.*.log
      - rail_error missed, 5.6 to 6.8 mV against the 5 mV stretch row.
@@ -658,5 +663,7 @@ decides in 6.86 ns at both slow crossings and shows -0.15 mV at all five. Before
 rail's follower gate lay 2.3 mV beyond the OTA's ceiling at fast_hot_low, with 3.5 mV of low
 margin and 16.8 mV of rail error at code 7. The gate margins are now rows at both supply limits.
 
-The clock comparator's delay at slow_cold_low (23.9 ns) meets its 25 ns row with 1.1 ns to spare,
-the smallest margin of any row met here.
+The follower gate margins at fast_hot_low, 20.9 mV high and 20.4 mV low against 20 mV, are the
+smallest margins of any row met here. They fell from 25.1 and 23.8 mV when the rail's sink was
+cut to 1.6 uA. The clock comparator's delay at slow_cold_low (23.9 ns) meets its 25 ns row with
+1.1 ns to spare.

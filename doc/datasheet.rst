@@ -272,10 +272,12 @@ Crossings
 Each block's shortest bench was also run once at the crossings of the specification's ranges
 that the corners leave out: slow and cold at 1.08 and 1.32 V, fast and hot at 1.08 V, and the
 passives' corners against the transistors' (`make crossings`, see the Crossings document for
-each figure and its commit). The link makes no error at any crossing, wakes within 0.86 us and
-takes 5.27 to 9.52 pJ per bit. The clock comparator's delay stays within 23.9 ns and the latch's
-clock to Q within 6.86 ns. The sleep current reaches 154.3 and 178.5 nA at the two fast and hot
-crossings, where the row does not apply.
+each figure and its commit). The link makes no error at any crossing, wakes within 1.29 us and
+takes 4.68 to 8.52 pJ per bit. The clock comparator's delay stays within 23.9 ns and the latch's
+clock to Q within 6.86 ns. The follower gate keeps 20.9 mV under the OTA's ceiling and 20.4 mV
+over its floor at the fast and hot crossing with 1.08 V, the thinnest margins of the design. The
+sleep current reaches 148.1 and 171.8 nA at the two fast and hot crossings, where the row does
+not apply.
 
 Energy against code
 ~~~~~~~~~~~~~~~~~~~
