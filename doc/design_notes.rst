@@ -348,3 +348,10 @@ Link model
    to 400 kohm onto C_TH. It gave 81.5 mV at code 5 and 106.3 mV at code 7 against 75 and 100 mV
    (model bench, typ, run build/run-lead/model), so the model's thresholds sat up to 7 mV high.
    The run now lasts 10 us, ten of V_TH's time constants.
+4. With the 1.6 Mohm strings the link's wake at typ grew from 0.78 to 0.98 us at code 5 and to
+   1.29 us at code 1, while the model still gave 0.77 us (model_link, typ), because it held V_TH
+   at its final value from EN on. In sleep the string carries no current and V_TH sits at VREF,
+   so after EN it settles through the tap's share of the string onto C_TH. The model now starts
+   V_TH at its sleep level (vth_wake) and settles it with a time constant for each code
+   (tau_th0 to tau_th7, 0.22 to 0.90 us at typ), both fitted in the receive half run. Its wake
+   at code 5 is now 0.96 us.

@@ -21,10 +21,11 @@ module sorli_link_model (
 
     // parameters in SI units, from plusargs
     real vdd, t_preset, c_res, r_line, c_line, c_pin, r_drive, i_tx, i_rx;
-    real t_cmp, hyst, t_latch, e_latch, e_drive;
+    real t_cmp, hyst, t_latch, e_latch, e_drive, vth_wake;
     real vs  [0:7];
     real vth [0:7];
     real tau [0:7];
+    real tau_th [0:7];
     real i_tx_code [0:7];
     real i_rx_code [0:7];
     bit  strict;
@@ -33,6 +34,9 @@ module sorli_link_model (
     // receiver offsets, set by the testbench
     real offset_clk = 0.0;
     real offset_dat = 0.0;
+
+    // receiver threshold as it settles after EN
+    real vth_now = 0.0;
 
     // rail, pins and energy from VDD since time 0
     real vsw     = 0.0;
@@ -97,10 +101,12 @@ module sorli_link_model (
         t_latch  = parameter_value("t_latch", 4.8e-9);
         e_latch  = parameter_value("e_latch", 0.37e-12);
         e_drive  = parameter_value("e_drive", 0.05e-12);
+        vth_wake = parameter_value("vth_wake", 0.2);
         for (int c = 0; c < 8; c++) begin
             vs[c]  = parameter_value($sformatf("vs%0d", c), (c + 1) * 25e-3);
             vth[c] = parameter_value($sformatf("vth%0d", c), (c + 1) * 12.5e-3);
             tau[c] = parameter_value($sformatf("tau%0d", c), 0.33e-6);
+            tau_th[c] = parameter_value($sformatf("tau_th%0d", c), 0.2e-6);
             i_tx_code[c] = parameter_value($sformatf("i_tx%0d", c), i_tx);
             i_rx_code[c] = parameter_value($sformatf("i_rx%0d", c), i_rx);
         end
@@ -110,6 +116,7 @@ module sorli_link_model (
             clk_node[i] = 0.0;
             dat_node[i] = 0.0;
         end
+        vth_now = vth_wake;
         rxclk = 1'b0;
         rxd   = 1'b0;
     end
@@ -225,6 +232,10 @@ module sorli_link_model (
         // comparator draw more as V_S and V_TH rise, so each code has its own figure.
         if (applied_en) energy += (i_tx_code[c] + i_rx_code[c]) * vdd * dt;
 
+        // V_TH settles from its sleep level through the string onto C_TH
+        if (applied_en) vth_now = vth[c] + (vth_now - vth[c]) * $exp(-dt / tau_th[c]);
+        else vth_now = vth_wake;
+
         if (moving) step_ns = FINE_STEP_NS;
         else if (applied_en) step_ns = COARSE_STEP_NS;
         else step_ns = SLEEP_STEP_NS;
@@ -236,7 +247,7 @@ module sorli_link_model (
         real threshold, at_ns;
         bit  trip;
         if (!applied_en) return;
-        threshold = vth[applied_code] + offset_clk + (comparator ? -hyst / 2.0 : hyst / 2.0);
+        threshold = vth_now + offset_clk + (comparator ? -hyst / 2.0 : hyst / 2.0);
         trip = comparator ? clk_pin < threshold : clk_pin > threshold;
         if (!trip) return;
         at_ns = $realtime;
@@ -254,7 +265,7 @@ module sorli_link_model (
         if (clock_due_ns >= 0.0 && clock_due_ns <= $realtime + SAME_TIME_NS) begin
             clock_due_ns = -1.0;
             if (clock_next && !rxclk) begin
-                data_next = dat_pin > vth[applied_code] + offset_dat;
+                data_next = dat_pin > vth_now + offset_dat;
                 data_due_ns = $realtime + t_latch * 1e9;
                 energy += e_latch;
             end

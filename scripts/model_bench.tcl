@@ -8,7 +8,8 @@ namespace eval model {
         vdd vs0 vs1 vs2 vs3 vs4 vs5 vs6 vs7 vth0 vth1 vth2 vth3 vth4 vth5 vth6 vth7 t_preset
         tau0 tau1 tau2 tau3 tau4 tau5 tau6 tau7 c_res r_line c_line c_pin r_drive i_tx i_rx
         t_cmp hyst t_latch e_latch e_drive i_tx0 i_tx1 i_tx2 i_tx3 i_tx4 i_tx5 i_tx6 i_tx7
-        i_rx0 i_rx1 i_rx2 i_rx3 i_rx4 i_rx5 i_rx6 i_rx7
+        i_rx0 i_rx1 i_rx2 i_rx3 i_rx4 i_rx5 i_rx6 i_rx7 vth_wake
+        tau_th0 tau_th1 tau_th2 tau_th3 tau_th4 tau_th5 tau_th6 tau_th7
     }
     variable code 5
     variable enable 1e-6
@@ -513,15 +514,24 @@ wrdata rx_$code.dat v(xrx.vth) i(vddr) i(vrefr)"
 
 proc model::read_rx {dir} {
     variable code
+    variable enable
     variable rx_stop
     set result {}
     set from [expr {$rx_stop - 1e-6}]
     for {set index 0} {$index < 8} {incr index} {
         set wave [score::read_wave [file join $dir rx_$index.dat] {v(xrx.vth) i(vddr) i(vrefr)}]
         set times [dict get $wave time]
-        dict set result vth$index [average $times [dict get $wave v(xrx.vth)] $from $rx_stop]
+        set vth [dict get $wave v(xrx.vth)]
+        set final [average $times $vth $from $rx_stop]
+        dict set result vth$index $final
         set supply [lmap a [dict get $wave i(vddr)] b [dict get $wave i(vrefr)] {expr {-($a + $b)}}]
         dict set result i_rx$index [average $times $supply $from $rx_stop]
+
+        # fit V_TH's settling from its sleep level as a step from zero
+        set start [average $times $vth [expr {$enable - 0.2e-6}] $enable]
+        if {$index == $code} { dict set result vth_wake $start }
+        set steps [lmap value $vth {expr {$value - $start}}]
+        dict set result tau_th$index [settle_tau $times $steps $enable [expr {$final - $start}]]
     }
     dict set result i_rx [dict get $result i_rx$code]
     return $result

@@ -177,23 +177,32 @@ check "transmit static current at code 5" {[near [dict get $tx i_tx] 4.0e-6 1e-6
 check "transmit static current at code 0" {[near [dict get $tx i_tx0] 3.5e-6 1e-6]}
 check "transmit static current at code 7" {[near [dict get $tx i_tx7] 4.2e-6 1e-6]}
 
-# Receive half records: V_TH per code and the static current
+# Receive half records: V_TH settling from 200 mV after EN at 1 us, and the static current
 set dir [file join $work rx]
 file mkdir $dir
 for {set code 0} {$code < 8} {incr code} {
     set vth [expr {($code + 1) * 0.0125}]
 
-    # code 6 still settles from 20 mV above until 8.5 us, as a long string does
-    set wave [list 0 0 1.5e-6 $vth 10e-6 $vth]
-    if {$code == 6} { set wave [list 0 0 1.5e-6 [expr {$vth + 0.02}] 8.5e-6 [expr {$vth + 0.02}] 8.6e-6 $vth 10e-6 $vth] }
+    # code 6 settles slowly, as a long string does, and is still 9 mV high at 3.5 us
+    set tau [expr {$code == 6 ? 1.0e-6 : 0.2e-6 + 0.05e-6 * $code}]
+    set points {0 0.2 1e-6 0.2}
+    for {set step 1} {$step <= 180} {incr step} {
+        set time [expr {1e-6 + $step * 50e-9}]
+        lappend points $time [expr {$vth + (0.2 - $vth) * exp(-($time - 1e-6) / $tau)}]
+    }
     model_record [file join $dir rx_$code.dat] [dict create \
-        v(xrx.vth) $wave \
+        v(xrx.vth) $points \
         i(vddr) [list 0 0 2e-6 -[expr {3e-6 + $code * 1e-7}] 10e-6 -[expr {3e-6 + $code * 1e-7}]] \
         i(vrefr) {0 0 2e-6 -0.5e-6 10e-6 -0.5e-6}]
 }
 set rx [model::read_rx $dir]
 check "threshold at code 0" {[near [dict get $rx vth0] 0.0125 1e-9]}
-check "threshold at code 6" {[near [dict get $rx vth6] 0.0875 1e-9]}
+check "threshold at code 6" {[near [dict get $rx vth6] 0.0875 1e-3]}
+check "threshold at code 7" {[near [dict get $rx vth7] 0.1 1e-3]}
+check "threshold at wake" {[near [dict get $rx vth_wake] 0.2 1e-6]}
+check "threshold time constant at code 0" {[near [dict get $rx tau_th0] 0.2e-6 0.03]}
+check "threshold time constant at code 7" {[near [dict get $rx tau_th7] 0.55e-6 0.03]}
+check "threshold time constant at code 6" {[near [dict get $rx tau_th6] 1.0e-6 0.03]}
 check "receive static current at code 5" {[near [dict get $rx i_rx] 4.0e-6 1e-6]}
 check "receive static current at code 2" {[near [dict get $rx i_rx2] 3.7e-6 1e-6]}
 file delete [file join $dir rx_3.dat]
