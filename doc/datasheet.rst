@@ -283,8 +283,8 @@ Energy against code
 ~~~~~~~~~~~~~~~~~~~
 
 You set the energy per bit with the code. The link bench at typical gives the figures below
-(`signoff sim signoff/sorli.toml link --corner typ --at code=N`, on the cells of commit a605f42,
-extracted receiver). Each run made no bit error.
+(`signoff sim signoff/sorli.toml link --corner typ --at code=0,1,2,3,4,5,6,7`, the second half of
+`make records`, on the cells of commit bf7cb6b, extracted receiver). Each run made no bit error.
 
 .. list-table::
    :header-rows: 1
@@ -295,43 +295,45 @@ extracted receiver). Each run made no bit error.
      - Wake-up
    * - 0
      - 25 mV
-     - 5.17 pJ
-     - 0.83 us
+     - 4.44 pJ
+     - 0.92 us
    * - 1
      - 50 mV
-     - 5.72 pJ
-     - 0.83 us
+     - 4.95 pJ
+     - 1.29 us
    * - 2
      - 75 mV
-     - 6.16 pJ
-     - 0.81 us
+     - 5.36 pJ
+     - 1.29 us
    * - 3
      - 100 mV
-     - 6.52 pJ
-     - 0.79 us
+     - 5.71 pJ
+     - 1.28 us
    * - 4
      - 125 mV
-     - 6.86 pJ
-     - 0.79 us
+     - 6.04 pJ
+     - 1.28 us
    * - 5
      - 150 mV
-     - 7.19 pJ
-     - 0.78 us
+     - 6.37 pJ
+     - 0.98 us
    * - 6
      - 175 mV
-     - 7.51 pJ
-     - 0.78 us
+     - 6.69 pJ
+     - 0.94 us
    * - 7
      - 200 mV
-     - 7.83 pJ
-     - 0.78 us
+     - 7.00 pJ
+     - 0.91 us
 
-Each step of code adds about 0.26 pJ of line charge (7 pF x 25 mV x 1.2 V for each rising edge,
-1.25 of them per bit) and about 0.09 pJ of static current, because the rail's sink draws more at
-a higher V_S. At code 0 the lines take about 0.34 pJ, so most of the 5.17 pJ is static current,
-the bench currents included. Each microampere of static current costs 0.6 pJ per bit at 2 Mb/s,
-so the energy per bit falls at higher bit rates and rises at lower ones. The model curve is the
-link model at typical (Model records document).
+From code 2 up, each step of code adds about 0.26 pJ of line charge (7 pF x 25 mV x 1.2 V for
+each rising edge, 1.25 of them per bit) and about 0.07 pJ of static current, because the rail's
+sink draws more at a higher V_S. At code 0 the lines take about 0.34 pJ, so most of the 4.44 pJ
+is static current, the bench currents included. Each microampere of static current costs 0.6 pJ
+per bit at 2 Mb/s, so the energy per bit falls at higher bit rates and rises at lower ones. The
+wake-up is longest at codes 1 to 4. V_TH starts each wake at VREF and must fall below the line's
+high level before the clock is recovered, and at the low codes that level is far below VREF.
+At code 0, V_TH settles fastest, through the smallest share of the string. The model curve is the link model at typical (Model records document).
 
 .. image:: energy_code.png
 
@@ -354,7 +356,7 @@ procedure gives its ports and its use at production test.
        and 125 ns
      - 0
      - 0 of 16
-     - logic, `signoff sim` at commit 97fb7a2, engine in Icarus against the model
+     - logic, `signoff sim` at commit 24b3591, engine in Icarus against the model
    * - Unknown outputs after reset (before start, in sleep, in the wake wait, mid-burst, after
        done)
      - 0
@@ -383,7 +385,8 @@ at their 25 ns limits, so place the engine near the receiver's RXD.
 
 Over 200 draws of the two receiver offsets with the measured sigmas, the engine fuses code 1 on
 191 and code 2 on 9, and none fails (model, Model records document). A pair fused at code 1
-takes 5.72 pJ per bit (transistors), against the stretch figure of 5 pJ.
+takes 4.95 pJ per bit and one fused at code 2 takes 5.36 pJ (transistors), against the stretch
+figure of 5 pJ.
 
 .. image:: trim_codes.png
 
@@ -406,21 +409,21 @@ them, their block runs and the model's records over the codes and the offsets.
      - Run
    * - Model energy per bit against the transistors, code 5
      - at most 10 %
-     - 2.04 % (7.33 against 7.19 pJ)
+     - 2.29 % (6.51 against 6.37 pJ)
      -
      -
-     - model, `signoff sim` at commit e36da5c
+     - model, `signoff sim` at commit 24b3591
    * - Model energy per bit, code 5
      - at most 10 pJ at typ
-     - 7.33 pJ
-     - 5.35 pJ
-     - 9.73 pJ
-     - model_link, `signoff sim` at commit e36da5c
+     - 6.51 pJ
+     - 4.76 pJ
+     - 8.62 pJ
+     - model_link, `signoff sim` at commit 24b3591
    * - Model wake-up, code 5
      - at most 3 us
-     - 0.769 us
-     - 0.784 us
-     - 0.766 us
+     - 0.958 us
+     - 1.275 us
+     - 0.877 us
      - model_link, the same runs
    * - Model PRBS7 errors of 127, code 5
      - 0

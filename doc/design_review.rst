@@ -195,8 +195,8 @@ that shows the fix holds. Where a case is left without a fix, the Fix column giv
      - None needed. V_TH settles from above, so it can only delay a 1, and at 3.25 us it is within
        about 1.7 mV (typ) and 5 mV (slow_cold, estimated) of its final value against a half swing
        of 87.5 and 100 mV.
-     - link bench at every code, typ, in the Model records document (no error, wake under
-       0.84 us)
+     - link bench at every code, typ, in the Model records document (no error, wake at most
+       1.29 us)
    * - E3
      - At 8 Mb/s the lines draw about four times the 2 Mb/s current. At code 7, fast_hot and
        1.08 V, the follower gate then rises at least 41 mV and passes the OTA's ceiling, about

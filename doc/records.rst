@@ -31,7 +31,7 @@ reference and IBIAS sinks. The values are those at the typical corner.
    * - vs0 to vs7
      - transmit half with both lines attached and idle, an EN step at each code in one session
      - VSW averaged over the last 0.5 us of an 8 us wake
-     - 31.8, 55.4, 79.3, 103.3, 127.4, 151.5, 175.7, 199.9 mV
+     - 31.9, 55.5, 79.5, 103.6, 127.7, 151.9, 176.1, 200.3 mV
    * - t_preset
      - the same, code 5
      - from EN to the fall of PRE, both at VDD/2
@@ -39,19 +39,28 @@ reference and IBIAS sinks. The values are those at the typical corner.
    * - tau0 to tau7
      - the same
      - least squares of ln(1 - VSW/V_S) against the time after the preset, from 10 % to 90 % of V_S
-     - 350, 343, 312, 288, 274, 267, 267, 270 ns
+     - 376, 364, 328, 302, 288, 286, 288, 296 ns
    * - i_tx0 to i_tx7 (i_tx at code 5)
      - the same
      - VDD and VREF current averaged over the last 1 us
-     - 3.42 to 4.41 uA (4.31 uA)
+     - 2.73 to 3.55 uA (3.47 uA)
    * - vth0 to vth7
      - receive half with idle pins, one run at each code
-     - V_TH averaged over the last 1 us of a 4 us run
-     - 12.5 to 99.8 mV
+     - V_TH averaged over the last 1 us of a 10 us run
+     - 12.5 to 100.0 mV
+   * - vth_wake
+     - the same, code 5
+     - V_TH over the last 0.2 us before EN rises, where the sleeping string leaves it
+     - 200.0 mV
+   * - tau_th0 to tau_th7
+     - the same
+     - least squares of ln(1 - share) against the time after EN, where share is V_TH's part of
+       its step from vth_wake to its final value, from 10 % to 90 %
+     - 216, 393, 544, 667, 764, 835, 878, 896 ns
    * - i_rx0 to i_rx7 (i_rx at code 5)
      - the same
      - VDD and VREF current averaged over the last 1 us, RXCLK low
-     - 3.50 to 3.83 uA (3.77 uA)
+     - 3.03 to 3.36 uA (3.30 uA)
    * - r_line, c_line, c_pin
      - none
      - read from the link setup netlist, walking each line from the transmitter's pin
@@ -79,7 +88,8 @@ reference and IBIAS sinks. The values are those at the typical corner.
        current
      - 4.78 ns, 0.353 pJ
 
-The static current of both halves rises with the code, while the VREF current stays at 0.53 uA.
+The static current of both halves rises with the code, while each half's VREF current stays at
+0.13 uA.
 The rail's sink has its drain at VSW, so it carries less current at the low V_S of code 0, and
 the clock comparator draws more as V_TH rises. The model therefore takes a static current for
 each half at each code (i_tx0 to i_tx7 and i_rx0 to i_rx7).
@@ -94,13 +104,13 @@ bit. The specification allows the model 10 % of error at the typical corner.
 ================================= ============ ===========
 Figure, code 5, typ               Model        Transistors
 ================================= ============ ===========
-Energy per bit                    7.333 pJ     7.187 pJ
-Wake-up                           0.769 us     0.783 us
+Energy per bit                    6.515 pJ     6.369 pJ
+Wake-up                           0.958 us     0.983 us
 PRBS7 errors of 127               0            0
-VSW 1.5 us before the end         154.1 mV     151.5 mV
+VSW 1.5 us before the end         154.6 mV     151.9 mV
 ================================= ============ ===========
 
-The energy error is 2.04 %. The model's VSW has a sawtooth of about 11 mV from the line charge at
+The energy error is 2.29 %. The model's VSW has a sawtooth of about 11 mV from the line charge at
 each clock edge, so a single sample of it can lie a few millivolts from the transistors' rail.
 
 Energy and wake-up per code
@@ -110,27 +120,28 @@ The model figures come from the model at the typical corner, on the link bench's
 transistor column is the link bench itself at each code (typ, extracted receiver), and each of
 those runs made no bit error.
 
-==== ======= ======= ============= ============= ========= ==============
-Code V_S     V_TH    Energy, model Energy,       Wake-up,  PRBS7 errors,
-                                   transistors   model     model
-==== ======= ======= ============= ============= ========= ==============
-0    31.8 mV 12.5 mV 5.18 pJ       5.17 pJ       0.770 us  0
-1    55.4 mV 25.0 mV 5.78 pJ       5.72 pJ       0.770 us  0
-2    79.3 mV 37.4 mV 6.24 pJ       6.16 pJ       0.769 us  0
-3    103 mV  49.9 mV 6.63 pJ       6.52 pJ       0.769 us  0
-4    127 mV  62.4 mV 6.99 pJ       6.86 pJ       0.769 us  0
-5    152 mV  74.8 mV 7.33 pJ       7.19 pJ       0.769 us  0
-6    176 mV  87.3 mV 7.67 pJ       7.51 pJ       0.769 us  0
-7    200 mV  99.8 mV 8.01 pJ       7.83 pJ       0.769 us  0
-==== ======= ======= ============= ============= ========= ==============
+==== ======== ======== ============= ============= ============ ============
+Code V_S      V_TH     Energy,       Energy,       Wake-up,     Wake-up,
+                       model         transistors   model        transistors
+==== ======== ======== ============= ============= ============ ============
+0    31.9 mV  12.5 mV  4.45 pJ       4.44 pJ       0.859 us     0.92 us
+1    55.5 mV  25.0 mV  5.00 pJ       4.95 pJ       1.268 us     1.29 us
+2    79.5 mV  37.5 mV  5.44 pJ       5.36 pJ       1.269 us     1.29 us
+3    103.6 mV 50.0 mV  5.82 pJ       5.71 pJ       1.269 us     1.28 us
+4    127.7 mV 62.5 mV  6.17 pJ       6.04 pJ       1.269 us     1.28 us
+5    151.9 mV 75.0 mV  6.51 pJ       6.37 pJ       0.958 us     0.98 us
+6    176.1 mV 87.5 mV  6.85 pJ       6.69 pJ       0.913 us     0.94 us
+7    200.3 mV 100.0 mV 7.18 pJ       7.00 pJ       0.877 us     0.91 us
+==== ======== ======== ============= ============= ============ ============
 
-The model stays within 2.3 % of the transistors at every code. Without receiver offsets every
-code passes, and the wake-up is set by the preset and the rail's time constant, so it hardly
-moves with the code. On transistors the wake-up runs from 0.83 us at code 0 to 0.78 us at code 7.
+The model stays within 2.6 % of the transistors' energy at every code, and every run made no
+bit error. The wake-up is set by V_TH, which starts each wake at VREF and must fall below the
+line's high level, so it is longest at codes 1 to 4. The model follows the transistors' wake
+within 0.07 us at every code.
 
 The model also wrote VSW and both pin voltages every 10 ns at codes 0 and 7 (vsw_code0.csv and
-vsw_code7.csv in the run folder) for plots. After the wake, the model's VSW runs from 29.2 to
-33.5 mV at code 0 (mean 31.8 mV) and from 185 to 209 mV at code 7 (mean 199.6 mV).
+vsw_code7.csv in the run folder) for plots. After the wake, the model's VSW runs from 28.9 to
+33.6 mV at code 0 (mean 31.8 mV) and from 184 to 210 mV at code 7 (mean 199.9 mV).
 
 .. image:: vsw_wake.png
 
@@ -141,21 +152,22 @@ Trim over receiver offsets
 --------------------------
 
 The trim engine (rtl/sorli_trim.sv) was run against the model at 2 Mb/s once for each of 200 pairs
-of receiver offsets. The pairs are normal draws about zero from a fixed seed (7), with the sigmas
-of the offset benches: 4.39 mV for the clock comparator and 5.86 mV for the data latch. The
+of receiver offsets. The pairs are normal draws about zero from a fixed seed (7), with 4.39 mV
+for the clock comparator (the larger of its two measured sigmas, 4.39 and 3.52 mV on two draws)
+and 5.86 mV for the data latch. The
 largest drawn offsets are 12.0 mV in the clock comparator and 16.2 mV in the data latch.
 
 =========== ======= ===========================
 Fused code  Pairs   Model energy per bit there
 =========== ======= ===========================
-1           191     5.78 pJ
-2           9       6.24 pJ
+1           191     5.00 pJ
+2           9       5.44 pJ
 =========== ======= ===========================
 
 No pair failed, and no pair was fused at code 0 or above code 2. Code 1 is the lowest passing
 code 0 plus the engine's step. The nine pairs fused at code 2 fail code 0, each with a clock
 comparator offset below -9.9 mV or a data latch offset below -12.6 mV. Over the 200 pairs the
-mean energy per bit at the fused code is 5.80 pJ (model). trim_offsets.csv lists each pair and its
+mean energy per bit at the fused code is 5.02 pJ (model). trim_offsets.csv lists each pair and its
 result, and trim_codes.csv the counts.
 
 .. image:: trim_codes.png
@@ -166,7 +178,7 @@ Differences from the transistors
 The block runs take each half's static current with the lines idle, so RXCLK is low. The clock
 comparator draws 2.53 uA with RXCLK low and 1.66 uA with it high (clock comparator block run,
 typ), and RXCLK is high for half of every bit, so the model counts about 0.27 pJ per bit that the
-receiver does not draw. What makes up the rest of the 2 % has not been measured.
+receiver does not draw. What makes up the rest of the 2.3 % has not been measured.
 
 The block runs measure r_drive, e_drive, t_cmp, hyst, t_latch and e_latch at code 5 only, and the
 model uses them at every code.
@@ -185,23 +197,19 @@ at a time, into build/records/link/. That second run takes about 60 minutes of C
 `make plots` then draws the plots of this document and of the datasheet into doc/ from both
 runs and from a rail bench run at typical.
 
-The figures above come from commit e36da5c. The model records were written by::
+The figures above come from commit 24b3591. The model records were written by::
 
-    signoff sim records/sorli.toml model_records --corner typ --out build/run-model/records
+    signoff sim records/sorli.toml model_records --corner typ --out build/records/model
 
-which took 153 s of CPU time (75 s of block runs, then the model at each code, the two VSW
-records and the 200 trims). The agreement table comes from::
+and the agreement table comes from::
 
-    signoff sim signoff/sorli.toml model --corner typ --out build/run-model/model
+    signoff sim signoff/sorli.toml model --corner typ --out build/run-lead/model
 
-which took 518 s of CPU time, 440 s of it in the link run on transistors. The CSV files lie in
-the run folder under spec/model_records/typ/. The same command at commit 23412bb, with the
-output folder build/records/model, wrote the same files.
+whose block runs took 77 s of CPU time and whose link run on transistors took 423 s. The CSV
+files lie in the run folder under spec/model_records/typ/. The transistor columns come from the
+second half of `make records` on the same cells (commit bf7cb6b)::
 
-The transistor column comes from two runs on the cells of commit a605f42, which have not changed
-since::
+    signoff sim signoff/sorli.toml link --corner typ --at code=0,1,2,3,4,5,6,7 -j 3 --out build/records/link
 
-    signoff sim signoff/sorli.toml link --corner typ --at code=0,1,2,3,4,6,7 -j 2 --out build/records/link
-    signoff sim signoff/sorli.toml link --corner typ --at code=5 --out build/records/link5
-
-The first took 3280 s of CPU time (31 minutes on two cores). The second was not timed.
+That run was not timed. An earlier run of the same eight codes on the cells before the
+trimmed-code energy change took 3280 s of CPU time.

@@ -114,8 +114,8 @@ Results
 
 A code 0 result is never offered, because the lowest passing code is always stepped up by one.
 When code 7 is the lowest passing code, fuse_code stays at 7 and fail stays low, so such a pair
-has no step of margin. Keep a record of fuse_code for every pair. The Records document gives the
-spread of codes that the link model predicts over the measured receiver offsets.
+has no step of margin. Keep a record of fuse_code for every pair. The Model records document gives
+the spread of codes that the link model predicts over the measured receiver offsets.
 
 When fail is set on a pair, you can tell which chip is at fault by repeating the trim of each chip
 against a companion chip that has already passed. A chip that fails against two good companions

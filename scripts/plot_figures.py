@@ -67,7 +67,7 @@ def plot_wake(rail_dir, model_dir, out):
     axes.set_xlabel("time after EN (us)")
     axes.set_ylabel("VSW (mV)")
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, loc="lower right")
+    axes.legend(fontsize=7, loc="center right")
     figure.tight_layout()
     figure.savefig(out, dpi=110)
     print(f"plot_figures: wrote {out}")

@@ -120,21 +120,21 @@ Metal5 or TopMetal2 line is under the kit's wide-metal spacing.
 ### Link model
 
 The link model (model/sorli_link_model.sv) takes every parameter from block runs on transistors
-at the same corner, in the model and model_link benches (`signoff sim` at commit e36da5c). The
+at the same corner, in the model and model_link benches (`signoff sim` at commit 24b3591). The
 Model records document gives its parameters and its records over the codes and offsets.
 
 | Figure | Limit | typ | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
-| Model energy per bit against the transistors, code 5 (model) | at most 10 % | 2.04 % (7.33 against 7.19 pJ) | | | model, extracted receiver |
-| Model energy per bit, code 5 (model_link) | at most 10 pJ at typ | 7.33 pJ | 5.35 pJ | 9.73 pJ | model |
-| Model wake-up, code 5 (model_link) | at most 3 us | 0.769 us | 0.784 us | 0.766 us | model |
+| Model energy per bit against the transistors, code 5 (model) | at most 10 % | 2.29 % (6.51 against 6.37 pJ) | | | model, extracted receiver |
+| Model energy per bit, code 5 (model_link) | at most 10 pJ at typ | 6.51 pJ | 4.76 pJ | 8.62 pJ | model |
+| Model wake-up, code 5 (model_link) | at most 3 us | 0.958 us | 1.275 us | 0.877 us | model |
 | Model PRBS7 errors of 127, code 5 (model_link) | 0 | 0 | 0 | 0 | model |
 
 ### Trim engine logic and layout
 
 The logic bench runs the trim engine in Icarus against the link model at its nominal parameters,
 on eight cases at each of the 500 and 125 ns clocks, and resets it at five points
-(`signoff sim signoff/sorli.toml logic --corner typ` at commit 97fb7a2, 50 s of CPU time). The
+(`signoff sim signoff/sorli.toml logic --corner typ` at commit 24b3591, 41 s of CPU time). The
 trim engine is placed and routed for 8 Mb/s by the stock OpenROAD flow for IHP SG13G2
 (`signoff sim signoff/sorli.toml flow --corner typ` at commit 1c47e3c). It has 235 cells with
 3175 um2 of cell area in a 9117 um2 core. The flow repairs and times it at the kit's slow and
@@ -159,7 +159,7 @@ engine 2.5 ns to read rx_d, and the wiring from RXD back to the engine is not in
 |---|---|---|
 | tests/faults/bias_switch_phase.patch, the gates of the bias cell's IBIAS switch exchanged, so it conducts in sleep | sorli | the sleep current row (sleep_na) |
 | tests/faults/clkcmp_pair_gate.patch, the last finger of each row of the comparator's input pair with its gate on INN instead of INP | sorli_clkcmp | LVS |
-| tests/faults/bias_vbn_ratio.patch, the bias cell's VBN branch drawn as five units instead of one, so the rail's sink copies VBP 1:1 | sorli | the model's energy row (model_energy_pj): the block runs give the model 13.4 uA of transmit current and 13.29 pJ per bit (model_link, typ, at commit e36da5c) |
+| tests/faults/bias_vbn_ratio.patch, the bias cell's VBN branch drawn as five PMOS units in parallel instead of two in series, so every NMOS unit mirrored from VBN, the rail's sink among them, runs at about ten times its current | sorli | the model's energy row (model_energy_pj): the block runs give the model 16.97 pJ per bit (model_link, typ, on a patched copy of commit bf7cb6b) |
 | tests/faults/trim_no_step.patch, the engine fuses the lowest passing code without the step | sorli | the logic bench's cases (trim_cases): 16 failures (by hand at commit 97fb7a2) |
 
 ### Crossings
@@ -257,9 +257,9 @@ The benches added since that run were timed in their `signoff sim` runs at typic
 
 | Bench | Runs | What a run holds | Time per run |
 |---|---|---|---|
-| model | 1 | block runs, the model, and the link at code 5 | 518 s (74 s of block runs, 440 s of link) |
-| model_link | 3 corners | block runs and the model at every code | 87 to 94 s |
-| logic | 1 | Icarus, 16 cases and the reset test | 50 s |
+| model | 1 | block runs, the model, and the link at code 5 | 500 s (77 s of block runs, 423 s of link) |
+| model_link | 3 corners | block runs and the model at every code | about 90 s |
+| logic | 1 | Icarus, 16 cases and the reset test | 41 s |
 | flow | 1 | stock OpenROAD flow, two cores | 231 s (174 s wall) |
 | noise | 3 corners | AC and two noise runs | under 2 s |
 
