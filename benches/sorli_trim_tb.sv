@@ -250,9 +250,25 @@ module sorli_trim_tb #(
         end
     endtask
 
+    // Pulse reset where the test stands and count it
+    task automatic reset_once(inout int resets);
+        assert_reset();
+        resets++;
+        release_reset();
+    endtask
+
+    // Start a trim and wait for its first wake, counting a missing one as a failure
+    task automatic start_to_wake(inout bit failed);
+        bit seen;
+        start = 1'b1;
+        wait_wake(seen);
+        start = 1'b0;
+        if (!seen) failed = 1'b1;
+    endtask
+
     // Reset at each point of a trim, and after the mid-burst reset run the trim to its end
     task automatic reset_test(output int resets, output bit failed);
-        bit sound, seen, finished;
+        bit sound, finished;
         $display("sorli_trim_tb: reset test");
         set_case(2, CLOCK, 1'b0, sound);
         use_engine = 1'b1;
@@ -263,9 +279,7 @@ module sorli_trim_tb #(
 
         // before start
         wait_edges(4);
-        assert_reset();
-        resets++;
-        release_reset();
+        reset_once(resets);
 
         // during sleep
         start = 1'b1;
@@ -275,29 +289,17 @@ module sorli_trim_tb #(
             $display("sorli_trim_tb: en is not low in sleep");
             failed = 1'b1;
         end
-        assert_reset();
-        resets++;
-        release_reset();
+        reset_once(resets);
 
         // during the wake wait
-        start = 1'b1;
-        wait_wake(seen);
-        start = 1'b0;
-        if (!seen) failed = 1'b1;
+        start_to_wake(failed);
         wait_edges(1);
-        assert_reset();
-        resets++;
-        release_reset();
+        reset_once(resets);
 
         // mid-burst
-        start = 1'b1;
-        wait_wake(seen);
-        start = 1'b0;
-        if (!seen) failed = 1'b1;
+        start_to_wake(failed);
         wait_edges(WAKE_CYCLES + BURST_BITS / 2);
-        assert_reset();
-        resets++;
-        release_reset();
+        reset_once(resets);
 
         // a whole trim after the mid-burst reset
         start_and_wait(finished);
@@ -311,9 +313,7 @@ module sorli_trim_tb #(
 
         // after done
         wait_edges(2);
-        assert_reset();
-        resets++;
-        release_reset();
+        reset_once(resets);
         wait_edges(4);
         if (done !== 1'b0 || fail !== 1'b0 || engine_en !== 1'b0) begin
             $display("sorli_trim_tb: done, fail or en is not cleared by the reset after done");

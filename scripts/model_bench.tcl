@@ -2,6 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts trim_bench.tcl]
+source [file join $root scripts logic_bench.tcl]
 
 namespace eval model {
     variable names {
@@ -32,28 +33,6 @@ proc model::number {word} {
         return [expr {double($value)}]
     }
     return [expr {$value * [dict get $scales [string tolower $scale]]}]
-}
-
-# Return the element lines of one subcircuit
-proc model::subckt_lines {lines cell} {
-    set inside 0
-    set found 0
-    set body {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        switch -- [lindex $words 0] {
-            .subckt {
-                set inside [expr {[lindex $words 1] eq $cell}]
-                if {$inside} { set found 1 }
-            }
-            .ends { set inside 0 }
-            default { if {$inside} { lappend body $line } }
-        }
-    }
-    if {!$found} {
-        error "the netlist has no subcircuit $cell"
-    }
-    return $body
 }
 
 # Return the top-level lines whose element names are given, in that order
@@ -163,7 +142,7 @@ proc model::read_setup {path} {
 # Return the reservoir's capacitors in the rail cell, as {w l} in metres
 proc model::reservoir_devices {netlist} {
     set devices {}
-    foreach line [subckt_lines [trim::netlist_lines $netlist] sorli_rail] {
+    foreach line [trim::subckt_lines [trim::netlist_lines $netlist] sorli_rail] {
         set words [regexp -all -inline {\S+} $line]
         if {[lindex $words 3] ne "cap_cmim"} continue
         if {[lsort [lrange $words 1 2]] ne {vss vsw}} continue
@@ -939,20 +918,25 @@ proc model::compare {dir arguments} {
     puts "energy_error_pct = [format %.2f [error_pct [dict get $result energy_pj] $energy]]"
 }
 
-# Run the model alone at code 5, then at every code
-proc model::link {dir arguments} {
-    variable code
-    set vvp [compile $dir]
-    puts "model_bench: running the model at code $code"
-    set result [run_model $vvp $arguments $code]
-    foreach name {energy_pj wake_us errors vsw_mv} {
-        puts "$name = [dict get $result $name]"
-    }
+# Run the model at every code, print each code's energy and wake, and return the results
+proc model::every_code {vvp arguments} {
+    set results {}
     for {set index 0} {$index < 8} {incr index} {
         puts "model_bench: running the model at code $index"
         set result [run_model $vvp $arguments $index]
         puts "energy_pj_code$index = [dict get $result energy_pj]"
         puts "wake_us_code$index = [dict get $result wake_us]"
+        lappend results $result
+    }
+    return $results
+}
+
+# Run the model alone at every code, and print code 5's figures as the bench's own
+proc model::link {dir arguments} {
+    variable code
+    set results [every_code [compile $dir] $arguments]
+    foreach name {energy_pj wake_us errors vsw_mv} {
+        puts "$name = [dict get [lindex $results $code] $name]"
     }
 }
 
@@ -1043,12 +1027,7 @@ proc model::trim_records {dir arguments energies} {
     variable trim_seed
     variable sigma_clk
     variable sigma_dat
-    set vvp [file join $dir trim.vvp]
-    set sources [list benches/sorli_trim_tb.sv model/sorli_link_model.sv rtl/sorli_trim.sv]
-    set paths [lmap source $sources {file join $::root $source}]
-    if {[catch {exec iverilog -g2012 -Psorli_trim_tb.PERIOD_NS=500 -o $vvp {*}$paths 2>@1} message]} {
-        error "iverilog failed on the trim testbench: $message"
-    }
+    set vvp [logic::compile $dir 500]
     puts "model_bench: trimming at $trim_samples offset pairs (seed $trim_seed)"
     flush stdout
     set rows {}
@@ -1088,16 +1067,12 @@ proc model::records {dir arguments} {
     set vvp [compile $dir]
     set rows {}
     set energies {}
-    for {set code 0} {$code < 8} {incr code} {
-        puts "model_bench: running the model at code $code"
-        set result [run_model $vvp $arguments $code]
+    foreach result [every_code $vvp $arguments] code {0 1 2 3 4 5 6 7} {
         lappend rows [list $code \
             [format %.2f [expr {1e3 * [argument $arguments vs$code]}]] \
             [format %.2f [expr {1e3 * [argument $arguments vth$code]}]] \
             [dict get $result energy_pj] [dict get $result wake_us] [dict get $result errors] [dict get $result vsw_mv]]
         lappend energies [dict get $result energy_pj]
-        puts "energy_pj_code$code = [dict get $result energy_pj]"
-        puts "wake_us_code$code = [dict get $result wake_us]"
     }
     write_csv [file join $dir model_codes.csv] {code vs_mv vth_mv energy_pj wake_us errors vsw_mv} $rows
 

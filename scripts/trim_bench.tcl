@@ -84,23 +84,38 @@ proc trim::netlist_lines {path} {
     return $lines
 }
 
-# Return the MOS instances of a subcircuit in a netlist, as {name model} in netlist order
-proc trim::mos_devices {netlist cell} {
+# Return the element lines of one subcircuit
+proc trim::subckt_lines {lines cell} {
     set inside 0
-    set devices {}
-    foreach line [netlist_lines $netlist] {
+    set found 0
+    set body {}
+    foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
-            .subckt { set inside [expr {[lindex $words 1] eq $cell}] }
+            .subckt {
+                set inside [expr {[lindex $words 1] eq $cell}]
+                if {$inside} { set found 1 }
+            }
             .ends { set inside 0 }
-            default {
-                if {!$inside || ![string match x* [lindex $words 0]]} continue
-                foreach word [lrange $words 1 end] {
-                    if {$word in {sg13_lv_nmos sg13_lv_pmos}} {
-                        lappend devices [list [lindex $words 0] $word]
-                        break
-                    }
-                }
+            default { if {$inside} { lappend body $line } }
+        }
+    }
+    if {!$found} {
+        error "the netlist has no subcircuit $cell"
+    }
+    return $body
+}
+
+# Return the MOS instances of a subcircuit in a netlist, as {name model} in netlist order
+proc trim::mos_devices {netlist cell} {
+    set devices {}
+    foreach line [subckt_lines [netlist_lines $netlist] $cell] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match x* [lindex $words 0]]} continue
+        foreach word [lrange $words 1 end] {
+            if {$word in {sg13_lv_nmos sg13_lv_pmos}} {
+                lappend devices [list [lindex $words 0] $word]
+                break
             }
         }
     }
