@@ -1,5 +1,5 @@
 SORLI clock comparator offset and delay
-.include cells/sorli_bias.spice
+.include cells/sorli_rxbias.spice
 .include cells/sorli_clkcmp.spice
 
 .param vth=75m vswing=150m
@@ -45,12 +45,11 @@ CL5 inp 0 1p
 CPIN inp 0 2p
 
 * bias and comparator
-XBIAS ib en vbp vbn vdd 0 sorli_bias
-XDUT inp inn out vbp vbn en vddc 0 sorli_clkcmp
+XBIAS ib en vbp vdd 0 sorli_rxbias
+XDUT inp inn out vbp 0 en vddc 0 sorli_clkcmp
 
 * wire loads
 CWBP vbp 0 5f
-CWBN vbn 0 5f
 
 * latch clock and wiring load
 XCL out 0 cap_cmim w=4u l=4u

@@ -1,5 +1,6 @@
 * SORLI sleep current, both halves
 .include cells/sorli_bias.spice
+.include cells/sorli_rxbias.spice
 .include cells/sorli_string.spice
 .include cells/sorli_tgsel.spice
 .include cells/sorli_ota.spice

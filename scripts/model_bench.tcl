@@ -626,7 +626,7 @@ proc model::write_comparator_deck {path setup line vth vs r_drive} {
 VDDC vddc 0 {vdd}
 VDDB vddb 0 {vdd}
 [join $bench \n]
-XBIAS ibr en vbp vbn vddb 0 sorli_bias
+XBIAS ibr en vbp vddb 0 sorli_rxbias
 
 * enable and threshold
 VENS en 0 PWL(0 0 100n 0 102n {vdd})
@@ -639,7 +639,7 @@ VCLK clk_src 0 PWL($points)
 RDRV clk_src clkp [format %.6g $r_drive]
 [ladder_lines CK clkp clkr $line]
 
-XCMP clkr vth rxclk vbp vbn en vddc 0 sorli_clkcmp
+XCMP clkr vth rxclk vbp 0 en vddc 0 sorli_clkcmp
 VDDL vddl 0 {vdd}
 XLAT 0 vth rxclk en rxd vddl 0 sorli_latch
 
