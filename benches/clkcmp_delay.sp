@@ -44,7 +44,7 @@ CL5 inp 0 1p
 CPIN inp 0 2p
 
 * comparator
-XDUT inp inn out vbp 0 en vddc 0 sorli_clkcmp
+XDUT inp inn out vbp en 0 vddc 0 sorli_clkcmp
 
 * latch clock and wiring load
 XCL out 0 cap_cmim w=4u l=4u

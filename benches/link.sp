@@ -15,6 +15,7 @@
 .option method=gear reltol=1e-4
 
 .param code=5
+.param fast=0
 .include $ROOT/benches/link_inputs.inc
 .include $ROOT/benches/link_setup.inc
 

@@ -15,13 +15,14 @@
 .option method=gear reltol=1e-4
 
 .param code=5
+.param fast=1
 .include $ROOT/benches/link_inputs.inc
 .include $ROOT/benches/link_setup.inc
 
 .tran 0.5n {tstop} 0 2n
 .control
 set num_threads=1
-save v(rxclk) v(rxd) v(vdd)
+save v(rxclk) v(rxd) v(vdd) i(VDDT) i(VDDR) i(VREFT) i(VREFR)
 run
 
 * score the bits from the received clock and data
@@ -29,5 +30,10 @@ set wr_singlescale
 set wr_vecnames
 wrdata link.dat v(rxclk) v(rxd) v(vdd)
 
+* energy per bit from EN to the end of the last bit, every supply counted at VDD
+let ptotal = -(i(VDDT) + i(VDDR) + i(VREFT) + i(VREFR)) * v(vdd)
+meas tran etotal integ ptotal from=1u to=19.875u
+let energy_pj = etotal / 127 * 1e12
+print energy_pj
 .endc
 .end

@@ -1,5 +1,5 @@
 * SORLI link bench setup
-* The including deck drives en, txclk, txd and the code pins c0 to c2.
+* The including deck drives en, txclk, txd and the code pins c0 to c2, and sets .param fast.
 
 * A 1 Tohm shunt on every node: without it the whole-link transient stopped with
 * "timestep too small" at some clock edges (1 pA per volt, far below every current measured).
@@ -24,8 +24,12 @@ RSET2 vb nset2 1.75meg
 XMR2 nset2 nset2 0 0 sg13_lv_nmos w=1u l=4u ng=1
 XMS2 ibr nset2 0 0 sg13_lv_nmos w=1u l=4u ng=1
 
+* FAST pin of both halves, static, from the including deck's .param fast
+VFAST fast_src 0 {vdd * fast}
+RFAST fast_src fast 10k
+
 * transmitter, two lines, receiver
-XTX vddt 0 en c0 c1 c2 vreft ibt txclk txd clkp datp sorli_tx
+XTX vddt 0 en c0 c1 c2 fast vreft ibt txclk txd clkp datp sorli_tx
 RCK1 clkp ck1 20
 CCK1 ck1 0 1p
 RCK2 ck1 ck2 20
@@ -48,10 +52,11 @@ CDT4 dt4 0 1p
 RDT5 dt4 datr 20
 CDT5 datr 0 1p
 CDTP datr 0 2p
-XRX vddr 0 en c0 c1 c2 vrefr ibr clkr datr rxclk rxd sorli_rx
+XRX vddr 0 en c0 c1 c2 fast vrefr ibr clkr datr rxclk rxd sorli_rx
 
 * EN pin and wire loads, and the next-stage loads
 CWEN en 0 20f
+CWFAST fast 0 20f
 CLRXCLK rxclk 0 10f
 CLRXD rxd 0 10f
 VSENSE vdd 0 {vdd}

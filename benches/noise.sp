@@ -35,7 +35,7 @@ CC4 c4 0 1p
 RC5 c4 clkr 20
 CC5 clkr 0 1p
 CCP clkr 0 2p
-XCMP clkr thc rxclk vbp 0 vdd vdd 0 sorli_clkcmp
+XCMP clkr thc rxclk vbp vdd 0 vdd 0 sorli_clkcmp
 XCL rxclk 0 cap_cmim w=4u l=4u
 
 * data latch input pair during integration: copies of the latch's input resistors, tail and

@@ -46,7 +46,7 @@ CPIN inp 0 2p
 
 * bias and comparator
 XBIAS ib en vbp vdd 0 sorli_rxbias
-XDUT inp inn out vbp 0 en vddc 0 sorli_clkcmp
+XDUT inp inn out vbp en 0 vddc 0 sorli_clkcmp
 
 * wire loads
 CWBP vbp 0 5f

@@ -18,6 +18,7 @@ VEN en_src 0 0
 VTXCLK txclk_src 0 0
 VTXD txd_src 0 0
 .param code=5
+.param fast=0
 .include $ROOT/benches/link_inputs.inc
 .include $ROOT/benches/link_setup.inc
 

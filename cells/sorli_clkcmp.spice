@@ -1,6 +1,5 @@
 * SORLI clock comparator
-.subckt sorli_clkcmp INP INN OUT VBP VBN EN VDD VSS
-* VBN is not connected inside. It is kept so that both receiver comparators share the bias port list.
+.subckt sorli_clkcmp INP INN OUT VBP EN FAST VDD VSS
 
 * tail
 XMT TAIL VBP VDD VDD sg13_lv_pmos w=14u l=2u ng=14        ; fourteen bias units, 1.4 uA, for the delay with wiring

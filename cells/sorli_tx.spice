@@ -1,5 +1,7 @@
 * SORLI transmitter
-.subckt sorli_tx VDD VSS EN C0 C1 C2 VREF IBIAS TXCLK TXD CLKP DATP
+.subckt sorli_tx VDD VSS EN C0 C1 C2 FAST VREF IBIAS TXCLK TXD CLKP DATP
+* FAST sets only the receiver's comparator current. The transmitter takes the pin so that
+* both halves share one pin list, and leaves it unconnected.
 
 * bias and reference
 XBIAS IBIAS EN VBP VBN VDD VSS sorli_bias

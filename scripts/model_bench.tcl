@@ -342,9 +342,14 @@ proc model::ladder_lines {prefix near far line} {
     return [join $lines \n]
 }
 
-# Return the code pin sources
+# Return the code pin sources and FAST, held low
 proc model::code_sources {} {
-    return "VC0 c0_src 0 0\nVC1 c1_src 0 0\nVC2 c2_src 0 0\nRC0 c0_src c0 10k\nRC1 c1_src c1 10k\nRC2 c2_src c2 10k"
+    return "VC0 c0_src 0 0\nVC1 c1_src 0 0\nVC2 c2_src 0 0\nRC0 c0_src c0 10k\nRC1 c1_src c1 10k\nRC2 c2_src c2 10k\n[fast_source]"
+}
+
+# Return the FAST pin source, low for the 2 Mb/s comparator current
+proc model::fast_source {} {
+    return "VFAST fast_src 0 0\nRFAST fast_src fast 10k"
 }
 
 # Return the control lines that set the code pins
@@ -405,7 +410,7 @@ VTXCLK txclk 0 0
 VTXD txd 0 0
 [code_sources]
 
-XTX vddt 0 en c0 c1 c2 vreft ibt txclk txd clkp datp sorli_tx
+XTX vddt 0 en c0 c1 c2 fast vreft ibt txclk txd clkp datp sorli_tx
 [ladder_lines CK clkp clkr $line]
 [ladder_lines DT datp datr $line]
 
@@ -471,7 +476,7 @@ proc model::write_rx_deck {path setup line vdd} {
 [enable_source $enable]
 [code_sources]
 
-XRX vddr 0 en c0 c1 c2 vrefr ibr clkr datr rxclk rxd sorli_rx
+XRX vddr 0 en c0 c1 c2 fast vrefr ibr clkr datr rxclk rxd sorli_rx
 [ladder_lines CK 0 clkr $line]
 [ladder_lines DT 0 datr $line]
 
@@ -628,8 +633,9 @@ VDDB vddb 0 {vdd}
 [join $bench \n]
 XBIAS ibr en vbp vddb 0 sorli_rxbias
 
-* enable and threshold
+* enable, FAST and threshold
 VENS en 0 PWL(0 0 100n 0 102n {vdd})
+[fast_source]
 VTHS th_src 0 [format %.6g $vth]
 RTH th_src vth 50k
 XCTH vth 0 cap_cmim w=36u l=36u
@@ -639,7 +645,7 @@ VCLK clk_src 0 PWL($points)
 RDRV clk_src clkp [format %.6g $r_drive]
 [ladder_lines CK clkp clkr $line]
 
-XCMP clkr vth rxclk vbp 0 en vddc 0 sorli_clkcmp
+XCMP clkr vth rxclk vbp en fast vddc 0 sorli_clkcmp
 VDDL vddl 0 {vdd}
 XLAT 0 vth rxclk en rxd vddl 0 sorli_latch
 

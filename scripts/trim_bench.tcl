@@ -164,6 +164,7 @@ proc trim::deck_models {title setup} {
 .include [file join $::root cells sorli_tx.spice]
 .include [file join $::root cells sorli_rx.spice]
 .option method=gear reltol=1e-4
+.param fast=0
 .include $setup
 "
 }
@@ -292,7 +293,7 @@ proc trim::write_offset_setup {path} {
     set channel [open [file join $::root benches link_setup.inc]]
     set text [read $channel]
     close $channel
-    set count [regsub -line {^(XRX \S+ \S+ \S+ \S+ \S+ \S+ \S+ \S+) clkr datr } $text {\1 clkm datm } text]
+    set count [regsub -line {^(XRX \S+ \S+ \S+ \S+ \S+ \S+ \S+ \S+ \S+) clkr datr } $text {\1 clkm datm } text]
     if {$count != 1} {
         error "the link setup has no receiver on clkr and datr"
     }
