@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 MAGIC := PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all link test check rtl patterns layout rules pictures plots noise sleep_corners flow records signoff crossings FORCE
+.PHONY: all link test check rtl patterns layout rules pictures plots noise sleep_corners flow records signoff crossings fused_codes ibias_range ground_offset FORCE
 
 # run the link bench at the typical corner
 all: link
@@ -127,3 +127,24 @@ build/crossings/%.log: FORCE
 records: layout
 	signoff sim records/sorli.toml model_records --corner typ --out build/records/model
 	signoff sim signoff/sorli.toml link --corner typ --at code=0,1,2,3,4,5,6,7 -j 3 --out build/records/link
+
+# Records outside CI: the trim at typical, then the link at each sample's fused code with the
+# same draw, at slow_cold and at fast_hot, both with 1.08 V, on the extracted receiver
+RECORD_JOBS ?= 6
+
+fused_codes: layout
+	signoff sim signoff/sorli.toml trim --corner typ -j $(RECORD_JOBS) --out build/fused/trim
+	signoff sim records/fused.toml fused --corner slow_cold,fast_hot --at vdd=1.08 --samples 10 \
+	    -j $(RECORD_JOBS) --out build/fused/link
+
+# Records outside CI: the rail at three bench bias currents, at fast_hot with 1.08 V and at
+# slow_cold, then both gate margins over ten mismatch samples at fast_hot with 1.08 V
+ibias_range: layout
+	signoff sim signoff/sorli.toml rail --corner fast_hot,slow_cold --at vdd=1.08 \
+	    --at ibias_ref=4.5e-7,5e-7,5.5e-7 -j 3 --out build/ibias/range
+	signoff sim records/ibias.toml rail --corner fast_hot --at vdd=1.08 --samples 10 -j 3 --out build/ibias/samples
+
+# Records outside CI: short bursts at codes 1, 2 and 5 with the receiver's ground above and
+# below the transmitter's, at typical
+ground_offset: layout
+	signoff sim records/ground.toml ground --corner typ --out build/ground

@@ -9,7 +9,10 @@ from a reading of the first cut itself: its cells and benches, the rail bench's 
 and a clean-clone CI run. E1 to E4 came from a reading of the change that lowered the static
 current for the trimmed-code energy (1.6 Mohm strings, half the VBN branch current, a 1.6 uA
 sink), worked by hand from the specification, the plan and the changed design's measured
-figures, with no simulation. No requirement was eased. The last column names the bench or test
+figures, with no simulation. P1 to P3 came from a reading of the power-mode plan (a FAST pin
+for the comparator current and two off devices in series on every sleep path) against the
+landed cells and the project's own crossing runs, worked by calculation with no simulation. No
+requirement was eased. The last column names the bench or test
 that shows the fix holds. Where a case is left without a fix, the Fix column gives the reason.
 
 .. list-table::
@@ -215,3 +218,39 @@ that shows the fix holds. Where a case is left without a fix, the Fix column giv
        measures each half's static current at each code, and the clock comparator alone draws
        2.5 uA with RXCLK low against its 1.5 uA budget (Model records document).
      - link and trim_energy benches; model bench block runs
+   * - P1
+     - FAST low that also cut the OTA tail and the follower sink, at fast_hot with 1.08 V: the
+       input pair's V_GS falls by 40 to 100 mV at a third of the tail, so the OTA's ceiling drops
+       past the follower gate at code 7 (margin about -10 to -50 mV, against 20.9 mV), and at
+       0.5 uA the follower's V_GS falls by at least 46 mV, so the gate reaches the OTA's floor at
+       code 0.
+     - High
+     - FAST reaches only the receiver's clock comparator. The transmitter takes the pin and
+       leaves it unconnected, so the OTA tail and the follower sink keep their currents in both
+       modes.
+     - rail bench gate_margin_hi_mv and gate_margin_lo_mv at every corner with vdd 1.08 and
+       1.32, which hold for both FAST settings because the rail does not see FAST;
+       `make ibias_range` (Crossings document)
+   * - P2
+     - A comparator cut to a third of its tail for 2 Mb/s, slow_cold with 1.08 V: the delay
+       scales about as the current to the power -0.69, from 23.9 ns at 1.4 uA to 65 to 100 ns,
+       past the 60 ns that the latch's sampling instant leaves, and a low-overdrive die at code 0
+       goes past the half bit.
+     - Medium
+     - FAST low runs 7 of the comparator's 14 tail units with its second stage scaled to match,
+       and its delay is held to 60 ns at codes 1 and 5. A die whose comparator is too slow at
+       code 0 fails that code in the trim and is fused one code higher.
+     - clkcmp_delay bench delay_2m_ns (own row clkcmp_delay_2m, at every corner, extracted);
+       trim bench at typical with FAST low
+   * - P3
+     - Sleep at fast_hot: the rail cell drew 40.9 nA, of which the 3.8u/2u follower with VDD
+       across it took 25.6 nA (about 6.7 nA per micron, more than a minimum-length device), and
+       the comparator's long devices at least 10 nA, so a longer channel does not bring 172 nA
+       under 40 nA.
+     - High
+     - Every path from VDD or VREF to VSS in sleep has two off devices in series: a switch in
+       the follower's drain, headers on the OTA and comparator tails, a stacked string switch,
+       and stacked EN-gated logic in the bias cells, selectors, predrivers, one-shot and latches,
+       in the order of the per-device print at fast_hot.
+     - sleep bench idd_na (own row sleep_all_na, at every corner); `make sleep_devices`
+       (Design notes, hot sleep)

@@ -465,13 +465,45 @@ proc trim::run_link {dir code} {
     return [list $energy [file join $folder link.dat]]
 }
 
-proc trim::main {mode} {
+# Read the code that a typical trim run fused for one mismatch sample
+proc trim::fused_code {folder seed} {
+    set log [file join $folder typ_sample_$seed run.log]
+    if {![file readable $log]} {
+        error "no trim run of sample $seed in $folder"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^trim_code = ([0-7])$} $text -> code] || ![regexp -line {^trim_fail = ([01])$} $text -> fail]} {
+        error "$log holds no fused code"
+    }
+    return [list $code $fail]
+}
+
+# Run the link at the code that the engine fused for this sample at typical
+proc trim::fused {dir folder} {
+    if {![info exists ::env(SIGNOFF_SEED)]} { error "SIGNOFF_SEED is not set" }
+    lassign [fused_code [file join $::root $folder] $::env(SIGNOFF_SEED)] code fail
+    puts "fused_code = $code"
+    puts "fused_fail = $fail"
+    puts "trim: running the link at code $code"
+    lassign [run_link $dir $code] energy record
+    set result [score::link_file $record [file join $::root benches link_pattern.inc]]
+    puts "errors = [dict get $result errors]"
+    puts "wake_us = [dict get $result wake_us]"
+    puts "energy_pj = $energy"
+}
+
+proc trim::main {mode {folder {}}} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists ::env($name)]} { error "$name is not set" }
     }
     set dir $::env(SIGNOFF_DIR)
     set vdd $::env(SIGNOFF_VDD)
     variable period
+    if {$mode eq "fused"} {
+        return [fused $dir $folder]
+    }
 
     # build the engine for this clock period
     set vvp [file join $dir sorli_trim.vvp]
@@ -552,7 +584,7 @@ proc trim::main {mode} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {trim::main [lindex $argv 0]} message]} {
+    if {[catch {trim::main {*}$argv} message]} {
         puts stderr "trim_bench: $message"
         exit 1
     }
