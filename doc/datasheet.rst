@@ -53,6 +53,11 @@ Pins
      - both
      - input
      - swing code, V_S = (code + 1) x 25 mV
+   * - FAST
+     - both
+     - input
+     - clock comparator current, low for 2 Mb/s and high for 8 Mb/s; the transmitter leaves it
+       unconnected
    * - VREF
      - both
      - input

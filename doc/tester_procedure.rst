@@ -49,6 +49,9 @@ makes the connections below. Every input is driven through the tester's own sour
    * - VREF, IBIAS
      - tester, for each chip
      - 200 mV, and 0.5 uA sunk through a current mirror
+   * - FAST
+     - tester, for each chip
+     - low for an engine built for 2 Mb/s, high for one built for 8 Mb/s
 
 IBIAS must be sunk through a mirror whose current stops when its drain is let go, because the
 macro opens its IBIAS input while EN is low, at the start of every code. A source that can't stop
@@ -58,7 +61,9 @@ Conditions
 ----------
 
 Run the trim at 1.2 V and 27 C, the conditions at which the trim was checked on transistors (the
-trim bench, 10 mismatch samples at typical). The engine's waits are counted in clock cycles from
+trim bench, 10 mismatch samples at typical). Hold FAST at the level that the product will use at the
+engine's bit rate, because FAST sets the clock comparator's current and so its offset and delay.
+A code found with FAST high does not hold for a link run with FAST low. The engine's waits are counted in clock cycles from
 the clock period that it was built for, so the clock must be the one of its build (500 ns for
 2 Mb/s, 125 ns for 8 Mb/s).
 

@@ -36,6 +36,7 @@ energy per bit is close to C_line x V_S x VDD plus the static current.
 | VDD, VSS | both | supply | 1.08 to 1.32 V |
 | EN | both | input | high wakes the half; low sleeps it and empties the reservoir |
 | C0, C1, C2 | both | input | swing code, V_S = (code + 1) x 25 mV |
+| FAST | both | input | clock comparator current, low for 2 Mb/s and high for 8 Mb/s; unconnected in the transmitter |
 | VREF | both | input | 200 mV reference for the string, about 0.13 uA |
 | IBIAS | both | input | 0.5 uA sunk by the bench; opened in sleep |
 | TXCLK | tx | input | bit clock; TXD changes on its falling edge |
