@@ -62,8 +62,8 @@ Conditions
 
 Run the trim at 1.2 V and 27 C, the conditions at which the trim was checked on transistors (the
 trim bench, 10 mismatch samples at typical). Hold FAST at the level that the product will use at the
-engine's bit rate, because FAST sets the clock comparator's current and so its offset and delay.
-A code found with FAST high does not hold for a link run with FAST low. The engine's waits are counted in clock cycles from
+engine's bit rate, because FAST sets the clock comparator's current, and with it the offset and
+delay that the trim measures. The engine's waits are counted in clock cycles from
 the clock period that it was built for, so the clock must be the one of its build (500 ns for
 2 Mb/s, 125 ns for 8 Mb/s).
 
