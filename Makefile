@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 MAGIC := PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all link test check rtl patterns layout rules pictures plots noise sleep_corners flow records signoff crossings FORCE
+.PHONY: all link test check rtl patterns layout rules pictures plots noise sleep_corners sleep_devices flow records signoff crossings FORCE
 
 # run the link bench at the typical corner
 all: link
@@ -59,6 +59,10 @@ noise: layout
 # run the sleep bench at every corner, though its row holds at typical alone
 sleep_corners: layout
 	signoff sim signoff/sorli.toml sleep --corner typ,slow_cold,fast_hot -j 3 --out build/sleep_corners
+
+# list every MOS device's drain current in sleep at fast_hot, largest first
+sleep_devices: layout
+	tclsh scripts/sleep_devices.tcl fast_hot
 
 # run the trim engine through the stock OpenROAD flow into build/flow
 flow:
