@@ -4,6 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 
 namespace eval sleep {
     variable sources {VDDT VDDR VREFT VREFR}
+    variable blocks {sorli_clkcmp sorli_latch}
 }
 
 # Return the path of a device name from show, or an error when show cut the path short.
@@ -68,17 +69,27 @@ proc sleep::read_show {text} {
     return $devices
 }
 
-# Return the supply current in nA that the deck printed
-proc sleep::read_supply {text} {
-    set found [regexp -all -inline -line {^supply_na = (\S+)$} $text]
+# Return a figure in nA that the deck printed exactly once
+proc sleep::read_figure {text name} {
+    set found [regexp -all -inline -line "^[string map {. \\.} $name] = (\\S+)\$" $text]
     if {[llength $found] != 2} {
-        error "the deck printed supply_na [expr {[llength $found] / 2}] times"
+        error "the deck printed $name [expr {[llength $found] / 2}] times"
     }
     set value [lindex $found 1]
     if {![string is double -strict $value]} {
-        error "supply_na '$value' is not a number"
+        error "$name '$value' is not a number"
     }
     return $value
+}
+
+# Return the supply current in nA, and that of each drawn block, as a dict
+proc sleep::read_supply {text} {
+    variable blocks
+    set supply [dict create all [read_figure $text supply_na]]
+    foreach block $blocks {
+        dict set supply $block [read_figure $text supply_na.$block]
+    }
+    return $supply
 }
 
 # Sort devices by the magnitude of their drain current, largest first
@@ -110,20 +121,21 @@ proc sleep::sums {rows} {
     return $sums
 }
 
-# Return the sleep deck turned into an operating point with a device listing
+# Return the sleep deck turned into an operating point with a device listing. Each drawn
+# block's VDD pin is fed through its own 0 V source, found through the subcircuit that holds
+# the block and that subcircuit's instance at the top level.
 proc sleep::op_deck {text} {
     variable sources
-    set control [list .control "set num_threads=1" "set width=100000" op "show n : ids"]
-    set terms {}
-    foreach source $sources {
-        lappend terms "i($source)"
-    }
-    lappend control "let supply_na = -([join $terms " + "])*1e9" {echo "supply_na = $&supply_na"} .endc
+    variable blocks
     set lines {}
     set inside 0
     set found {control 0 tran 0 end 0}
+    set subckt ""
+    set holders [dict create]
     foreach line [split $text \n] {
-        set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
+        set words [regexp -all -inline {\S+} $line]
+        set word [string tolower [lindex $words 0]]
+        set model [string tolower [lindex $words end]]
         if {$inside} {
             if {$word eq ".endc"} {
                 set inside 0
@@ -140,9 +152,35 @@ proc sleep::op_deck {text} {
                 dict incr found tran
                 continue
             }
+            .subckt {
+                set subckt [string tolower [lindex $words 1]]
+            }
+            .ends {
+                set subckt ""
+            }
             .end {
                 dict incr found end
-                lappend lines {*}$control
+                lappend lines {*}[op_control $holders]
+            }
+        }
+        if {$model in $blocks && $subckt ne ""} {
+            if {[dict exists $holders $model]} {
+                error "the sleep deck holds $model twice"
+            }
+            set nodes [lrange $words 1 end-1]
+            set index [lsearch -exact -nocase $nodes VDD]
+            if {$index < 0} {
+                error "$model in $subckt has no VDD pin"
+            }
+            set probe "VSUPPLY_[string toupper $model]"
+            lappend lines "$probe VDD VDD_$model 0"
+            set line [join [list [lindex $words 0] {*}[lreplace $nodes $index $index VDD_$model] $model]]
+            dict set holders $model [list $subckt [string tolower $probe]]
+        } elseif {$subckt eq "" && $word ne "" && [string index $word 0] eq "x"} {
+            dict for {block holder} $holders {
+                if {[lindex $holder 0] eq $model} {
+                    dict set holders $block [list $word [lindex $holder 1] top]
+                }
             }
         }
         lappend lines $line
@@ -156,6 +194,27 @@ proc sleep::op_deck {text} {
         error "the sleep deck's .control block has no .endc"
     }
     return [join $lines \n]
+}
+
+# Return the control block of the operating point
+proc sleep::op_control {holders} {
+    variable sources
+    variable blocks
+    set terms {}
+    foreach source $sources {
+        lappend terms "i($source)"
+    }
+    set control [list .control "set num_threads=1" "set width=100000" op "show n : ids"]
+    lappend control "let supply_na = -([join $terms " + "])*1e9" {echo "supply_na = $&supply_na"}
+    foreach block $blocks {
+        if {![dict exists $holders $block] || [llength [dict get $holders $block]] != 3} {
+            error "the sleep deck holds no instance of $block inside an instance at the top level"
+        }
+        lassign [dict get $holders $block] instance probe
+        lappend control "let block_na = i(v.$instance.$probe)*1e9" "echo \"supply_na.$block = \$&block_na\""
+    }
+    lappend control .endc
+    return $control
 }
 
 proc sleep::read_file {path} {
@@ -176,6 +235,7 @@ proc sleep::write_file {path text} {
 
 # Run the sleep bench, then its operating point, and print the table
 proc sleep::main {corner} {
+    variable blocks
     set out [file join $::root build sleep_devices]
     set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     file delete -force $out
@@ -208,6 +268,10 @@ proc sleep::main {corner} {
     set text [read_file $log]
     set rows [sorted [read_show $text]]
     set supply [read_supply $text]
+    set others [dict get $supply all]
+    foreach block $blocks {
+        set others [expr {$others - [dict get $supply $block]}]
+    }
 
     # print the table
     puts [format "%-28s %10s" device ids_na]
@@ -223,7 +287,11 @@ proc sleep::main {corner} {
             puts [format "%-28s %10.3f" "half $half" $current]
         }
     }
-    puts [format "%-28s %10.3f" "supply (VDD and VREF)" $supply]
+    puts [format "%-28s %10.3f" "supply (VDD and VREF)" [dict get $supply all]]
+    foreach block $blocks {
+        puts [format "%-28s %10.3f" "supply of $block" [dict get $supply $block]]
+    }
+    puts [format "%-28s %10.3f" "supply of the other blocks" $others]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -18,7 +18,9 @@ check "small listing currents" {[near [lindex $rows 0 1] 25.0] && [near [lindex 
 set sums [sleep::sums $rows]
 check "small listing sum" {[near [dict get $sums all] 36.5]}
 check "small listing halves" {[near [dict get $sums xtx] 26.5] && [near [dict get $sums xrx] 4.0] && [near [dict get $sums bench] 6.0]}
-check "small listing supply" {[near [sleep::read_supply [sleep_case sleep_show_small.log]] 31.5]}
+set supply [sleep::read_supply [sleep_case sleep_show_small.log]]
+check "small listing supply" {[near [dict get $supply all] 31.5]}
+check "small listing block supplies" {[near [dict get $supply sorli_clkcmp] 12.25] && [near [dict get $supply sorli_latch] 3.5]}
 
 # Sort unequal currents given in both orders
 set up [sleep::sorted [sleep::read_show [sleep_case sleep_show_ascending.log]]]
@@ -35,12 +37,17 @@ check "short ids row fails" {[catch {sleep::read_show [sleep_case sleep_show_sho
 check "device row without ids fails" {[catch {sleep::read_show [sleep_case sleep_show_no_ids.log]}]}
 check "cut device name fails" {[catch {sleep::read_show [sleep_case sleep_show_cut.log]}]}
 check "missing supply fails" {[catch {sleep::read_supply ""}]}
-check "garbled supply fails" {[catch {sleep::read_supply "supply_na = 3.x"}]}
+check "missing block supply fails" {[catch {sleep::read_supply "supply_na = 3\nsupply_na.sorli_latch = 1"}]}
+check "garbled supply fails" {[catch {sleep::read_supply "supply_na = 3.x\nsupply_na.sorli_clkcmp = 1\nsupply_na.sorli_latch = 1"}]}
+check "supply printed twice fails" {[catch {sleep::read_supply "supply_na = 3\nsupply_na = 3\nsupply_na.sorli_clkcmp = 1\nsupply_na.sorli_latch = 1"}]}
 
 # Turn a deck into an operating point
 set deck [sleep::op_deck [sleep_case sleep_deck.sp]]
 check "deck loses its transient" {![regexp -line {^\.tran} $deck] && ![regexp {\nrun\n} $deck]}
 check "deck lists the devices" {[regexp {\nop\nshow n : ids\n} $deck] && [regexp {i\(VDDT\) \+ i\(VDDR\)} $deck]}
 check "deck keeps its parameters and end" {[regexp {\.param vdd=1\.2\n\.control} $deck] && [regexp {\.endc\n\.end\n*$} $deck]}
+check "deck feeds each drawn block on its own" {[regexp {\nVSUPPLY_SORLI_CLKCMP VDD VDD_sorli_clkcmp 0\nXCMP A B C VSS EN VDD_sorli_clkcmp VSS sorli_clkcmp\n} $deck]}
+check "deck prints each drawn block's supply" {[regexp {i\(v\.xrx\.vsupply_sorli_latch\)} $deck] && [regexp {supply_na\.sorli_latch = } $deck]}
+check "deck without a drawn block fails" {[catch {sleep::op_deck [string map {sorli_latch\n other\n} [sleep_case sleep_deck.sp]]}]}
 check "deck without a transient fails" {[catch {sleep::op_deck [string map {.tran *tran} [sleep_case sleep_deck.sp]]}]}
 check "deck without an end fails" {[catch {sleep::op_deck [string map {.end\n *end\n} [sleep_case sleep_deck.sp]]}]}
