@@ -116,6 +116,8 @@ end
 
 * wake from an empty reservoir, line load on
 let settle_case = vector(2)
+let overshoot_case = vector(2)
+let preset_case = vector(2)
 let k = 0
 foreach code 0 7
   if $code = 0
@@ -144,11 +146,21 @@ foreach code 0 7
   let settle = (t_out - t_en)*1e6
   let pre_us = (t_pre_fall - t_pre_rise)*1e6
   let idd_sleep_na = -(i_sleep_logic + i_sleep_bias + i_sleep_ota + i_sleep_rail)*1e9
+
+  * overshoot of VSW, and the preset gate against the settled gate
+  meas tran v_peak max v(vsw) from=t_en to=5u
+  meas tran g_preset find v(g) at=t_pre_fall
+  meas tran g_final avg v(g) from=4.5u to=5u
+  let overshoot = (v_peak - v_final)*1000
+  let preset_gap = (g_preset - g_final)*1000
   echo "wake code $code: final $&v_final V, settled $&settle us after EN, PRE $&pre_us us, sleep $&idd_sleep_na nA"
+  echo "wake code $code: peak $&v_peak V, overshoot $&overshoot mV, G preset $&g_preset V against $&g_final V"
   wrdata wake_code$code v(en) v(vsw)
   set tranplot = $curplot
   setplot const
   let settle_case[k] = {$tranplot}.settle
+  let overshoot_case[k] = {$tranplot}.overshoot
+  let preset_case[k] = {$tranplot}.preset_gap
   let k = k + 1
 end
 
@@ -192,6 +204,9 @@ let rail_error_c0_mv = error_case[0]
 let rail_error_c7_mv = error_case[2]
 let settle_us_c0 = settle_case[0]
 let settle_us_c7 = settle_case[1]
+let overshoot_mv = overshoot_case[0]
+let overshoot_c7_mv = overshoot_case[1]
+let preset_gap_mv = preset_case[0]
 
 * worst rail error of the four cases
 let rail_error_max_mv = vecmax(abs(error_case))
@@ -201,6 +216,9 @@ echo "pm_c0_deg = $&pm_c0_deg"
 echo "pm_c7_deg = $&pm_c7_deg"
 echo "settle_us_c0 = $&settle_us_c0"
 echo "settle_us_c7 = $&settle_us_c7"
+echo "overshoot_mv = $&overshoot_mv"
+echo "overshoot_c7_mv = $&overshoot_c7_mv"
+echo "preset_gap_mv = $&preset_gap_mv"
 echo "rail_error_c0_mv = $&rail_error_c0_mv"
 echo "rail_error_c7_mv = $&rail_error_c7_mv"
 echo "rail_error_max_mv = $&rail_error_max_mv"

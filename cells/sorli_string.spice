@@ -19,6 +19,7 @@ XR3 T3 T2 VSS rppd w=0.5u l=197u
 XR2 T2 T1 VSS rppd w=0.5u l=197u
 XR1 T1 BOT VSS rppd w=0.5u l=197u
 
-* enable switch
-XMS BOT EN VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4   ; about 150 ohm, under 0.2 % of a segment
+* enable switch, two in series so that VREF sees a stack in sleep
+XMS1 BOT EN MS VSS sg13_lv_nmos w=1u l=0.13u ng=1    ; about 1.7 kohm with XMS2, under 2 % of a segment
+XMS2 MS EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 .ends

@@ -2,12 +2,20 @@
 .subckt sorli_tgsel I0 I1 I2 I3 I4 I5 I6 I7 C0 C1 C2 OUT VDD VSS
 
 * local code inverters
-XP0 C0B C0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XN0 C0B C0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP1 C1B C1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XN1 C1B C1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XP2 C2B C2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XN2 C2B C2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* The code is static and may be either level in sleep, so both sides are stacks of two, with
+* long PMOS devices, which leak far less than short ones at fast_hot.
+XP0A C0B C0 P0 VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+XP0B P0 C0 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+XN0A C0B C0 N0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN0B N0 C0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP1A C1B C1 P1 VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+XP1B P1 C1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+XN1A C1B C1 N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN1B N1 C1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XP2A C2B C2 P2 VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+XP2B P2 C2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+XN2A C2B C2 N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XN2B N2 C2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * first level by C0
 * The taps sit 12 to 200 mV above ground, so the NMOS half of each gate carries the signal.
