@@ -28,11 +28,11 @@ XCR9 VSW VSS cap_cmim w=72u l=72u
 
 * local inverters, NMOS stacked because both outputs are high in sleep
 XMPE ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMNE1 ENB EN NE VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMNE2 NE EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNE1 ENB EN NE VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNE2 NE EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMPP PREB PRE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMNP1 PREB PRE NP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMNP2 NP PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNP1 PREB PRE NP VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNP2 NP PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * replica follower for the preset
 XMSF1 FS PREB VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1  ; stacked feed switch, on only while PRE is high
@@ -48,5 +48,5 @@ XMPC CC PRE REP VSS sg13_lv_nmos w=1u l=0.13u ng=1     ; charges C_C in a few te
 * Their gates sit at VDD in sleep, and gate leakage at fast_hot is about 2 nA per um2, so each is kept small.
 XMDG G ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1    ; small, it loads the gate
 XMDC CC ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   ; empties C_C within a few ns
-XMDV VSW ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1    ; empties C_RES in about 0.2 us
+XMDV VSW ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1    ; empties C_RES within 0.4 us
 .ends

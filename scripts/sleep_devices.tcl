@@ -69,25 +69,32 @@ proc sleep::read_show {text} {
     return $devices
 }
 
-# Return a figure in nA that the deck printed exactly once
-proc sleep::read_figure {text name} {
-    set found [regexp -all -inline -line "^[string map {. \\.} $name] = (\\S+)\$" $text]
-    if {[llength $found] != 2} {
-        error "the deck printed $name [expr {[llength $found] / 2}] times"
-    }
-    set value [lindex $found 1]
-    if {![string is double -strict $value]} {
-        error "$name '$value' is not a number"
-    }
-    return $value
-}
-
-# Return the supply current in nA, and that of each drawn block, as a dict
+# Return the supply current in nA and each block's share as a dict, with the blocks under
+# "blocks" as a list of {path current}. Each figure must be printed exactly once.
 proc sleep::read_supply {text} {
-    variable blocks
-    set supply [dict create all [read_figure $text supply_na]]
-    foreach block $blocks {
-        dict set supply $block [read_figure $text supply_na.$block]
+    set supply [dict create blocks {}]
+    set seen {}
+    foreach {line name value} [regexp -all -inline -line {^supply_na(\S*) = (.*)$} $text] {
+        if {![string is double -strict $value]} {
+            error "supply_na$name '$value' is not a number"
+        }
+        if {$name in $seen} {
+            error "the deck printed supply_na$name twice"
+        }
+        lappend seen $name
+        if {$name eq ""} {
+            dict set supply all $value
+        } elseif {[regexp {^\.(\S+)$} $name -> path]} {
+            dict lappend supply blocks [list $path $value]
+        } else {
+            error "cannot read the figure supply_na$name"
+        }
+    }
+    if {![dict exists $supply all]} {
+        error "the deck printed no supply_na"
+    }
+    if {[llength [dict get $supply blocks]] == 0} {
+        error "the deck printed no block's supply"
     }
     return $supply
 }
@@ -121,17 +128,35 @@ proc sleep::sums {rows} {
     return $sums
 }
 
-# Return the sleep deck turned into an operating point with a device listing. Each drawn
-# block's VDD pin is fed through its own 0 V source, found through the subcircuit that holds
-# the block and that subcircuit's instance at the top level.
-proc sleep::op_deck {text} {
-    variable sources
+# Sum the blocks' supplies by half, and those of the drawn blocks under "drawn"
+proc sleep::block_sums {rows} {
     variable blocks
+    set totals [dict create drawn 0.0]
+    foreach row $rows {
+        lassign $row path current
+        set parts [split $path .]
+        set half [lindex $parts 0]
+        if {![dict exists $totals $half]} {
+            dict set totals $half 0.0
+        }
+        dict set totals $half [expr {[dict get $totals $half] + $current}]
+        if {[lindex $parts end] in $blocks} {
+            dict set totals drawn [expr {[dict get $totals drawn] + $current}]
+        }
+    }
+    return $totals
+}
+
+# Return the sleep deck turned into an operating point with a device listing. The VDD and
+# VREF pins of every block inside the halves' subcircuits are fed through 0 V sources of
+# their own, so that each block's supply can be printed.
+proc sleep::op_deck {text} {
     set lines {}
     set inside 0
     set found {control 0 tran 0 end 0}
     set subckt ""
-    set holders [dict create]
+    set probes [dict create]
+    set tops {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         set word [string tolower [lindex $words 0]]
@@ -160,28 +185,26 @@ proc sleep::op_deck {text} {
             }
             .end {
                 dict incr found end
-                lappend lines {*}[op_control $holders]
+                lappend lines {*}[op_control $probes $tops]
             }
         }
-        if {$model in $blocks && $subckt ne ""} {
-            if {[dict exists $holders $model]} {
-                error "the sleep deck holds $model twice"
-            }
+        if {[string index $word 0] eq "x" && $subckt ne ""} {
             set nodes [lrange $words 1 end-1]
-            set index [lsearch -exact -nocase $nodes VDD]
-            if {$index < 0} {
-                error "$model in $subckt has no VDD pin"
+            set sources {}
+            foreach pin {VDD VREF} {
+                set index [lsearch -exact -nocase $nodes $pin]
+                if {$index < 0} continue
+                set probe [string toupper "VP_${word}_$pin"]
+                lappend lines "$probe $pin ${pin}_$word 0"
+                lappend sources [string tolower $probe]
+                set nodes [lreplace $nodes $index $index ${pin}_$word]
             }
-            set probe "VSUPPLY_[string toupper $model]"
-            lappend lines "$probe VDD VDD_$model 0"
-            set line [join [list [lindex $words 0] {*}[lreplace $nodes $index $index VDD_$model] $model]]
-            dict set holders $model [list $subckt [string tolower $probe]]
-        } elseif {$subckt eq "" && $word ne "" && [string index $word 0] eq "x"} {
-            dict for {block holder} $holders {
-                if {[lindex $holder 0] eq $model} {
-                    dict set holders $block [list $word [lindex $holder 1] top]
-                }
+            if {[llength $sources]} {
+                set line [join [list [lindex $words 0] {*}$nodes [lindex $words end]]]
+                dict lappend probes $subckt [list $word $model $sources]
             }
+        } elseif {[string index $word 0] eq "x"} {
+            lappend tops [list $word $model]
         }
         lappend lines $line
     }
@@ -197,7 +220,7 @@ proc sleep::op_deck {text} {
 }
 
 # Return the control block of the operating point
-proc sleep::op_control {holders} {
+proc sleep::op_control {probes tops} {
     variable sources
     variable blocks
     set terms {}
@@ -206,12 +229,25 @@ proc sleep::op_control {holders} {
     }
     set control [list .control "set num_threads=1" "set width=100000" op "show n : ids"]
     lappend control "let supply_na = -([join $terms " + "])*1e9" {echo "supply_na = $&supply_na"}
-    foreach block $blocks {
-        if {![dict exists $holders $block] || [llength [dict get $holders $block]] != 3} {
-            error "the sleep deck holds no instance of $block inside an instance at the top level"
+    set models {}
+    foreach top $tops {
+        lassign $top instance subckt
+        if {![dict exists $probes $subckt]} continue
+        foreach block [dict get $probes $subckt] {
+            lassign $block name model currents
+            set terms {}
+            foreach probe $currents {
+                lappend terms "i(v.$instance.$probe)"
+            }
+            lappend control "let block_na = ([join $terms " + "])*1e9" \
+                "echo \"supply_na.$instance.$name.$model = \$&block_na\""
+            lappend models $model
         }
-        lassign [dict get $holders $block] instance probe
-        lappend control "let block_na = i(v.$instance.$probe)*1e9" "echo \"supply_na.$block = \$&block_na\""
+    }
+    foreach block $blocks {
+        if {$block ni $models} {
+            error "the sleep deck holds no instance of $block inside a half"
+        }
     }
     lappend control .endc
     return $control
@@ -268,30 +304,37 @@ proc sleep::main {corner} {
     set text [read_file $log]
     set rows [sorted [read_show $text]]
     set supply [read_supply $text]
-    set others [dict get $supply all]
-    foreach block $blocks {
-        set others [expr {$others - [dict get $supply $block]}]
-    }
 
-    # print the table
-    puts [format "%-28s %10s" device ids_na]
+    # print the devices
+    puts [format "%-32s %10s" device ids_na]
     foreach row $rows {
-        puts [format "%-28s %10.3f" {*}$row]
+        puts [format "%-32s %10.3f" {*}$row]
     }
     set sums [sums $rows]
-    puts [format "%-28s %10.3f" sum [dict get $sums all]]
+    puts [format "%-32s %10.3f" sum [dict get $sums all]]
     dict for {half current} $sums {
         if {$half eq "bench"} {
-            puts [format "%-28s %10.3f" bench $current]
+            puts [format "%-32s %10.3f" bench $current]
         } elseif {$half ne "all"} {
-            puts [format "%-28s %10.3f" "half $half" $current]
+            puts [format "%-32s %10.3f" "half $half" $current]
         }
     }
-    puts [format "%-28s %10.3f" "supply (VDD and VREF)" [dict get $supply all]]
-    foreach block $blocks {
-        puts [format "%-28s %10.3f" "supply of $block" [dict get $supply $block]]
+
+    # print each block's supply, the halves and the drawn blocks apart
+    puts [format "%-32s %10s" block supply_na]
+    set blocks_supply [lsort -real -decreasing -index 1 [lsort -index 0 [dict get $supply blocks]]]
+    foreach row $blocks_supply {
+        puts [format "%-32s %10.3f" {*}$row]
     }
-    puts [format "%-28s %10.3f" "supply of the other blocks" $others]
+    set totals [block_sums $blocks_supply]
+    dict for {name current} $totals {
+        if {$name ne "drawn"} {
+            puts [format "%-32s %10.3f" "supply of half $name" $current]
+        }
+    }
+    puts [format "%-32s %10.3f" "supply (VDD and VREF)" [dict get $supply all]]
+    puts [format "%-32s %10.3f" "supply of [join $blocks " and "]" [dict get $totals drawn]]
+    puts [format "%-32s %10.3f" "supply of the other blocks" [expr {[dict get $supply all] - [dict get $totals drawn]}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -20,7 +20,10 @@ check "small listing sum" {[near [dict get $sums all] 36.5]}
 check "small listing halves" {[near [dict get $sums xtx] 26.5] && [near [dict get $sums xrx] 4.0] && [near [dict get $sums bench] 6.0]}
 set supply [sleep::read_supply [sleep_case sleep_show_small.log]]
 check "small listing supply" {[near [dict get $supply all] 31.5]}
-check "small listing block supplies" {[near [dict get $supply sorli_clkcmp] 12.25] && [near [dict get $supply sorli_latch] 3.5]}
+check "small listing block supplies" {[llength [dict get $supply blocks]] == 4 && [near [lindex [dict get $supply blocks] 1 1] 12.25]}
+set totals [sleep::block_sums [dict get $supply blocks]]
+check "small listing half supplies" {[near [dict get $totals xtx] 14.5] && [near [dict get $totals xrx] 15.5]}
+check "small listing drawn blocks" {[near [dict get $totals drawn] 15.75]}
 
 # Sort unequal currents given in both orders
 set up [sleep::sorted [sleep::read_show [sleep_case sleep_show_ascending.log]]]
@@ -37,17 +40,20 @@ check "short ids row fails" {[catch {sleep::read_show [sleep_case sleep_show_sho
 check "device row without ids fails" {[catch {sleep::read_show [sleep_case sleep_show_no_ids.log]}]}
 check "cut device name fails" {[catch {sleep::read_show [sleep_case sleep_show_cut.log]}]}
 check "missing supply fails" {[catch {sleep::read_supply ""}]}
-check "missing block supply fails" {[catch {sleep::read_supply "supply_na = 3\nsupply_na.sorli_latch = 1"}]}
-check "garbled supply fails" {[catch {sleep::read_supply "supply_na = 3.x\nsupply_na.sorli_clkcmp = 1\nsupply_na.sorli_latch = 1"}]}
-check "supply printed twice fails" {[catch {sleep::read_supply "supply_na = 3\nsupply_na = 3\nsupply_na.sorli_clkcmp = 1\nsupply_na.sorli_latch = 1"}]}
+check "missing block supplies fail" {[catch {sleep::read_supply "supply_na = 3"}]}
+check "garbled supply fails" {[catch {sleep::read_supply "supply_na = 3.x\nsupply_na.xtx.xota.sorli_ota = 1"}]}
+check "garbled block name fails" {[catch {sleep::read_supply "supply_na = 3\nsupply_na_xtx = 1"}]}
+check "supply printed twice fails" {[catch {sleep::read_supply "supply_na = 3\nsupply_na = 3\nsupply_na.xtx.xota.sorli_ota = 1"}]}
 
 # Turn a deck into an operating point
 set deck [sleep::op_deck [sleep_case sleep_deck.sp]]
 check "deck loses its transient" {![regexp -line {^\.tran} $deck] && ![regexp {\nrun\n} $deck]}
 check "deck lists the devices" {[regexp {\nop\nshow n : ids\n} $deck] && [regexp {i\(VDDT\) \+ i\(VDDR\)} $deck]}
 check "deck keeps its parameters and end" {[regexp {\.param vdd=1\.2\n\.control} $deck] && [regexp {\.endc\n\.end\n*$} $deck]}
-check "deck feeds each drawn block on its own" {[regexp {\nVSUPPLY_SORLI_CLKCMP VDD VDD_sorli_clkcmp 0\nXCMP A B C VSS EN VDD_sorli_clkcmp VSS sorli_clkcmp\n} $deck]}
-check "deck prints each drawn block's supply" {[regexp {i\(v\.xrx\.vsupply_sorli_latch\)} $deck] && [regexp {supply_na\.sorli_latch = } $deck]}
+check "deck feeds each block on its own" {[regexp {\nVP_XCMP_VDD VDD VDD_xcmp 0\nXCMP A B C VSS EN VDD_xcmp VSS sorli_clkcmp\n} $deck]}
+check "deck feeds the string from VREF" {[regexp {\nVP_XSTR_VREF VREF VREF_xstr 0\nXSTR VREF_xstr EN T1 VSS sorli_string\n} $deck]}
+check "deck leaves other devices alone" {[regexp {\nC1 VDD VSS 1f\n} $deck]}
+check "deck prints each block's supply" {[regexp {i\(v\.xrx\.vp_xlat_vdd\)} $deck] && [regexp {supply_na\.xrx\.xlat\.sorli_latch = } $deck]}
 check "deck without a drawn block fails" {[catch {sleep::op_deck [string map {sorli_latch\n other\n} [sleep_case sleep_deck.sp]]}]}
 check "deck without a transient fails" {[catch {sleep::op_deck [string map {.tran *tran} [sleep_case sleep_deck.sp]]}]}
 check "deck without an end fails" {[catch {sleep::op_deck [string map {.end\n *end\n} [sleep_case sleep_deck.sp]]}]}
