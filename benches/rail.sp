@@ -91,7 +91,8 @@ foreach code 0 7
     let idd_ota = -vddo#branch*1e6
     let idd_rail = -vddr#branch*1e6
     let idd_oneshot = -vdd#branch*1e9
-    echo "code $code rline $load: G $&v(g) V VSW $&v(vsw) V V_REFSEL $&v(inp) V margins $&hi $&lo mV, OTA $&idd_ota uA, rail $&idd_rail uA, one-shot $&idd_oneshot nA"
+    let idd_bias = -vddb#branch*1e6
+    echo "code $code rline $load: G $&v(g) V VSW $&v(vsw) V V_REFSEL $&v(inp) V margins $&hi $&lo mV, OTA $&idd_ota uA, rail $&idd_rail uA, one-shot $&idd_oneshot nA, bias $&idd_bias uA"
     set opplot = $curplot
 
     * loop gain from the INN gate around to VSW
