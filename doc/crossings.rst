@@ -124,10 +124,12 @@ Results
 The clock comparator's two tables come from one `make crossings` run on the design at commit
 03a991e. Neither the comparator nor the bias cell it uses has changed since. The data latch
 tables were run again after the latch was redrawn as two mirrored halves, and the rail, sleep and
-link tables after that and after the rail's gate window was widened (commit fca22e2). The rail,
-clock comparator offset, sleep and link tables were run last on the cells of commit bf7cb6b,
-after the strings, the bias cells' VBN branch and the rail's sink were cut for the trimmed-code
-energy (`make crossings CROSS_BENCHES="rail sleep link offset_clk"`). Each column
+link tables after that and after the rail's gate window was widened (commit fca22e2). The
+clock comparator offset and link tables were run last on the cells of commit bf7cb6b, after the
+strings, the bias cells' VBN branch and the rail's sink were cut for the trimmed-code energy
+(`make crossings CROSS_BENCHES="rail sleep link offset_clk"`). The rail and sleep tables were run
+again at commit a5f4ab9, after every sleep path was given two off devices (`make crossings
+CROSS_BENCHES="rail sleep" CROSS_JOBS=2`). Each column
 of a table is the log build/crossings/BENCH.CROSSING.log of that bench, and the figures are
 rounded from it. A limit is given where the configuration has a row on that figure. CPU time is
 the user and system time of the whole `signoff sim` run, including the extraction of the drawn
@@ -152,88 +154,102 @@ rail error misses its 5 mV stretch row at every crossing, as it does at the sign
      - fast_hot_wcs
    * - Phase margin, worst case (deg)
      - at least 45
-     - 65.2
+     - 65.1
      - 66.8
-     - 59.4
-     - 60.7
+     - 59.3
+     - 60.6
      - 66.4
    * - Phase margin, code 0 (deg)
      -
-     - 69.5
-     - 73.7
-     - 71.5
-     - 64.9
-     - 79.1
+     - 69.4
+     - 73.6
+     - 71.3
+     - 64.7
+     - 79.0
    * - Phase margin, code 7 (deg)
      -
-     - 65.2
+     - 65.1
      - 66.8
-     - 59.4
-     - 60.7
+     - 59.3
+     - 60.6
      - 66.4
    * - Settling to 5 %, code 0 (us)
      -
-     - 1.85
-     - 1.46
-     - 1.52
-     - 1.39
-     - 1.73
+     - 1.77
+     - 1.38
+     - 1.48
+     - 1.33
+     - 1.69
    * - Settling to 5 %, code 7 (us)
      -
-     - 2.27
+     - 2.26
      - 2.07
      - 1.75
-     - 1.82
+     - 1.81
      - 2.08
    * - Rail error, code 0 with the line (mV)
      -
-     - 5.13
-     - 6.31
-     - 4.13
-     - 5.14
-     - 5.99
+     - 5.11
+     - 6.30
+     - 4.25
+     - 5.12
+     - 6.10
    * - Rail error, code 7 with the line (mV)
      -
-     - -1.29
-     - -0.30
-     - -5.79
-     - -1.26
-     - -3.78
+     - -1.31
+     - -0.31
+     - -5.59
+     - -1.28
+     - -3.60
    * - Rail error, worst magnitude (mV)
      - at most 5 (stretch)
-     - **5.60**
-     - **6.73**
-     - **5.79**
-     - **5.60**
-     - **6.85**
+     - **5.58**
+     - **6.72**
+     - **5.59**
+     - **5.59**
+     - **6.96**
    * - Gate margin, high (mV)
      - at least 20
-     - 51.6
-     - 86.3
-     - 20.9
-     - 52.1
-     - 54.1
+     - 51.3
+     - 86.1
+     - 20.3
+     - 51.8
+     - 53.6
    * - Gate margin, low (mV)
      - at least 20
-     - 236.6
+     - 236.5
      - 240.5
-     - 20.4
+     - 20.6
      - 236.4
-     - 26.9
+     - 27.2
    * - VSW at the end of the code 6 burst (mV)
      -
      - 175.9
      - 176.4
-     - 173.9
+     - 174.2
      - 175.9
-     - 175.0
+     - 175.2
    * - VSW at the next wake (mV)
      -
+     - -0.000
      - -0.002
-     - -0.010
-     - -0.005
-     - -0.003
-     - -0.008
+     - -0.002
+     - -0.000
+     - -0.001
+   * - VSW overshoot at code 0 (mV)
+     -
+     - 0.00
+     - 0.01
+     - 0.93
+     - 0.45
+     - 0.17
+   * - Preset gate against the settled gate, code 0 (mV)
+     -
+     - -41.5
+     - -40.6
+     - -28.4
+     - -34.2
+     - -37.3
    * - Exit status
      -
      - 0
@@ -243,11 +259,11 @@ rail error misses its 5 mV stretch row at every crossing, as it does at the sign
      - 0
    * - CPU time (s)
      -
-     - 6.0
-     - 6.6
-     - 5.8
-     - 6.5
-     - 6.0
+     - 7.7
+     - 7.5
+     - 6.9
+     - 6.9
+     - 6.8
 
 Clock comparator delay (clkcmp_delay)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -526,8 +542,8 @@ Extracted layout, `--samples 0`.
 Sleep current (sleep)
 ~~~~~~~~~~~~~~~~~~~~~
 
-Schematic, with the extracted clock comparator and data latch. The row is specified at typical
-and 27 C.
+Schematic, with the extracted clock comparator and data latch. The specification's row holds at
+typical and 27 C, and the project's own row (sleep_all_na) at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -540,12 +556,12 @@ and 27 C.
      - slow_cold_bcs
      - fast_hot_wcs
    * - Sleep current, both halves with the bench sinks (nA)
-     - at most 40 (typ)
-     - 0.3
-     - 0.6
-     - **148.1**
-     - 0.3
-     - **171.8**
+     - at most 40
+     - 0.27
+     - 0.45
+     - **49.1**
+     - 0.27
+     - **58.4**
    * - Exit status
      -
      - 0
@@ -555,11 +571,11 @@ and 27 C.
      - 1
    * - CPU time (s)
      -
-     - 3.7
-     - 4.8
-     - 4.1
-     - 3.9
      - 4.2
+     - 5.0
+     - 4.9
+     - 4.8
+     - 4.7
 
 Link at 2 Mb/s (link)
 ~~~~~~~~~~~~~~~~~~~~~
@@ -636,8 +652,8 @@ Failures and missed rows
 ------------------------
 
 Every row judged at a crossing is met, except two. The sleep current misses 40 nA at the two fast
-and hot crossings, where the row does not apply, and the rail error misses its stretch row at
-every crossing.
+and hot crossings, where the specification's row does not apply but the project's own row does,
+and the rail error misses its stretch row at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -646,13 +662,12 @@ every crossing.
      - What happened
      - Cause
    * - sleep.fast_hot_low.log, sleep.fast_hot_wcs.log
-     - sleep_na missed, 148.1 and 171.8 nA against 40 nA.
-     - Leakage of ff devices at 85 C. The row holds at typical and 27 C only, where the figure
-       is 4.3 nA (sleep, typ). At fast_hot_low the transmitter's rail cell alone leaks
-       40.9 nA and its one-shot 15.3 nA (rail log), and the drawn latch 26.5 nA (offset_dat
-       log).
+     - sleep_na and sleep_all_na missed, 49.1 and 58.4 nA against 40 nA.
+     - Leakage of ff devices at 85 C. The clock comparator and data latch draw 51.0 nA of the
+       58.4 nA at fast_hot, and every other block 7.4 nA (Design notes, Sleep current). The
+       specification's row holds at typical and 27 C, where the figure is 1.6 nA.
    * - rail.*.log
-     - rail_error missed, 5.6 to 6.8 mV against the 5 mV stretch row.
+     - rail_error missed, 5.6 to 7.0 mV against the 5 mV stretch row.
      - The five-transistor OTA's gain against the gate's swing from code 0 to code 7 (see the
        design notes, swing rail loop).
 
@@ -663,7 +678,7 @@ decides in 6.86 ns at both slow crossings and shows -0.15 mV at all five. Before
 rail's follower gate lay 2.3 mV beyond the OTA's ceiling at fast_hot_low, with 3.5 mV of low
 margin and 16.8 mV of rail error at code 7. The gate margins are now rows at both supply limits.
 
-The follower gate margins at fast_hot_low, 20.9 mV high and 20.4 mV low against 20 mV, are the
+The follower gate margins at fast_hot_low, 20.3 mV high and 20.6 mV low against 20 mV, are the
 smallest margins of any row met here. They fell from 25.1 and 23.8 mV when the rail's sink was
-cut to 1.6 uA. The clock comparator's delay at slow_cold_low (23.9 ns) meets its 25 ns row with
+cut to 1.6 uA, and the high margin by a further 0.6 mV with the follower's drain switch. The clock comparator's delay at slow_cold_low (23.9 ns) meets its 25 ns row with
 1.1 ns to spare.

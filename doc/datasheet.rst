@@ -173,34 +173,34 @@ Link over the corners
      - link8, sim, extracted receiver
    * - Sleep current, both halves and the bench sinks
      - at most 40 nA at typ, 27 C
-     - 4.32 nA
-     - 0.30 nA
-     - 171.9 nA
-     - sleep, `make sleep_corners` at commit bf7cb6b, schematic with the extracted receiver
+     - 1.62 nA
+     - 0.27 nA
+     - 58.4 nA
+     - sleep, sim at commit a5f4ab9, schematic with the extracted receiver
    * - Swing-rail phase margin, worst of codes 0 and 7 with and without line load
      - at least 45 deg
-     - 63.8 deg
-     - 65.2 deg
-     - 62.2 deg
-     - rail, sim, schematic
+     - 63.7 deg
+     - 65.1 deg
+     - 62.1 deg
+     - rail, sim at commit a5f4ab9, schematic
    * - Follower gate under the OTA's ceiling, code 7, at 1.08 and 1.32 V
      - at least 20 mV
-     - 39.0, 73.5 mV
-     - 51.6, 86.3 mV
-     - 20.9, 54.6 mV
-     - rail, sim, schematic
+     - 38.6, 73.2 mV
+     - 51.3, 86.1 mV
+     - 20.3, 54.1 mV
+     - rail, sim at commit a5f4ab9, schematic
    * - Follower gate over the OTA's floor, code 0, at 1.08 and 1.32 V
      - at least 20 mV
-     - 127.4, 132.1 mV
-     - 236.6, 240.5 mV
-     - 20.4, 26.7 mV
-     - rail, sim, schematic
+     - 127.3, 132.1 mV
+     - 236.5, 240.5 mV
+     - 20.6, 27.0 mV
+     - rail, sim at commit a5f4ab9, schematic
    * - VSW against V_REFSEL, worst of codes 0 and 7, at 1.08, 1.2 and 1.32 V (stretch)
      - at most 5 mV
-     - 6.3, 7.0, 7.5 mV
+     - 6.3, 6.9, 7.5 mV
      - 5.6, 6.2, 6.7 mV
-     - 5.8, 6.0, 6.9 mV
-     - rail, sim, schematic
+     - 5.6, 6.1, 7.0 mV
+     - rail, sim at commit a5f4ab9, schematic
    * - Clock comparator delay, code 5
      - at most 25 ns
      - 18.5 ns
@@ -226,8 +226,10 @@ Link over the corners
      - 0.29 mV
      - noise, `make noise` at commit f0eee92, schematic copy of the input pair
 
-The sleep current is specified at typical and 27 C. At fast_hot (85 C) the leakage of the two
-halves reaches 171.9 nA, so budget for it if your chip sleeps hot.
+The sleep current is specified at typical and 27 C. At fast_hot (85 C) the two halves draw
+58.4 nA, of which the clock comparator and the data latch take 51.0 nA and every other block
+7.4 nA together, so budget for it if your chip sleeps hot. `make sleep_devices` lists the
+current of each device and block.
 
 The noise figures are estimates, because ngspice has no periodic noise analysis and its devices
 are silent in transient. For the clock comparator, the output noise of its first stage over the
@@ -250,8 +252,8 @@ Mismatch
      - Run, netlist
    * - Clock comparator offset, sigma of 30 samples
      - at most 8 mV
-     - 3.52 mV (mean -0.73 mV)
-     - offset_clk, sim, typ, extracted comparator with the schematic bias cell
+     - 4.39 mV (mean 0.39 mV)
+     - offset_clk, sim at commit a5f4ab9, typ, extracted comparator with the schematic bias cell
    * - Data latch offset, sigma of 30 samples
      - at most 8 mV
      - 5.86 mV (mean -0.96 mV)
@@ -274,10 +276,9 @@ that the corners leave out: slow and cold at 1.08 and 1.32 V, fast and hot at 1.
 passives' corners against the transistors' (`make crossings`, see the Crossings document for
 each figure and its commit). The link makes no error at any crossing, wakes within 1.29 us and
 takes 4.68 to 8.52 pJ per bit. The clock comparator's delay stays within 23.9 ns and the latch's
-clock to Q within 6.86 ns. The follower gate keeps 20.9 mV under the OTA's ceiling and 20.4 mV
+clock to Q within 6.86 ns. The follower gate keeps 20.3 mV under the OTA's ceiling and 20.6 mV
 over its floor at the fast and hot crossing with 1.08 V, the thinnest margins of the design. The
-sleep current reaches 148.1 and 171.8 nA at the two fast and hot crossings, where the row does
-not apply.
+sleep current reaches 49.1 and 58.4 nA at the two fast and hot crossings.
 
 Energy against code
 ~~~~~~~~~~~~~~~~~~~

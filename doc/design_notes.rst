@@ -355,3 +355,142 @@ Link model
    V_TH at its sleep level (vth_wake) and settles it with a time constant for each code
    (tau_th0 to tau_th7, 0.22 to 0.90 us at typ), both fitted in the receive half run. Its wake
    at code 5 is now 0.96 us.
+
+Sleep current
+-------------
+
+You can list the drain current of every MOS device in the sleep bench with `make
+sleep_devices`. It runs the sleep bench at fast_hot through `signoff sim`, turns its deck into an
+operating point (`op` and `show n : ids`), and prints the devices by current, the sum for each
+half, and the supply of each block (VDD, and VREF for the strings), with the drawn clock
+comparator and data latch apart. `tclsh scripts/sleep_devices.tcl typ` does the same at
+another corner. A stack carries its current through each of its devices, so the device sum is
+larger than the supply. The bench's reference mirrors XMR1 and XMR2 run from the bench supply,
+which the sleep figure leaves out.
+
+1. The sleep bench read 4.31 nA at typ but 171.7 nA at fast_hot (sleep, commit 288a8a9), while
+   the specification's row holds at typ alone. Most paths from VDD or VREF to VSS in sleep held a
+   single off device, and at fast_hot the kit's long NMOS devices and short PMOS devices leak
+   most. The listing shows it: the 3.8u/2u follower with VDD across it takes 38.1 nA, the
+   one-shot's 0.5u/1u sense NMOS 7.0 nA and each string's 10u/0.13u switch 7.1 nA from VREF
+   alone, while a 0.5u/0.13u NMOS of a minimum inverter leaks 0.86 nA. A 0.5u/0.13u PMOS leaks
+   2.47 nA, but the OTA's 7u/2u tail only 0.67 nA. Operating points of single devices at the
+   fast_hot models (run outside the benches) also give about 2 nA of gate leakage per um2 of
+   NMOS gate held at VDD. The largest devices and each block's supply at fast_hot were (`make
+   sleep_devices` on the cells of commit 288a8a9):
+
+   ==================== ======= ========================= =========
+   Device               nA      Block                     nA
+   ==================== ======= ========================= =========
+   xtx.xrail.xmdv       38.81   xtx.xrail (sorli_rail)    46.06
+   xtx.xrail.xmf        38.11   xrx.xlat (sorli_latch)    31.50
+   xtx.xpre.xmp3        7.25    xrx.xcmp (sorli_clkcmp)   19.54
+   xrx.xstr.xms         7.12    xtx.xpre (sorli_oneshot)  18.05
+   xtx.xstr.xms         7.10    xtx.xdck (sorli_driver)   8.61
+   xtx.xpre.xmn3        7.01    xtx.xddt (sorli_driver)   8.61
+   xrx.xbias.xcp        6.16    xtx.xbias (sorli_bias)    7.27
+   xtx.xbias.xcp        6.14    xrx.xbias (sorli_rxbias)  7.11
+   xms1, xms2 (bench)   6.09    xtx.xstr (sorli_string)   6.77
+   xtx.xpre.xmn6        4.37    xrx.xstr (sorli_string)   6.14
+   xtx.xpre.xmn2        4.30    xrx.xsel (sorli_tgsel)    5.71
+   xtx.xpre.xmp2        4.24    xtx.xsel (sorli_tgsel)    5.65
+   xtx.xbias.xsp        4.24    xtx.xota (sorli_ota)      0.74
+   xtx.xrail.xmsf       4.23    supply, VDD and VREF      171.74
+   ==================== ======= ========================= =========
+
+2. The first attempt put two off devices on every such path, in the order of the listing: a
+   2u/0.5u PMOS switch in the follower's drain, a second string switch, two transmission gates
+   in series for the IBIAS switch, a stacked feed switch for the preset replica, and stacks on
+   the side of each gate that is off in sleep (the code inverters on both sides, since the code
+   may be either level). The sleep supply fell to 65.6 nA at fast_hot, of which the clock
+   comparator and data latch drew 51.0 nA and the other blocks 14.6 nA (`make sleep_devices` on
+   the cells of commit b7d3cad). Each driver still took 3.7 nA. Its 4u pull-down held the pad
+   low with VDD on its gate, which a single-device operating point puts at 1.4 nA of gate
+   leakage, and its 2u/0.2u PMOS stacks leaked 0.72 nA each.
+3. In that attempt the one-shot's sense inverter first had a stacked short NMOS in place of the
+   long one. Short NMOS devices have the higher threshold in this kit, so the inverter switched
+   at 0.585 V instead of 0.46 V at typ, PRE lasted 0.70 us at slow_cold with 1.08 V instead of
+   0.55 us, and code 7 settled in 2.37 us instead of 2.27 us (rail bench). The long NMOS now
+   stands on two short feet that EN opens in sleep, and PRE lasts 0.33, 0.43 and 0.56 us at
+   fast_hot, typ and slow_cold with 1.08 V, against 0.32, 0.41 and 0.55 us before.
+4. The second attempt went after the gate leakage and the short PMOS stacks. In sleep each
+   driver now holds its pull-down gate low through a third input of its NOR gate (ENB) and keeps
+   the pad low with a 0.3u keeper, so its PU and PD nodes sit at VSS. Every PMOS stack on an
+   off side is L=0.5u, the IBIAS switch uses 2u/1u PMOS and 0.3u NMOS devices, and the devices
+   whose gates sit at VDD in sleep are narrower (the rail's VSW discharge 1u, still under 1 mV
+   0.5 us after EN falls). The other blocks now draw 7.4 nA at fast_hot (`make sleep_devices`
+   at commit 4a9c86f):
+
+   ========================= ============ ============ =============
+   Block                     fast_hot, nA typ, nA      slow_cold, nA
+   ========================= ============ ============ =============
+   xtx.xrail (sorli_rail)    1.52         0.081        0.015
+   xtx.xpre (sorli_oneshot)  1.26         0.102        0.025
+   xtx.xdck (sorli_driver)   1.03         0.098        0.025
+   xtx.xddt (sorli_driver)   1.03         0.098        0.025
+   xtx.xbias (sorli_bias)    0.74         0.046        0.014
+   xtx.xota (sorli_ota)      0.74         0.010        0.001
+   xrx.xbias (sorli_rxbias)  0.65         0.053        0.025
+   xrx.xsel (sorli_tgsel)    0.59         0.044        0.012
+   xtx.xsel (sorli_tgsel)    0.54         0.040        0.012
+   xtx.xstr (sorli_string)   -0.06        -0.010       0.009
+   xrx.xstr (sorli_string)   -0.68        -0.103       -0.001
+   Other blocks              7.37         0.46         0.17
+   xrx.xlat (sorli_latch)    31.49        0.87         0.10
+   xrx.xcmp (sorli_clkcmp)   19.53        0.30         0.01
+   Supply, VDD and VREF      58.39        1.64         0.28
+   ========================= ============ ============ =============
+
+   The strings return current to VREF because the gate leakage of the OTA's and the receivers'
+   input devices flows out through the selectors. Without that return the other blocks draw
+   8.1 nA at fast_hot. The largest devices left are the data pad's keeper (1.10 nA, the latch's
+   input current arriving over the line), the OTA's tail and pair (0.67 and 0.74 nA), the
+   follower and its switch (0.58 and 0.55 nA), and the rail's VSW discharge (0.73 nA).
+5. The OTA keeps a single off device, its tail, because its port list has no enable. A third
+   attempt stacked the tail as two 14u/2u devices on VBP, which the bias cell pulls to VDD in
+   sleep. It raised the OTA's sleep current from 0.722 to 0.760 nA (rail, fast_hot, 1.08 V, on a
+   working copy after commit b7d3cad) and lowered the tail current by 0.4 % at typ. The upper
+   device sees the same V_GS as the tail, so its off current stands in the same ratio to the
+   tail current as the tail's own, and it never becomes the tighter of the two. Only a header
+   driven from EN would help.
+6. IBIAS switches of 0.3u/1u PMOS and 0.3u NMOS devices leak 0.19 nA at fast_hot against
+   0.35 nA for the landed ones, but drop 82 mV at fast_hot with 1.08 V and raise VBP by 1 mV (a
+   bias cell with the bench's sink, run outside the benches). The bench sink's current falls
+   with its headroom, so the OTA tail current fell by 1.6 % and the low gate margin at fast_hot
+   with 1.08 V fell from 20.63 to 20.09 mV (rail bench, on a working copy after commit b7d3cad).
+   The landed 2u/1u PMOS devices drop 15 mV there and keep VBP within 0.15 mV of its value with
+   the single transmission gate.
+7. The preset replica was still three 4.25u/2u units, sized for the earlier follower. It is now
+   three 3.8u/2u units, so the preset gate sits 27 to 42 mV under the settled code 0 gate over
+   corners, against 31.6 to 32.2 mV at fast_hot before (preset_gap_mv). VSW overshoots its final
+   value by at most 1.06 mV at code 0 (overshoot_mv, fast_hot, 1.32 V), against 0.88 mV before,
+   and settles as before.
+8. The sleep figures are 1.62 nA at typ, 0.27 nA at slow_cold and 58.4 nA at fast_hot (sleep,
+   commit 4a9c86f, schematic with the extracted receiver). The project's own row at every corner
+   (sleep_all_na, at most 40 nA) is therefore missed at fast_hot, and stands in signoff/pending.
+   The clock comparator and data latch draw 51.0 nA of it. Once they are stacked to about 5 nA
+   together, the macro would draw about 12.4 nA at fast_hot, so the 10 nA wanted there is not
+   reached on the cells of this change alone.
+9. The rail bench holds every row it held before (rail, three corners at 1.08, 1.2 and
+   1.32 V, commit a5f4ab9, schematic). The drain switch costs the high margin at fast_hot with
+   1.08 V 0.6 mV, and the low margin there gains 0.3 mV.
+
+   ========== ====== ========= ========= =========== ======== ================= =========
+   Corner     VDD    High      Low       Worst error PM       Settle, code 0, 7 Overshoot
+   ========== ====== ========= ========= =========== ======== ================= =========
+   typ        1.08 V 38.6 mV   127.3 mV  6.3 mV      62.1 deg 1.69, 2.02 us     0.34 mV
+   typ        1.2 V  56.4 mV   129.9 mV  6.9 mV      63.7 deg 1.50, 1.94 us     0.35 mV
+   typ        1.32 V 73.2 mV   132.1 mV  7.5 mV      64.9 deg 1.37, 1.88 us     0.30 mV
+   slow_cold  1.08 V 51.3 mV   236.5 mV  5.6 mV      65.1 deg 1.77, 2.26 us     0.00 mV
+   slow_cold  1.2 V  69.2 mV   238.8 mV  6.2 mV      66.3 deg 1.55, 2.15 us     0.01 mV
+   slow_cold  1.32 V 86.1 mV   240.5 mV  6.7 mV      66.8 deg 1.38, 2.07 us     0.01 mV
+   fast_hot   1.08 V 20.3 mV   20.6 mV   5.6 mV      59.3 deg 1.48, 1.75 us     0.93 mV
+   fast_hot   1.2 V  37.6 mV   24.1 mV   6.1 mV      60.8 deg 1.33, 1.64 us     1.02 mV
+   fast_hot   1.32 V 54.1 mV   27.0 mV   7.0 mV      62.1 deg 1.23, 1.54 us     1.06 mV
+   ========== ====== ========= ========= =========== ======== ================= =========
+
+   The link at code 5 makes no error, wakes in 0.99 us and takes 6.31 pJ per bit (link, typ,
+   commit a5f4ab9, extracted receiver), against 0.98 us and 6.37 pJ before. The clock
+   comparator's offset sigma is 4.39 mV over 30 samples (offset_clk, typ, same commit), against
+   3.52 mV before. The receiver's bias cell holds more devices, which likely moved the mismatch
+   draws, as it did when the cell last gained devices.

@@ -53,7 +53,12 @@ The sign-off figures below come from `signoff sim` runs of each bench at its cor
 of commit e630a83, which lowered the static current (Design notes, trimmed-code energy). The
 clock comparator and latch delays, the data latch offset and the rule measurements come from the
 whole `make test` that CI ran on a clean clone of commit 5fc0bef, and nothing they hold has
-changed since. In every bench that contains them, the clock comparator (sorli_clkcmp) and the data latch
+changed since. The rail, sleep and clock comparator offset rows were run again on the cells of
+commit a5f4ab9, which gave every sleep path two off devices (Design notes, Sleep current). The
+link at typical on those cells makes no error, wakes in 0.99 us and takes 6.31 pJ per bit. The
+link at the other two corners and the link8, trim, trim_energy, model and model_link benches,
+which also hold these cells, were not run again on them. In every bench that
+contains them, the clock comparator (sorli_clkcmp) and the data latch
 (sorli_latch) are simulated from their extracted layouts (capacitance only). Every other block is
 simulated from its schematic with estimated wire loads, so a row that holds the whole link is
 marked "extracted receiver" and the rest "schematic". The model, logic bench and flow figures
@@ -66,17 +71,18 @@ signoff/pending, which CI prints, lists what is not met.
 | Wake-up, EN to the first bit after which none is wrong (link) | at most 3 us | 0.98 us | 1.29 us | 0.90 us | extracted receiver |
 | Energy per bit at 2 Mb/s, code 5 (link) | at most 10 pJ at typ | 6.37 pJ | | | extracted receiver |
 | PRBS7 errors of 127 at 8 Mb/s, code 5 (link8, stretch) | 0 | 0 | 0 | 0 | extracted receiver |
-| Swing-rail phase margin, worst of codes 0 and 7 with and without line load (rail) | at least 45 deg | 63.8 deg | 65.2 deg | 62.2 deg | schematic |
-| Follower gate under the OTA's ceiling, code 7, at 1.08 and 1.32 V (rail) | at least 20 mV | 39.0, 73.5 mV | 51.6, 86.3 mV | 20.9, 54.6 mV | schematic |
-| Follower gate over the OTA's floor, code 0, at 1.08 and 1.32 V (rail) | at least 20 mV | 127.4, 132.1 mV | 236.6, 240.5 mV | 20.4, 26.7 mV | schematic |
-| VSW against V_REFSEL, worst of codes 0 and 7 with and without the line, at 1.08, 1.2 and 1.32 V (rail, stretch) | at most 5 mV | 6.3, 7.0, 7.5 mV | 5.6, 6.2, 6.7 mV | 5.8, 6.0, 6.9 mV | schematic |
+| Swing-rail phase margin, worst of codes 0 and 7 with and without line load (rail) | at least 45 deg | 63.7 deg | 65.1 deg | 62.1 deg | schematic |
+| Follower gate under the OTA's ceiling, code 7, at 1.08 and 1.32 V (rail) | at least 20 mV | 38.6, 73.2 mV | 51.3, 86.1 mV | 20.3, 54.1 mV | schematic |
+| Follower gate over the OTA's floor, code 0, at 1.08 and 1.32 V (rail) | at least 20 mV | 127.3, 132.1 mV | 236.5, 240.5 mV | 20.6, 27.0 mV | schematic |
+| VSW against V_REFSEL, worst of codes 0 and 7 with and without the line, at 1.08, 1.2 and 1.32 V (rail, stretch) | at most 5 mV | 6.3, 6.9, 7.5 mV | 5.6, 6.2, 6.7 mV | 5.6, 6.1, 7.0 mV | schematic |
 | Clock comparator delay at code 5 (sorli_clkcmp) | at most 25 ns | 18.5 ns | 23.9 ns | 16.0 ns | extracted |
 | Data latch clock to Q at code 5 (sorli_latch) | at most 25 ns | 4.83 ns | 6.86 ns | 3.87 ns | extracted |
 
 | Figure | Limit | Value | Bench, corner, netlist |
 |---|---|---|---|
-| Sleep current, both halves with the bench sinks | at most 40 nA | 4.32 nA | sleep, typ, schematic |
-| Clock comparator offset, sigma of 30 samples | at most 8 mV | 3.52 mV (mean -0.73 mV) | offset_clk, typ, extracted comparator with the schematic bias cell |
+| Sleep current, both halves with the bench sinks | at most 40 nA | 1.62 nA | sleep, typ, schematic |
+| Sleep current at every corner (own row, missed at fast_hot) | at most 40 nA | 1.62, 0.27, 58.4 nA at typ, slow_cold, fast_hot | sleep, three corners, schematic |
+| Clock comparator offset, sigma of 30 samples | at most 8 mV | 4.39 mV (mean 0.39 mV) | offset_clk, typ, extracted comparator with the schematic bias cell |
 | Data latch offset, sigma of 30 samples | at most 8 mV | 5.86 mV (mean -0.96 mV) | offset_dat, typ, extracted latch |
 | Trim engine code against per-code runs, 10 samples | 0 codes | 0 in every sample (codes 1 and 2) | trim, typ, extracted receiver |
 | Energy per bit at the trimmed code (stretch) | at most 5 pJ | 4.95 pJ at code 1 | trim_energy, typ, extracted receiver |
@@ -200,7 +206,8 @@ needs OpenROAD, a Yosys with read_slang, and the OpenROAD flow scripts under $FL
 | `make records` | runs the link model's records at typical and then the link on transistors at every code, outside CI; see the Model records document |
 | `make plots` | draws the datasheet plots into doc/ from the records and a rail run at typical |
 | `make noise` | estimates the receiver's input-referred noise from .noise at the three corners |
-| `make sleep_corners` | runs the sleep bench at the three corners, though its row holds at typical |
+| `make sleep_corners` | runs the sleep bench at the three corners |
+| `make sleep_devices` | lists the drain current of every MOS device and the supply of every block in sleep at fast_hot; see the Design notes, Sleep current |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on
 the pending list, signoff/pending.
@@ -229,6 +236,7 @@ the pending list, signoff/pending.
 | `tclsh scripts/model_bench.tcl model\|link\|records` | the model bench, run by signoff as a command bench like the trim bench. Its block runs measure every parameter of the link model at the run's corner and write them to model.plusargs in SIGNOFF_DIR. With model it then runs the model and the link on transistors at code 5 and prints energy_error_pct, with link the model alone at code 5 and at every code, and with records the model records of the Model records document as CSV files. |
 | `tclsh scripts/logic_bench.tcl [trim PERIOD_NS OFFSET_CLK OFFSET_DAT]` | the logic bench, run by signoff with no corner: it compiles the trim engine at 500 and 125 ns with the link model and benches/sorli_trim_tb.sv, runs the eight cases and the reset test at each, and prints case_failures and unknown_outputs. With trim it runs one trim at the given receiver offsets (in volts) and prints fuse_code, fail and done. |
 | `tclsh scripts/make_patterns.tcl DIR` | writes the link stimulus files into DIR |
+| `tclsh scripts/sleep_devices.tcl [CORNER]` | runs the sleep bench at CORNER (default fast_hot) into build/sleep_devices, turns its deck into an operating point with each block's VDD and VREF pins on their own 0 V sources, and prints every MOS device's drain current (largest first, with the sum for each half) and every block's supply, with the drawn clock comparator and data latch apart |
 | `$PYTHON_EXE scripts/measure_rules.py GDS ...` | measures LU.b and the wide-metal spacing on each layout and prints lu_b_violations and wide_space_violations |
 | `$PYTHON_EXE scripts/layout_picture.py GDS PNG` | draws a layout picture with the PDK's layer colours |
 | `python scripts/plot_figures.py --rail DIR --model DIR --link CSV... --out DIR` | draws the wake, energy and trim plots from a rail run, the model records and the link runs' values.csv (`make plots` gives the paths) |
