@@ -327,12 +327,15 @@ proc sleep::main {corner} {
         puts [format "%-32s %10.3f" {*}$row]
     }
     set totals [block_sums $blocks_supply]
+    set inside 0.0
     dict for {name current} $totals {
         if {$name ne "drawn"} {
             puts [format "%-32s %10.3f" "supply of half $name" $current]
+            set inside [expr {$inside + $current}]
         }
     }
     puts [format "%-32s %10.3f" "supply (VDD and VREF)" [dict get $supply all]]
+    puts [format "%-32s %10.3f" "supply outside the blocks" [expr {[dict get $supply all] - $inside}]]
     puts [format "%-32s %10.3f" "supply of [join $blocks " and "]" [dict get $totals drawn]]
     puts [format "%-32s %10.3f" "supply of the other blocks" [expr {[dict get $supply all] - [dict get $totals drawn]}]]
 }
