@@ -410,21 +410,21 @@ them, their block runs and the model's records over the codes and the offsets.
      - Run
    * - Model energy per bit against the transistors, code 5
      - at most 10 %
-     - 2.29 % (6.51 against 6.37 pJ)
+     - 2.29 % (6.45 against 6.31 pJ)
      -
      -
-     - model, `signoff sim` at commit 24b3591
+     - model, `signoff sim` at commit 8da20d9
    * - Model energy per bit, code 5
      - at most 10 pJ at typ
-     - 6.51 pJ
-     - 4.76 pJ
-     - 8.62 pJ
-     - model_link, `signoff sim` at commit 24b3591
+     - 6.45 pJ
+     - 4.71 pJ
+     - 8.54 pJ
+     - model_link, `signoff sim` at commit b214d7d
    * - Model wake-up, code 5
      - at most 3 us
-     - 0.958 us
+     - 0.968 us
      - 1.275 us
-     - 0.877 us
+     - 0.895 us
      - model_link, the same runs
    * - Model PRBS7 errors of 127, code 5
      - 0

@@ -368,14 +368,14 @@ another corner. A stack carries its current through each of its devices, so the 
 larger than the supply. The bench's reference mirrors XMR1 and XMR2 run from the bench supply,
 which the sleep figure leaves out.
 
-1. The sleep bench read 4.31 nA at typ but 171.7 nA at fast_hot (sleep, commit 288a8a9), while
-   the specification's row holds at typ alone. Most paths from VDD or VREF to VSS in sleep held a
-   single off device, and at fast_hot the kit's long NMOS devices and short PMOS devices leak
-   most. The listing shows it: the 3.8u/2u follower with VDD across it takes 38.1 nA, the
-   one-shot's 0.5u/1u sense NMOS 7.0 nA and each string's 10u/0.13u switch 7.1 nA from VREF
-   alone, while a 0.5u/0.13u NMOS of a minimum inverter leaks 0.86 nA. A 0.5u/0.13u PMOS leaks
-   2.47 nA, but the OTA's 7u/2u tail only 0.67 nA. Operating points of single devices at the
-   fast_hot models (run outside the benches) also give about 2 nA of gate leakage per um2 of
+1. The sleep bench read 4.32 nA at typ (Trimmed-code energy, entry 2) but 171.7 nA at fast_hot
+   (sleep, commit 288a8a9), while the specification's row holds at typ alone. Most paths from VDD
+   or VREF to VSS in sleep held a single off device, and at fast_hot the kit's long NMOS devices
+   and short PMOS devices leak most. The listing shows it: the 3.8u/2u follower with VDD across it
+   takes 38.1 nA, the one-shot's 0.5u/1u sense NMOS 7.0 nA and each string's 10u/0.13u switch 7.1
+   nA from VREF alone, while a 0.5u/0.13u NMOS of a minimum inverter leaks 0.86 nA. A 0.5u/0.13u
+   PMOS leaks 2.47 nA, but the OTA's 7u/2u tail only 0.67 nA. Operating points of single devices at
+   the fast_hot models (run outside the benches) also give about 2 nA of gate leakage per um2 of
    NMOS gate held at VDD. The largest devices and each block's supply at fast_hot were (`make
    sleep_devices` on the cells of commit 288a8a9):
 
@@ -419,7 +419,7 @@ which the sleep figure leaves out.
    off side is L=0.5u, the IBIAS switch uses 2u/1u PMOS and 0.3u NMOS devices, and the devices
    whose gates sit at VDD in sleep are narrower (the rail's VSW discharge 1u, still under 1 mV
    0.5 us after EN falls). The other blocks now draw 7.4 nA at fast_hot (`make sleep_devices`
-   at commit 4a9c86f):
+   and `tclsh scripts/sleep_devices.tcl` at typ and slow_cold, commit a5f4ab9):
 
    ========================= ============ ============ =============
    Block                     fast_hot, nA typ, nA      slow_cold, nA
@@ -466,14 +466,15 @@ which the sleep figure leaves out.
    value by at most 1.06 mV at code 0 (overshoot_mv, fast_hot, 1.32 V), against 0.88 mV before,
    and settles as before.
 8. The sleep figures are 1.62 nA at typ, 0.27 nA at slow_cold and 58.4 nA at fast_hot (sleep,
-   commit 4a9c86f, schematic with the extracted receiver). The project's own row at every corner
+   commit a5f4ab9, schematic with the extracted receiver). The project's own row at every corner
    (sleep_all_na, at most 40 nA) is therefore missed at fast_hot, and stands in signoff/pending.
    The clock comparator and data latch draw 51.0 nA of it. Once they are stacked to about 5 nA
    together, the macro would draw about 12.4 nA at fast_hot, so the 10 nA wanted there is not
    reached on the cells of this change alone.
 9. The rail bench holds every row it held before (rail, three corners at 1.08, 1.2 and
-   1.32 V, commit a5f4ab9, schematic). The drain switch costs the high margin at fast_hot with
-   1.08 V 0.6 mV, and the low margin there gains 0.3 mV.
+   1.32 V, commit a5f4ab9, schematic). At fast_hot with 1.08 V the high margin fell from 20.9 to
+   20.3 mV, most of it on the follower's drain switch (20.35 mV with the rail's changes alone),
+   and the low margin rose from 20.4 to 20.6 mV.
 
    ========== ====== ========= ========= =========== ======== ================= =========
    Corner     VDD    High      Low       Worst error PM       Settle, code 0, 7 Overshoot
@@ -493,4 +494,14 @@ which the sleep figure leaves out.
    commit a5f4ab9, extracted receiver), against 0.98 us and 6.37 pJ before. The clock
    comparator's offset sigma is 4.39 mV over 30 samples (offset_clk, typ, same commit), against
    3.52 mV before. The receiver's bias cell holds more devices, which likely moved the mismatch
-   draws, as it did when the cell last gained devices.
+   draws, as it did when the cell last gained devices. The model gives 6.45 pJ against the
+   transistors' 6.31 pJ, a 2.29 % error (model, typ, commit 8da20d9), and 6.45, 4.71 and
+   8.54 pJ with wakes of 0.968, 1.275 and 0.895 us and no error at typ, slow_cold and fast_hot
+   (model_link, commit b214d7d, which holds the same cells). The trim, trim_energy and link8
+   benches and the link at slow_cold and fast_hot were not run on these cells.
+10. Both planted faults of the bias cell were redrawn on the stacked switch and apply to it
+    without fuzz. With the gates of all four switch devices exchanged, the sleep current at typ is
+    630.2 nA (sleep, on a patched copy of commit 8da20d9). With the VBN branch drawn as five
+    parallel units, its current rises from 58.5 to 595 nA and the rail's sink at code 7 without
+    the line from 1.95 to 18.2 uA (rail, typ, operating point of the bench's deck, on a patched
+    copy of the same commit).

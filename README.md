@@ -55,9 +55,10 @@ clock comparator and latch delays, the data latch offset and the rule measuremen
 whole `make test` that CI ran on a clean clone of commit 5fc0bef, and nothing they hold has
 changed since. The rail, sleep and clock comparator offset rows were run again on the cells of
 commit a5f4ab9, which gave every sleep path two off devices (Design notes, Sleep current). The
-link at typical on those cells makes no error, wakes in 0.99 us and takes 6.31 pJ per bit. The
-link at the other two corners and the link8, trim, trim_energy, model and model_link benches,
-which also hold these cells, were not run again on them. In every bench that
+link at typical on those cells makes no error, wakes in 0.99 us and takes 6.31 pJ per bit, and
+the model and model_link benches were run again on them (Link model below). The link at the
+other two corners and the link8, trim and trim_energy benches, which also hold these cells, were
+not run again on them. In every bench that
 contains them, the clock comparator (sorli_clkcmp) and the data latch
 (sorli_latch) are simulated from their extracted layouts (capacitance only). Every other block is
 simulated from its schematic with estimated wire loads, so a row that holds the whole link is
@@ -126,14 +127,15 @@ Metal5 or TopMetal2 line is under the kit's wide-metal spacing.
 ### Link model
 
 The link model (model/sorli_link_model.sv) takes every parameter from block runs on transistors
-at the same corner, in the model and model_link benches (`signoff sim` at commit 24b3591). The
+at the same corner, in the model and model_link benches (`signoff sim` at commits 8da20d9 and
+b214d7d, which hold the same cells). The
 Model records document gives its parameters and its records over the codes and offsets.
 
 | Figure | Limit | typ | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
-| Model energy per bit against the transistors, code 5 (model) | at most 10 % | 2.29 % (6.51 against 6.37 pJ) | | | model, extracted receiver |
-| Model energy per bit, code 5 (model_link) | at most 10 pJ at typ | 6.51 pJ | 4.76 pJ | 8.62 pJ | model |
-| Model wake-up, code 5 (model_link) | at most 3 us | 0.958 us | 1.275 us | 0.877 us | model |
+| Model energy per bit against the transistors, code 5 (model) | at most 10 % | 2.29 % (6.45 against 6.31 pJ) | | | model, extracted receiver |
+| Model energy per bit, code 5 (model_link) | at most 10 pJ at typ | 6.45 pJ | 4.71 pJ | 8.54 pJ | model |
+| Model wake-up, code 5 (model_link) | at most 3 us | 0.968 us | 1.275 us | 0.895 us | model |
 | Model PRBS7 errors of 127, code 5 (model_link) | 0 | 0 | 0 | 0 | model |
 
 ### Trim engine logic and layout
