@@ -504,4 +504,5 @@ which the sleep figure leaves out.
     630.2 nA (sleep, on a patched copy of commit 8da20d9). With the VBN branch drawn as five
     parallel units, its current rises from 58.5 to 595 nA and the rail's sink at code 7 without
     the line from 1.95 to 18.2 uA (rail, typ, operating point of the bench's deck, on a patched
-    copy of the same commit).
+    copy of the same commit), and the block runs give the model 16.53 pJ per bit (model_link,
+    typ, on the same copy).
