@@ -165,7 +165,7 @@ engine 2.5 ns to read rx_d, and the wiring from RXD back to the engine is not in
 
 | Fault | Configuration | Caught by |
 |---|---|---|
-| tests/faults/bias_switch_phase.patch, the gates of the bias cell's IBIAS switch exchanged, so it conducts in sleep | sorli | the sleep current row (sleep_na) |
+| tests/faults/bias_switch_phase.patch, the gates of the bias cell's IBIAS switch exchanged, so it conducts in sleep | sorli | the sleep current row (sleep_na): 630.2 nA at typ (sleep, on a patched copy of commit 8da20d9) |
 | tests/faults/clkcmp_pair_gate.patch, the last finger of each row of the comparator's input pair with its gate on INN instead of INP | sorli_clkcmp | LVS |
 | tests/faults/bias_vbn_ratio.patch, the bias cell's VBN branch drawn as five PMOS units in parallel instead of two in series, so every NMOS unit mirrored from VBN, the rail's sink among them, runs at about ten times its current | sorli | the model's energy row (model_energy_pj): the block runs give the model 16.53 pJ per bit (model_link, typ, on a patched copy of commit 8da20d9) |
 | tests/faults/trim_no_step.patch, the engine fuses the lowest passing code without the step | sorli | the logic bench's cases (trim_cases): 16 failures (by hand at commit 97fb7a2) |
