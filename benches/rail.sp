@@ -6,7 +6,7 @@
 
 .param lbot=98u ltop=688u rline=57.14k lbrk=1e6 cinj=1
 .param vref_hi=0.2 vref_lo=0.2 tstep=100u
-.param ton=0.5u toff=100u ton2=200u
+.param ton=0.5u toff=100u ton2=200u ibias_ref=0
 
 * supplies, one per cell for the current figures
 VDD vdd 0 {vdd}
@@ -19,10 +19,14 @@ VEN enr 0 dc {vdd} pwl(0 0 {ton} 0 {ton+2n} {vdd} {toff} {vdd} {toff+2n} 0 {ton2
 REN enr en 2k
 
 * bias current sunk by an NMOS mirror
+* A positive ibias_ref feeds the mirror from a set current in place of RREF, so the bias range
+* records can hold IBIAS at a chosen value at every corner.
 VBENCH vb 0 {vdd}
-RREF vb nref 1.75meg
+RREF vb nref {ibias_ref > 0 ? 1e15 : 1.75meg}
+IREF vb nref {ibias_ref}
 XMR nref nref 0 0 sg13_lv_nmos w=1u l=4u ng=1
-XMS ib nref 0 0 sg13_lv_nmos w=1u l=4u ng=1
+XMS ibs nref 0 0 sg13_lv_nmos w=1u l=4u ng=1
+VIBIAS ib ibs 0
 XBIAS ib en vbp vbn vddb 0 sorli_bias
 
 * reference divider in place of the string and selector
@@ -66,6 +70,7 @@ let pm_case = vector(4)
 let hi_case = vector(4)
 let lo_case = vector(4)
 let error_case = vector(4)
+let ibias_case = vector(4)
 let k = 0
 foreach code 0 7
   foreach load 57.14k 1e9
@@ -92,6 +97,7 @@ foreach code 0 7
     let idd_rail = -vddr#branch*1e6
     let idd_oneshot = -vdd#branch*1e9
     let idd_bias = -vddb#branch*1e6
+    let ibias = vibias#branch*1e6
     echo "code $code rline $load: G $&v(g) V VSW $&v(vsw) V V_REFSEL $&v(inp) V margins $&hi $&lo mV, OTA $&idd_ota uA, rail $&idd_rail uA, one-shot $&idd_oneshot nA, bias $&idd_bias uA"
     set opplot = $curplot
 
@@ -111,6 +117,7 @@ foreach code 0 7
     let hi_case[k] = {$opplot}.hi
     let lo_case[k] = {$opplot}.lo
     let error_case[k] = {$opplot}.error
+    let ibias_case[k] = {$opplot}.ibias
     let k = k + 1
   end
 end
@@ -208,6 +215,7 @@ let settle_us_c7 = settle_case[1]
 let overshoot_mv = overshoot_case[0]
 let overshoot_c7_mv = overshoot_case[1]
 let preset_gap_mv = preset_case[0]
+let ibias_ua = ibias_case[0]
 
 * worst rail error of the four cases
 let rail_error_max_mv = vecmax(abs(error_case))
@@ -227,5 +235,6 @@ echo "gate_margin_hi_mv = $&gate_margin_hi_mv"
 echo "gate_margin_lo_mv = $&gate_margin_lo_mv"
 echo "vsw_burst_mv = $&vsw_burst_mv"
 echo "vsw_at_wake_mv = $&vsw_at_wake_mv"
+echo "ibias_ua = $&ibias_ua"
 .endc
 .end
