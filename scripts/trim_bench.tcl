@@ -24,6 +24,27 @@ proc trim::expected {verdicts} {
     return {}
 }
 
+# Return the highest code to run on its own for an engine result. A fuse code of 7 with fail
+# low comes from code 6 or code 7 passing, so code 7 is run as well to tell them apart.
+proc trim::highest_code {fuse fail} {
+    if {$fail || $fuse >= 7} {
+        return 7
+    }
+    return [expr {max($fuse - 1, 0)}]
+}
+
+# Return the per-code verdicts from code 0 up to highest, stopping at the first pass.
+# judge is a command prefix that takes a code and returns 1 when that code passes.
+proc trim::verdicts {highest judge} {
+    set verdicts {}
+    for {set code 0} {$code <= $highest} {incr code} {
+        set passes [{*}$judge $code]
+        lappend verdicts $passes
+        if {$passes} break
+    }
+    return $verdicts
+}
+
 # Return the code error between the engine's result and the per-code verdicts
 proc trim::code_error {fuse fail verdicts} {
     set want [expected $verdicts]
@@ -63,6 +84,13 @@ proc trim::reference_passes {path} {
     set first [expr {int(round($wait / $period))}]
     lassign [score::judge $wave $period $enable [pattern::prbs5 $bits] $first] wrong
     return [expr {[lsearch -exact $wrong 1] < 0}]
+}
+
+# Judge the per-code run at one code in a session folder and report it
+proc trim::reference_verdict {dir code} {
+    set passes [reference_passes [file join $dir reference_$code.dat]]
+    puts "trim: code $code [expr {$passes ? {passes} : {fails}}]"
+    return $passes
 }
 
 # Return a netlist's lines in lower case with continuation lines joined
@@ -504,7 +532,7 @@ proc trim::main {mode} {
     }
 
     # run the per-code references up to the engine's choice, with the same mismatch draw
-    set highest [expr {$fail ? 7 : $fuse - 1}]
+    set highest [highest_code $fuse $fail]
     set reference_deck [file join $dir reference.sp]
     write_reference_deck $reference_deck $vdd $highest $probes
     puts "trim: running the per-code runs from code 0 to $highest"
@@ -533,18 +561,7 @@ proc trim::main {mode} {
     puts "receiver_offset_mv = [format %.2f [largest $clock $latch]]"
 
     # score the references
-    set verdicts {}
-    for {set code 0} {$code < 8} {incr code} {
-        set path [file join $dir reference_$code.dat]
-        if {![file exists $path]} break
-        set passes [reference_passes $path]
-        puts "trim: code $code [expr {$passes ? {passes} : {fails}}]"
-        lappend verdicts $passes
-        if {$passes} break
-    }
-    if {[llength $verdicts] == 0} {
-        error "no per-code run was made"
-    }
+    set verdicts [verdicts $highest [list trim::reference_verdict $dir]]
     set want [expected $verdicts]
     puts "reference_code = [expr {$want eq {} ? -1 : [lindex $want 0]}]"
     puts "code_error = [code_error $fuse $fail $verdicts]"

@@ -19,6 +19,36 @@ check "engine fails a passing die" {[trim::code_error 7 1 {0 0 0 0 0 0 0 1}] == 
 check "engine passes a dead die" {[trim::code_error 7 0 {0 0 0 0 0 0 0 0}] == 1}
 check "engine stops too early" {[trim::code_error 3 0 {0 0 0}] == 1}
 
+# Choose the codes to run on their own from the engine's result
+check "codes run below fuse code 1" {[trim::highest_code 1 0] == 0}
+check "codes run below fuse code 4" {[trim::highest_code 4 0] == 3}
+check "code 7 run for fuse code 7" {[trim::highest_code 7 0] == 7}
+check "code 7 run for a fail" {[trim::highest_code 7 1] == 7}
+check "code 0 run for fuse code 0" {[trim::highest_code 0 0] == 0}
+
+# Judge the engine as the bench does, on a die whose lowest passing code is given (8 for none)
+proc passes_from {lowest code} {
+    return [expr {$code >= $lowest}]
+}
+proc judged_error {lowest fuse fail} {
+    set verdicts [trim::verdicts [trim::highest_code $fuse $fail] [list passes_from $lowest]]
+    return [trim::code_error $fuse $fail $verdicts]
+}
+check "verdicts stop at the first pass" {[trim::verdicts 7 {passes_from 2}] eq {0 0 1}}
+check "verdicts stop at the highest code" {[trim::verdicts 3 {passes_from 8}] eq {0 0 0 0}}
+check "lowest passing code 0, engine right" {[judged_error 0 1 0] == 0}
+check "lowest passing code 6, engine right" {[judged_error 6 7 0] == 0}
+check "lowest passing code 7, engine right" {[judged_error 7 7 0] == 0}
+check "no passing code, engine right" {[judged_error 8 7 1] == 0}
+check "lowest passing code 0, engine without the step" {[judged_error 0 0 0] == 1}
+check "lowest passing code 6, engine fails the die" {[judged_error 6 7 1] == 1}
+check "lowest passing code 7, engine fails the die" {[judged_error 7 7 1] == 1}
+check "lowest passing code 7, engine wraps to 0" {[judged_error 7 0 0] == 1}
+check "no passing code, engine passes the die" {[judged_error 8 7 0] == 1}
+check "expected for lowest passing code 0" {[trim::expected [trim::verdicts 0 {passes_from 0}]] eq {1 0}}
+check "expected for lowest passing code 7" {[trim::expected [trim::verdicts 7 {passes_from 7}]] eq {7 0}}
+check "expected for no passing code" {[trim::expected [trim::verdicts 7 {passes_from 8}]] eq {7 1}}
+
 # Write a record for the scoring procedures
 proc write_record {path names rows} {
     set channel [open $path w]
@@ -68,6 +98,7 @@ check "last bit wrong fails" {[trim::reference_passes $path] == 0}
 write_record $path {v(rxclk) v(rxd) v(vdd)} [reference_rows 0]
 check "first bit wrong fails" {[trim::reference_passes $path] == 0}
 check "missing per-code record fails" {[catch {trim::reference_passes [file join $work none.dat]}]}
+check "missing per-code record in a session fails" {[catch {trim::reference_verdict [file join $work none] 0}]}
 
 # Read the mismatch that a session printed
 set probes [list {@n.xrx.xcmp.xm1.nsg13_lv_pmos[delvto]} {@n.xrx.xlat.xinn.nsg13_lv_pmos[delvto]} {@n.xtx.xota.xm4.nsg13_lv_nmos[delvto]}]
