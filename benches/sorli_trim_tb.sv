@@ -9,7 +9,7 @@ module sorli_trim_tb #(
     localparam int  WAKE_CYCLES  = (3000 + PERIOD_NS - 1) / PERIOD_NS;
     localparam int  BURST_BITS   = 31;
     localparam int  CASE_CYCLES  = 8 * (SLEEP_CYCLES + WAKE_CYCLES + BURST_BITS + 4) + 16;
-    localparam int  CASES        = 8;
+    localparam int  CASES        = 10;
     localparam int  BENCH_CYCLES = 40 * CASE_CYCLES;
     localparam real MIN_MARGIN   = 2e-3;
     localparam real NONE_MARGIN  = 10e-3;
@@ -38,6 +38,12 @@ module sorli_trim_tb #(
     wire  [2:0] link_code = use_engine ? engine_code : bench_code;
     wire        link_txd  = use_engine ? engine_txd : bench_txd;
 
+    // A case can invert the last bit of every burst at the codes below flip_below, so that
+    // only the engine's check of that bit tells the codes apart. Engine and bench read rx_seen.
+    int         flip_below = 0;
+    logic       flip_now = 1'b0;
+    wire        rx_seen = rxd ^ flip_now;
+
     // The model runs at its nominal parameters (no +strict): this bench tests the engine's
     // sequence, not the link's figures.
     sorli_link_model link (
@@ -45,7 +51,7 @@ module sorli_trim_tb #(
     );
 
     sorli_trim #(.CLK_PERIOD_NS(PERIOD_NS)) engine (
-        .clk(clk), .rst_n(rst_n), .start(start), .rx_d(rxd), .en(engine_en), .code(engine_code),
+        .clk(clk), .rst_n(rst_n), .start(start), .rx_d(rx_seen), .en(engine_en), .code(engine_code),
         .tx_d(engine_txd), .fuse_code(fuse_code), .done(done), .fail(fail)
     );
 
@@ -78,6 +84,56 @@ module sorli_trim_tb #(
     task automatic report_unknown(string name);
         if (unknown_outputs < 20) $display("sorli_trim_tb: %s unknown at %0.1f ns", name, $realtime);
         unknown_outputs++;
+    endtask
+
+    // Invert the received last bit of a burst while it is read, one bit after its launch
+    always @(posedge link_en) begin : last_bit
+        for (int edges = 0; edges < WAKE_CYCLES + BURST_BITS - 1 && link_en === 1'b1; edges++)
+            @(negedge clk);
+        if (link_en === 1'b1 && link_code < flip_below) begin
+            @(posedge clk) flip_now = 1'b1;
+            @(posedge clk) flip_now = 1'b0;
+        end
+    end
+
+    // Check every burst that the engine sends: EN stays high through the wait and the 31
+    // launches on tx_d, each the next bit of PRBS5 (x^5 + x^3 + 1 from all ones). A reset
+    // ends a burst without a verdict.
+    int resets_seen = 0;
+    int bursts_checked = 0;
+    int burst_errors = 0;
+
+    always @(negedge rst_n) resets_seen++;
+
+    always @(posedge engine_en) if (use_engine) check_burst();
+
+    task automatic check_burst();
+        logic [4:0] state = 5'h1f;
+        bit next;
+        int resets;
+        string problem;
+        resets = resets_seen;
+        problem = "";
+        for (int edges = 0; edges < WAKE_CYCLES && problem == ""; edges++) begin
+            @(negedge clk);
+            if (resets_seen != resets) return;
+            if (engine_en !== 1'b1) problem = $sformatf("en fell %0d clock cycles into the wait", edges + 1);
+        end
+        for (int launch = 0; launch < BURST_BITS && problem == ""; launch++) begin
+            if (launch > 0) @(negedge clk);
+            #(PERIOD_NS / 4.0);
+            if (resets_seen != resets) return;
+            next = state[4] ^ state[2];
+            state = {state[3:0], next};
+            if (engine_en !== 1'b1) problem = $sformatf("en fell before launch %0d of %0d", launch, BURST_BITS);
+            else if (engine_txd !== next) problem = $sformatf("launch %0d is %b, PRBS5 has %b", launch, engine_txd, next);
+        end
+        if (problem != "") begin
+            $display("sorli_trim_tb: burst at code %0d FAILS: %s", engine_code, problem);
+            burst_errors++;
+        end else begin
+            bursts_checked++;
+        end
     endtask
 
     // Assert and release reset a quarter period after a falling edge, over two falling edges
@@ -129,7 +185,7 @@ module sorli_trim_tb #(
             state = {state[3:0], next};
             bench_txd = next;
             @(negedge clk);
-            if (rxd !== next) wrong++;
+            if (rx_seen !== next) wrong++;
         end
         bench_en = 1'b0;
         bench_txd = 1'b0;
@@ -213,21 +269,38 @@ module sorli_trim_tb #(
                  low_bound * 1e3, high_bound * 1e3);
     endtask
 
-    // Run one case: the model alone, then the engine, and check fuse_code, fail and done
-    task automatic run_case(int number, int lowest, bit receiver, bit positive, output bit failed);
+    // Run one case: the model alone, then the engine, and check fuse_code, fail and done,
+    // every burst, and one burst for each code tried. A case with flip set has no offsets,
+    // and the last bit of each burst is received wrong at the codes below lowest.
+    task automatic run_case(int number, int lowest, bit receiver, bit positive, bit flip, output bit failed);
         bit sound, finished;
-        int found;
+        int found, errors_before, bursts_before, want_bursts;
         logic [2:0] want_fuse;
         logic want_fail;
 
         if (lowest > 7) $display("sorli_trim_tb: case %0d, no passing code", number);
+        else if (flip) $display("sorli_trim_tb: case %0d, lowest passing code %0d, the last bit wrong below it", number, lowest);
         else $display("sorli_trim_tb: case %0d, lowest passing code %0d", number, lowest);
-        set_case(lowest, receiver, positive, sound);
+        if (flip) begin
+            link.offset_clk = 0.0;
+            link.offset_dat = 0.0;
+            flip_below = lowest;
+            sound = 1'b1;
+        end else begin
+            flip_below = 0;
+            set_case(lowest, receiver, positive, sound);
+        end
         failed = 1'b0;
 
         // check that the model alone gives the intended lowest passing code
         lowest_passing(found);
-        if (!sound || found != lowest) begin
+        if (!sound) begin
+            $display("sorli_trim_tb: case %0d is set wrongly: its offset lies within %0.1f mV of a bound",
+                     number, MIN_MARGIN * 1e3);
+            failed = 1'b1;
+            return;
+        end
+        if (found != lowest) begin
             if (found > 7) $display("sorli_trim_tb: case %0d is set wrongly: the model alone passes at no code", number);
             else $display("sorli_trim_tb: case %0d is set wrongly: the model alone passes from code %0d", number, found);
             failed = 1'b1;
@@ -236,7 +309,19 @@ module sorli_trim_tb #(
 
         want_fuse = (lowest >= 7) ? 3'd7 : lowest + 1;
         want_fail = lowest > 7;
+        want_bursts = (lowest > 7) ? 8 : lowest + 1;
+        errors_before = burst_errors;
+        bursts_before = bursts_checked;
         engine_run(finished);
+        flip_below = 0;
+        if (burst_errors != errors_before) begin
+            $display("sorli_trim_tb: case %0d FAILS: %0d bursts differ from PRBS5", number, burst_errors - errors_before);
+            failed = 1'b1;
+        end else if (bursts_checked - bursts_before != want_bursts) begin
+            $display("sorli_trim_tb: case %0d FAILS: %0d bursts sent, expected %0d", number,
+                     bursts_checked - bursts_before, want_bursts);
+            failed = 1'b1;
+        end
         if (!finished) begin
             $display("sorli_trim_tb: case %0d FAILS: no done within %0d cycles", number, CASE_CYCLES);
             failed = 1'b1;
@@ -269,7 +354,9 @@ module sorli_trim_tb #(
     // Reset at each point of a trim, and after the mid-burst reset run the trim to its end
     task automatic reset_test(output int resets, output bit failed);
         bit sound, finished;
+        int errors_before;
         $display("sorli_trim_tb: reset test");
+        errors_before = burst_errors;
         set_case(2, CLOCK, 1'b0, sound);
         use_engine = 1'b1;
         resets = 0;
@@ -319,6 +406,10 @@ module sorli_trim_tb #(
             $display("sorli_trim_tb: done, fail or en is not cleared by the reset after done");
             failed = 1'b1;
         end
+        if (burst_errors != errors_before) begin
+            $display("sorli_trim_tb: the reset test FAILS: %0d bursts differ from PRBS5", burst_errors - errors_before);
+            failed = 1'b1;
+        end
         assert_reset();
     endtask
 
@@ -351,18 +442,20 @@ module sorli_trim_tb #(
             $finish;
         end
 
-        // the eight cases: lowest passing code 0 to 6, and none
+        // the cases: lowest passing code 0 to 7 from an offset, none, and 4 from the last bit
         case_failures = 0;
         for (int number = 0; number < CASES; number++) begin
             case (number)
-                0: run_case(number, 0, CLOCK, 1'b1, failed);
-                1: run_case(number, 1, DATA,  1'b1, failed);
-                2: run_case(number, 2, CLOCK, 1'b0, failed);
-                3: run_case(number, 3, DATA,  1'b0, failed);
-                4: run_case(number, 4, CLOCK, 1'b0, failed);
-                5: run_case(number, 5, DATA,  1'b0, failed);
-                6: run_case(number, 6, CLOCK, 1'b0, failed);
-                default: run_case(number, 8, DATA, 1'b1, failed);
+                0: run_case(number, 0, CLOCK, 1'b1, 1'b0, failed);
+                1: run_case(number, 1, DATA,  1'b1, 1'b0, failed);
+                2: run_case(number, 2, CLOCK, 1'b0, 1'b0, failed);
+                3: run_case(number, 3, DATA,  1'b0, 1'b0, failed);
+                4: run_case(number, 4, CLOCK, 1'b0, 1'b0, failed);
+                5: run_case(number, 5, DATA,  1'b0, 1'b0, failed);
+                6: run_case(number, 6, CLOCK, 1'b0, 1'b0, failed);
+                7: run_case(number, 8, DATA,  1'b1, 1'b0, failed);
+                8: run_case(number, 7, CLOCK, 1'b0, 1'b0, failed);
+                default: run_case(number, 4, DATA, 1'b0, 1'b1, failed);
             endcase
             if (failed) case_failures++;
         end

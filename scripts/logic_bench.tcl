@@ -4,7 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 
 namespace eval logic {
     variable periods {500 125}
-    variable cases 8
+    variable cases 10
     variable resets 5
     variable names {cases_run resets_run case_failures unknown_outputs}
     variable sources {benches/sorli_trim_tb.sv model/sorli_link_model.sv rtl/sorli_trim.sv}

@@ -11,7 +11,7 @@ proc read_case {name} {
 
 # Read the result lines
 set results [logic::read_results [read_case logic_pass.log]]
-check "passing run read" {$results eq {cases_run 8 resets_run 5 case_failures 0 unknown_outputs 0}}
+check "passing run read" {$results eq {cases_run 10 resets_run 5 case_failures 0 unknown_outputs 0}}
 set results [logic::read_results [read_case logic_fail.log]]
 check "failing run counts" {[dict get $results case_failures] == 2 && [dict get $results unknown_outputs] == 3}
 check "garbled count fails" {[catch {logic::read_results [read_case logic_garbled.log]}]}
@@ -21,8 +21,8 @@ check "count printed twice fails" {[catch {logic::read_results [read_case logic_
 check "empty output fails" {[catch {logic::read_results ""}]}
 
 # Sum the counts over both periods, in both orders
-set first {cases_run 8 resets_run 5 case_failures 2 unknown_outputs 0}
-set second {cases_run 8 resets_run 5 case_failures 0 unknown_outputs 5}
+set first {cases_run 10 resets_run 5 case_failures 2 unknown_outputs 0}
+set second {cases_run 10 resets_run 5 case_failures 0 unknown_outputs 5}
 check "totals" {[logic::totals [list $first $second]] eq {case_failures 2 unknown_outputs 5}}
 check "totals in the other order" {[logic::totals [list $second $first]] eq {case_failures 2 unknown_outputs 5}}
 

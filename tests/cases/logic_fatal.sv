@@ -4,7 +4,7 @@ module sorli_trim_tb #(
 );
     initial begin
         $display("sorli_trim_tb: started");
-        $display("cases_run = 8");
+        $display("cases_run = 10");
         $display("resets_run = 5");
         $display("case_failures = 0");
         $display("unknown_outputs = 0");
