@@ -4,9 +4,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := sorli_clkcmp sorli_latch
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
+MODEL_PARAMS := sorli_link_model_typ.plusargs
 MAGIC := PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all link test check rtl patterns layout rules pictures plots noise sleep_corners flow records signoff crossings FORCE
+.PHONY: all link test check rtl patterns layout rules pictures plots noise sleep_corners flow records model_params signoff crossings FORCE
 
 # run the link bench at the typical corner
 all: link
@@ -123,7 +124,14 @@ build/crossings/%.log: FORCE
 	    echo "crossings: $(bench) at $(crossing), exit $$status"; exit $$status
 
 # Records outside CI: the link model at typical (energy and wake per code, VSW records, trim
-# over drawn receiver offsets), then the link on transistors at every code, three at a time
+# over drawn receiver offsets), then the link on transistors at every code, three at a time.
+# The model's typical parameters are copied to model/ for the logic bench on the way.
 records: layout
 	signoff sim records/sorli.toml model_records --corner typ --out build/records/model
+	cp build/records/model/spec/model_records/typ/$(MODEL_PARAMS) model/
 	signoff sim signoff/sorli.toml link --corner typ --at code=0,1,2,3,4,5,6,7 -j 3 --out build/records/link
+
+# write the link model's typical parameters for the logic bench from the block runs alone
+model_params: layout
+	signoff sim records/sorli.toml model_params --corner typ --out build/model_params
+	cp build/model_params/spec/model_params/typ/$(MODEL_PARAMS) model/

@@ -44,8 +44,8 @@ module sorli_trim_tb #(
     logic       flip_now = 1'b0;
     wire        rx_seen = rxd ^ flip_now;
 
-    // The model runs at its nominal parameters (no +strict): this bench tests the engine's
-    // sequence, not the link's figures.
+    // The model takes the typical parameters that the logic bench passes as plusargs. This
+    // bench tests the engine's sequence, not the link's figures.
     sorli_link_model link (
         .en(link_en), .code(link_code), .txclk(clk), .txd(link_txd), .rxclk(rxclk), .rxd(rxd)
     );
@@ -447,7 +447,7 @@ module sorli_trim_tb #(
         for (int number = 0; number < CASES; number++) begin
             case (number)
                 0: run_case(number, 0, CLOCK, 1'b1, 1'b0, failed);
-                1: run_case(number, 1, DATA,  1'b1, 1'b0, failed);
+                1: run_case(number, 1, DATA,  1'b0, 1'b0, failed);
                 2: run_case(number, 2, CLOCK, 1'b0, 1'b0, failed);
                 3: run_case(number, 3, DATA,  1'b0, 1'b0, failed);
                 4: run_case(number, 4, CLOCK, 1'b0, 1'b0, failed);

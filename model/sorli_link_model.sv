@@ -19,8 +19,8 @@ module sorli_link_model (
     localparam real SAME_TIME_NS   = 0.5e-3;
     localparam real LEAST_STEP_NS  = 1e-3;
 
-    // parameters in SI units, from plusargs
-    real vdd, t_preset, c_res, r_line, c_line, c_pin, r_drive, i_tx, i_rx;
+    // parameters in SI units, every one from a plusarg
+    real vdd, t_preset, c_res, r_line, c_line, c_pin, r_drive;
     real t_cmp, hyst, t_latch, e_latch, e_drive, vth_wake;
     real vs  [0:7];
     real vth [0:7];
@@ -28,8 +28,6 @@ module sorli_link_model (
     real tau_th [0:7];
     real i_tx_code [0:7];
     real i_rx_code [0:7];
-    bit  strict;
-    bit  nominal_used;
 
     // receiver offsets, set by the testbench
     real offset_clk = 0.0;
@@ -76,42 +74,35 @@ module sorli_link_model (
     real rhs    [1:SECTIONS];
     real result [1:SECTIONS];
 
-    function automatic real parameter_value(string name, real nominal);
+    function automatic real parameter_value(string name);
         real value;
-        if ($value$plusargs({name, "=%f"}, value)) return value;
-        if (strict) $fatal(1, "sorli_link_model: +%s= is missing under +strict", name);
-        nominal_used = 1'b1;
-        return nominal;
+        if (!$value$plusargs({name, "=%f"}, value)) $fatal(1, "sorli_link_model: +%s= is missing", name);
+        return value;
     endfunction
 
     // read the parameters
     initial begin
-        strict = $test$plusargs("strict");
-        vdd      = parameter_value("vdd", 1.2);
-        t_preset = parameter_value("t_preset", 0.5e-6);
-        c_res    = parameter_value("c_res", 78e-12);
-        r_line   = parameter_value("r_line", 20.0);
-        c_line   = parameter_value("c_line", 1e-12);
-        c_pin    = parameter_value("c_pin", 2e-12);
-        r_drive  = parameter_value("r_drive", 300.0);
-        i_tx     = parameter_value("i_tx", 3.8e-6);
-        i_rx     = parameter_value("i_rx", 3.6e-6);
-        t_cmp    = parameter_value("t_cmp", 18.5e-9);
-        hyst     = parameter_value("hyst", 5.8e-3);
-        t_latch  = parameter_value("t_latch", 4.8e-9);
-        e_latch  = parameter_value("e_latch", 0.37e-12);
-        e_drive  = parameter_value("e_drive", 0.05e-12);
-        vth_wake = parameter_value("vth_wake", 0.2);
+        vdd      = parameter_value("vdd");
+        t_preset = parameter_value("t_preset");
+        c_res    = parameter_value("c_res");
+        r_line   = parameter_value("r_line");
+        c_line   = parameter_value("c_line");
+        c_pin    = parameter_value("c_pin");
+        r_drive  = parameter_value("r_drive");
+        t_cmp    = parameter_value("t_cmp");
+        hyst     = parameter_value("hyst");
+        t_latch  = parameter_value("t_latch");
+        e_latch  = parameter_value("e_latch");
+        e_drive  = parameter_value("e_drive");
+        vth_wake = parameter_value("vth_wake");
         for (int c = 0; c < 8; c++) begin
-            vs[c]  = parameter_value($sformatf("vs%0d", c), (c + 1) * 25e-3);
-            vth[c] = parameter_value($sformatf("vth%0d", c), (c + 1) * 12.5e-3);
-            tau[c] = parameter_value($sformatf("tau%0d", c), 0.33e-6);
-            tau_th[c] = parameter_value($sformatf("tau_th%0d", c), 0.2e-6);
-            i_tx_code[c] = parameter_value($sformatf("i_tx%0d", c), i_tx);
-            i_rx_code[c] = parameter_value($sformatf("i_rx%0d", c), i_rx);
+            vs[c]  = parameter_value($sformatf("vs%0d", c));
+            vth[c] = parameter_value($sformatf("vth%0d", c));
+            tau[c] = parameter_value($sformatf("tau%0d", c));
+            tau_th[c] = parameter_value($sformatf("tau_th%0d", c));
+            i_tx_code[c] = parameter_value($sformatf("i_tx%0d", c));
+            i_rx_code[c] = parameter_value($sformatf("i_rx%0d", c));
         end
-        if (nominal_used)
-            $display("sorli_link_model: no +strict, nominal values stand in for the parameters not given");
         for (int i = 1; i <= SECTIONS; i++) begin
             clk_node[i] = 0.0;
             dat_node[i] = 0.0;

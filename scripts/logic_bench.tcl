@@ -8,6 +8,35 @@ namespace eval logic {
     variable resets 5
     variable names {cases_run resets_run case_failures unknown_outputs}
     variable sources {benches/sorli_trim_tb.sv model/sorli_link_model.sv rtl/sorli_trim.sv}
+    variable parameters model/sorli_link_model_typ.plusargs
+}
+
+# Read a plusarg file of the link model's parameters, skipping its comment lines
+proc logic::read_plusargs {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set arguments {}
+    foreach line [split [string trim $text] \n] {
+        if {[string index $line 0] eq "#"} continue
+        if {![regexp {^\+(\w+)=(\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "$path: '$line' is not a plusarg with a number"
+        }
+        lappend arguments $line
+    }
+    if {[llength $arguments] == 0} {
+        error "$path holds no plusargs"
+    }
+    return $arguments
+}
+
+# Return the committed typical parameters of the link model
+proc logic::parameters {} {
+    variable parameters
+    return [read_plusargs [file join $::root $parameters]]
 }
 
 # Return the bench's result lines from its output as a dict. Every name must be printed
@@ -102,13 +131,16 @@ proc logic::folder {} {
 # Run the eight cases and the reset test at both clock periods
 proc logic::main {} {
     variable periods
+    variable parameters
     set dir [folder]
+    set arguments [logic::parameters]
+    puts "logic: link model parameters from $parameters"
     set runs {}
     foreach period $periods {
         puts "logic: compiling at $period ns"
         set vvp [compile $dir $period]
         puts "logic: running at $period ns"
-        set results [read_results [run $vvp $period {}]]
+        set results [read_results [run $vvp $period $arguments]]
         puts "logic: $period ns: [dict get $results case_failures] case failures, [dict get $results unknown_outputs] unknown outputs"
         lappend runs $results
     }
@@ -131,7 +163,7 @@ proc logic::single {period offset_clk offset_dat} {
     set dir [folder]
     puts "logic: compiling at $period ns"
     set vvp [compile $dir $period]
-    set text [run $vvp $period [list +offset_clk=$offset_clk +offset_dat=$offset_dat]]
+    set text [run $vvp $period [concat [parameters] [list +offset_clk=$offset_clk +offset_dat=$offset_dat]]]
     foreach name {fuse_code fail done} {
         if {![regexp -line "^$name = (\\d+)$" $text -> value]} {
             error "the bench printed no $name"
