@@ -3,16 +3,12 @@
 
 module sorli_link_model_tb;
 
-    localparam real ENABLE_NS = 1000.0;
-    localparam real LEAD_NS   = 3000.0;
-    localparam int  PRBS_BITS = 127;
     localparam int  MAX_BITS  = 512;
-    localparam int  MAX_EDGES = 2048;
 
-    // The link stimulus ramps EN over 2 ns from 1 us and TXD over 2 ns from 5 ns after each bit
-    // start. Each logic input switches at the middle of its ramp.
-    localparam real EN_AT_NS  = ENABLE_NS + 1.0;
-    localparam real LAUNCH_NS = 6.0;
+    // The link stimulus ramps EN over 2 ns from its start and TXD over 2 ns from 5 ns after each
+    // bit start. Each logic input switches at the middle of its ramp.
+    localparam real EN_RAMP_NS = 1.0;
+    localparam real LAUNCH_NS  = 6.0;
 
     logic       en = 1'b0;
     logic [2:0] code = 3'd5;
@@ -23,53 +19,47 @@ module sorli_link_model_tb;
 
     sorli_link_model dut (.*);
 
-    real period_ns = 500.0;
-    int  code_value = 5;
+    real period_ns;
+    real enable_ns;
+    real lead_ns;
+    int  prbs_bits;
+    int  code_value;
     real offset_value;
     int  lead_bits;
     int  total_bits;
     bit  bits [0:MAX_BITS-1];
     real end_ns;
 
-    // received clock edges and data changes
-    real edge_ns [0:MAX_EDGES-1];
-    int  edge_count = 0;
-    real change_ns [0:MAX_EDGES-1];
-    bit  change_value [0:MAX_EDGES-1];
-    int  change_count = 0;
+    // Write RXCLK and RXD as a record that scripts/score_link.tcl reads, with two rows at each
+    // change (the levels before it and after it) and the supply in the last column
+    int   record = 0;
+    logic rxclk_before = 1'b0;
+    logic rxd_before = 1'b0;
 
-    always @(posedge rxclk) begin
-        if (edge_count < MAX_EDGES) edge_ns[edge_count] = $realtime;
-        edge_count++;
-    end
+    task automatic write_levels(logic clock, logic data);
+        $fdisplay(record, "%.9e %.4f %.4f %.4f", $realtime * 1e-9, clock ? dut.vdd : 0.0,
+                  data ? dut.vdd : 0.0, dut.vdd);
+    endtask
 
-    always @(rxd) begin
-        if (change_count < MAX_EDGES) begin
-            change_ns[change_count] = $realtime;
-            change_value[change_count] = rxd === 1'b1;
+    always @(rxclk or rxd) begin
+        if (record != 0) begin
+            write_levels(rxclk_before, rxd_before);
+            write_levels(rxclk === 1'b1, rxd === 1'b1);
         end
-        change_count++;
+        rxclk_before = rxclk === 1'b1;
+        rxd_before = rxd === 1'b1;
     end
-
-    // Return RXD at a time from its recorded changes
-    function automatic bit rxd_at(real at_ns);
-        bit value = 1'b0;
-        for (int i = 0; i < change_count && i < MAX_EDGES; i++) begin
-            if (change_ns[i] > at_ns) break;
-            value = change_value[i];
-        end
-        return value;
-    endfunction
 
     // Build the burst as scripts/pattern.tcl does: an alternating lead-in from 0, then PRBS7
     // (x^7 + x^6 + 1) from the all-ones state
     task automatic build_bits();
         logic [6:0] state = 7'h7f;
         bit next;
-        lead_bits = $rtoi(LEAD_NS / period_ns + 0.5);
-        total_bits = lead_bits + PRBS_BITS;
+        lead_bits = $rtoi(lead_ns / period_ns + 0.5);
+        total_bits = lead_bits + prbs_bits;
+        if (total_bits > MAX_BITS) $fatal(1, "sorli_link_model_tb: more than %0d bits", MAX_BITS);
         for (int i = 0; i < lead_bits; i++) bits[i] = i % 2;
-        for (int i = 0; i < PRBS_BITS; i++) begin
+        for (int i = 0; i < prbs_bits; i++) begin
             next = state[6] ^ state[5];
             bits[lead_bits + i] = next;
             state = {state[5:0], next};
@@ -78,19 +68,19 @@ module sorli_link_model_tb;
 
     // drive EN, TXCLK and TXD
     task automatic drive_enable();
-        #(EN_AT_NS) en = 1'b1;
+        #(enable_ns + EN_RAMP_NS) en = 1'b1;
     endtask
 
     task automatic drive_clock();
         for (int i = 0; i <= total_bits; i++) begin
-            #(ENABLE_NS + (i + 0.5) * period_ns - $realtime) txclk = 1'b1;
-            #(ENABLE_NS + (i + 1) * period_ns - $realtime) txclk = 1'b0;
+            #(enable_ns + (i + 0.5) * period_ns - $realtime) txclk = 1'b1;
+            #(enable_ns + (i + 1) * period_ns - $realtime) txclk = 1'b0;
         end
     endtask
 
     task automatic drive_data();
         for (int i = 0; i < total_bits; i++) begin
-            if (bits[i] != txd) #(ENABLE_NS + i * period_ns + LAUNCH_NS - $realtime) txd = bits[i];
+            if (bits[i] != txd) #(enable_ns + i * period_ns + LAUNCH_NS - $realtime) txd = bits[i];
         end
     endtask
 
@@ -107,60 +97,39 @@ module sorli_link_model_tb;
         $fclose(file);
     endtask
 
-    // Score every bit against the received clock as scripts/score_link.tcl does: one rising
-    // RXCLK edge in the bit's window, RXD half a period after it
-    task automatic score(output int errors, output real wake_ns);
-        bit  wrong [0:MAX_BITS-1];
-        real sampled [0:MAX_BITS-1];
-        real nominal, edge_at;
-        int  mine, first_good;
-        if (edge_count > MAX_EDGES || change_count > MAX_EDGES)
-            $fatal(1, "sorli_link_model_tb: more than %0d received edges", MAX_EDGES);
-        errors = 0;
-        first_good = 0;
-        for (int i = 0; i < total_bits; i++) begin
-            nominal = ENABLE_NS + (i + 0.5) * period_ns;
-            mine = 0;
-            for (int e = 0; e < edge_count; e++) begin
-                if (edge_ns[e] > nominal - period_ns / 2.0 && edge_ns[e] <= nominal + period_ns / 2.0) begin
-                    mine++;
-                    edge_at = edge_ns[e];
-                end
-            end
-            if (mine != 1) begin
-                wrong[i] = 1'b1;
-                sampled[i] = nominal;
-            end else begin
-                wrong[i] = rxd_at(edge_at + period_ns / 2.0) != bits[i];
-                sampled[i] = edge_at;
-            end
-            if (wrong[i]) first_good = i + 1;
-            if (i >= lead_bits && wrong[i]) errors++;
-        end
-        if (first_good >= total_bits) wake_ns = end_ns - ENABLE_NS;
-        else wake_ns = sampled[first_good] - ENABLE_NS;
-    endtask
-
     initial begin
-        real energy_start, energy_end, vsw_end, wake_ns;
-        string wave;
-        int errors;
+        real energy_start, energy_end, vsw_end;
+        string wave, path;
 
-        // options
-        if ($value$plusargs("period_ns=%f", period_ns) && period_ns <= 0.0)
-            $fatal(1, "sorli_link_model_tb: +period_ns= must be positive");
-        if ($value$plusargs("code=%d", code_value) && (code_value < 0 || code_value > 7))
-            $fatal(1, "sorli_link_model_tb: +code= must be 0 to 7");
+        // options, every one given by the model bench from the link stimulus
+        if (!$value$plusargs("period_ns=%f", period_ns) || period_ns <= 0.0)
+            $fatal(1, "sorli_link_model_tb: +period_ns= must be given and positive");
+        if (!$value$plusargs("enable_ns=%f", enable_ns) || enable_ns <= 0.0)
+            $fatal(1, "sorli_link_model_tb: +enable_ns= must be given and positive");
+        if (!$value$plusargs("lead_ns=%f", lead_ns) || lead_ns < 0.0)
+            $fatal(1, "sorli_link_model_tb: +lead_ns= must be given and not negative");
+        if (!$value$plusargs("prbs_bits=%d", prbs_bits) || prbs_bits <= 0)
+            $fatal(1, "sorli_link_model_tb: +prbs_bits= must be given and positive");
+        if (!$value$plusargs("code=%d", code_value) || code_value < 0 || code_value > 7)
+            $fatal(1, "sorli_link_model_tb: +code= must be given, 0 to 7");
+        if (!$value$plusargs("edges=%s", path))
+            $fatal(1, "sorli_link_model_tb: +edges= must name the record of RXCLK and RXD");
         code = code_value[2:0];
         build_bits();
-        end_ns = ENABLE_NS + (total_bits + 1) * period_ns;
+        end_ns = enable_ns + (total_bits + 1) * period_ns;
+
+        // open the record with the levels at time 0
+        record = $fopen(path, "w");
+        if (record == 0) $fatal(1, "sorli_link_model_tb: cannot write %s", path);
+        $fdisplay(record, "time v(rxclk) v(rxd) v(vdd)");
+        write_levels(1'b0, 1'b0);
 
         // offsets after the model's own initial values
         #0;
         if ($value$plusargs("offset_clk=%f", offset_value)) dut.offset_clk = offset_value;
         if ($value$plusargs("offset_dat=%f", offset_value)) dut.offset_dat = offset_value;
         $display("sorli_link_model_tb: code %0d, %0.1f ns bits, %0d lead-in and %0d PRBS7 bits",
-                 code_value, period_ns, lead_bits, PRBS_BITS);
+                 code_value, period_ns, lead_bits, prbs_bits);
 
         fork
             drive_enable();
@@ -169,16 +138,17 @@ module sorli_link_model_tb;
             if ($value$plusargs("wave=%s", wave)) write_wave(wave);
             begin
                 // energy from EN to the end of the last bit, as the link bench integrates it
-                #(ENABLE_NS - $realtime) energy_start = dut.energy;
-                #(ENABLE_NS + total_bits * period_ns - 1500.0 - $realtime) vsw_end = dut.vsw;
+                #(enable_ns - $realtime) energy_start = dut.energy;
+                #(enable_ns + total_bits * period_ns - 1500.0 - $realtime) vsw_end = dut.vsw;
                 #(1500.0) energy_end = dut.energy;
             end
         join
 
-        score(errors, wake_ns);
-        $display("model_energy_pj = %.4f", (energy_end - energy_start) / PRBS_BITS * 1e12);
-        $display("model_wake_us = %.4f", wake_ns * 1e-3);
-        $display("model_errors = %0d", errors);
+        // close the record at the end of the last bit's window
+        write_levels(rxclk === 1'b1, rxd === 1'b1);
+        $fclose(record);
+        record = 0;
+        $display("model_energy_pj = %.4f", (energy_end - energy_start) / prbs_bits * 1e12);
         $display("model_vsw_mv = %.2f", vsw_end * 1e3);
         $finish;
     end

@@ -915,18 +915,33 @@ proc model::compile {dir} {
     return $vvp
 }
 
-# Run the model at one code and return its figures
+# Return the testbench options for the link bench's stimulus: period, enable, lead-in, bits
+proc model::stimulus_options {pattern} {
+    lassign [score::read_timing $pattern] period enable lead count
+    return [list +period_ns=[expr {$period * 1e9}] +enable_ns=[expr {$enable * 1e9}] \
+        +lead_ns=[expr {$lead * 1e9}] +prbs_bits=$count]
+}
+
+# Run the model at one code and return its figures. The testbench writes the received clock
+# and data, and the link bench's scorer judges every bit of them.
 proc model::run_model {vvp arguments code {extra {}}} {
-    if {[catch {exec vvp -n $vvp +code=$code {*}$arguments {*}$extra 2>@1} log]} {
+    set pattern [file join $::root benches link_pattern.inc]
+    set record [file join [file dirname $vvp] edges_code$code.dat]
+    file delete $record
+    set options [concat [stimulus_options $pattern] [list +code=$code +edges=$record]]
+    if {[catch {exec vvp -n $vvp {*}$options {*}$arguments {*}$extra 2>@1} log]} {
         error "the model failed at code $code: $log"
     }
     if {[regexp -line {^.*(FATAL|ERROR|Error|fatal).*$} $log line]} {
         error "the model reported at code $code: $line"
     }
     set result {}
-    dict for {name value} [figures $log {model_energy_pj model_wake_us model_errors model_vsw_mv}] {
+    dict for {name value} [figures $log {model_energy_pj model_vsw_mv}] {
         dict set result [string range $name 6 end] $value
     }
+    set score [score::link_file $record $pattern]
+    dict set result errors [dict get $score errors]
+    dict set result wake_us [dict get $score wake_us]
     return $result
 }
 

@@ -379,3 +379,36 @@ check "missing wave fails" {[catch {model::wave_to_csv [file join $work none.txt
 check "plusarg value found" {[model::argument {+vs0=0.03 +vs5=0.15} vs5] == 0.15}
 check "missing plusarg fails" {[catch {model::argument {+vs0=0.03} vs5}]}
 
+# Run the model on the committed parameters and score its record with the link scorer
+puts "test_model_bench: model runs"
+set dir [file join $work runs]
+file mkdir $dir
+set vvp [model::compile $dir]
+set arguments [logic::parameters]
+set result [model::run_model $vvp $arguments 5]
+check "model at code 5 makes no error" {[dict get $result errors] == 0}
+check "model at code 5 wakes within 3 us" {[dict get $result wake_us] > 0.25 && [dict get $result wake_us] < 3}
+check "model energy is a figure" {[dict get $result energy_pj] > 1 && [dict get $result energy_pj] < 20}
+
+# Stuck data gives a known count: PRBS7 has 64 ones and 63 zeros in 127 bits
+set result [model::run_model $vvp $arguments 5 {+offset_dat=0.3}]
+check "data stuck low misses the 64 ones" {[dict get $result errors] == 64}
+set result [model::run_model $vvp $arguments 5 {+offset_dat=-0.3}]
+check "data stuck high misses the 63 zeros" {[dict get $result errors] == 63}
+set result [model::run_model $vvp $arguments 5 {+offset_clk=0.3}]
+check "no received clock misses every bit" {[dict get $result errors] == 127}
+
+# Fail on a run that cannot write its record or lacks a parameter
+check "missing parameter stops the model" {
+    [catch {model::run_model $vvp [lsearch -all -inline -not -glob $arguments +hyst=*] 5} message]
+        && [string match "*+hyst= is missing*" $message]
+}
+set options [model::stimulus_options [file join $root benches link_pattern.inc]]
+check "testbench without a record stops" {
+    [catch {exec vvp -n $vvp {*}$options +code=5 {*}$arguments 2>@1} message] && [string match "*+edges=*" $message]
+}
+check "testbench that cannot write its record stops" {
+    [catch {exec vvp -n $vvp {*}$options +code=5 +edges=[file join $work none x.dat] {*}$arguments 2>@1} message]
+        && [string match "*cannot write*" $message]
+}
+check "stimulus options from the link pattern" {$options eq {+period_ns=500.0 +enable_ns=1000.0 +lead_ns=3000.0 +prbs_bits=127}}
