@@ -1,7 +1,7 @@
 # Trim engine faults against the logic bench
 
 namespace eval faults {
-    variable patches {trim_short_burst trim_alternating trim_last_unchecked trim_wrap}
+    variable patches {trim_no_step trim_short_burst trim_alternating trim_last_unchecked trim_wrap}
     variable folders {benches model rtl scripts}
 }
 
