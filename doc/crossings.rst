@@ -122,10 +122,15 @@ Results
 -------
 
 The clock comparator's two tables come from one `make crossings` run on the design at commit
-03a991e. Neither the comparator nor the bias cell it uses has changed since. The data latch
-tables were run again after the latch was redrawn as two mirrored halves, and the rail, sleep and
-link tables after that and after the rail's gate window was widened (commit fca22e2). The rail,
-clock comparator offset, sleep and link tables were run last on the cells of commit bf7cb6b,
+03a991e. The comparator has not changed since, and its delay bench biases it from a PMOS diode
+of the bench's own, not from a bias cell. The bias cell has changed since that run: commit
+e630a83 stacked its VBN branch to halve that branch's current, and commit 288a8a9 gave the
+receiver a bias cell of its own (sorli_rxbias) without the VBN branch. Neither change touches the
+PMOS diode and switches that set VBP, the comparator's only bias. The offset table was run again
+on the cells of commit bf7cb6b with sorli_bias, as said below, and has not been run with
+sorli_rxbias. The data latch tables were run again after the latch was redrawn as two mirrored
+halves, and the rail, sleep and link tables after that and after the rail's gate window was
+widened (commit fca22e2). The rail, clock comparator offset, sleep and link tables were run last on the cells of commit bf7cb6b,
 after the strings, the bias cells' VBN branch and the rail's sink were cut for the trimmed-code
 energy (`make crossings CROSS_BENCHES="rail sleep link offset_clk"`). Each column
 of a table is the log build/crossings/BENCH.CROSSING.log of that bench, and the figures are

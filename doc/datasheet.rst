@@ -352,11 +352,12 @@ procedure gives its ports and its use at production test.
      - Limit
      - Value
      - Run
-   * - Engine failures on the eight model cases (lowest passing code 0 to 6, and none), at 500
-       and 125 ns
+   * - Engine failures on the ten model cases (lowest passing code 0 to 7 from an offset, none,
+       and code 4 from a wrong last bit), at 500 and 125 ns
      - 0
-     - 0 of 16
-     - logic, `signoff sim` at commit 24b3591, engine in Icarus against the model
+     - 0 of 20
+     - logic, `signoff sim` at commit c4674bc, engine in Icarus against the model at its
+       typical parameters
    * - Unknown outputs after reset (before start, in sleep, in the wake wait, mid-burst, after
        done)
      - 0
@@ -395,8 +396,12 @@ Model
 
 The link model (model/sorli_link_model.sv) is a real-number SystemVerilog model of both halves
 and both lines, for records too long to run on transistors. Its parameters are measured at each
-corner by short block runs on transistors and never typed in. The Model records document gives
-them, their block runs and the model's records over the codes and the offsets.
+corner by short block runs on transistors and passed to it as plusargs, and it has no default
+for any of them. Only the ladder's section count is written into the model, and the model bench
+stops when the link setup has another count. The logic bench uses the typical parameters
+committed in model/sorli_link_model_typ.plusargs, which `make model_params` writes. The Model
+records document gives the parameters, their block runs and the model's records over the codes
+and the offsets.
 
 .. list-table::
    :header-rows: 1

@@ -240,6 +240,30 @@ Trim bench
    a `tran` is not in the plot that the `tran` makes, so the test of the engine's choice read a
    missing vector. The choice is now kept in a control variable. Three of ten samples at typ had
    given a code error of 1 this way, since the engine's code 1 was never checked.
+5. A right engine on a die whose lowest passing code is 7 fuses code 7 with fail low, and the
+   bench then ran the per-code runs only up to code 6. With seven failing verdicts it expected
+   nothing and reported a code error of 1. Code 6 passing gives the same engine result, so the
+   bench now runs code 7 as well whenever the engine fuses 7 (trim::highest_code), and
+   tests/test_trim.tcl judges right and wrong engines at the lowest passing codes 0, 6, 7 and
+   none.
+
+Logic bench
+-----------
+
+1. The bench passed four wrong engines: one that sent 7 bits, one that sent an alternating
+   pattern instead of PRBS5, one that never compared the last bit and one that fused code 0
+   after code 7 passed. Its cases set a receiver offset, which fails every bit of a code alike
+   whatever the pattern, and no case had code 7 as its lowest passing code. The testbench now
+   checks every burst's 31 launches on tx_d against PRBS5 and counts one burst per code tried,
+   and has a case with code 7 as the lowest passing code and one in which only the last bit is
+   received wrong below code 4. tests/test_trim_faults.tcl applies each slip
+   (tests/faults/trim_*.patch) to a copy and expects case failures.
+2. With the measured typical parameters in place of nominal ones, case 1 (a positive data latch
+   offset between the levels that fail code 0 and pass code 1) had a window of only 19.36 to
+   21.34 mV, because the rail settles to 31.9 mV at code 0 instead of 25 mV, and the testbench
+   reported the case as set wrongly (`tclsh scripts/logic_bench.tcl` on the typical parameter
+   file, before the fix). At 125 ns the model passed that offset only from code 2. A negative
+   offset there has a window of 12.5 mV, so case 1 now uses one.
 
 Link benches
 ------------
@@ -346,8 +370,8 @@ Link model
 3. After the strings became 1.6 Mohm (Trimmed-code energy, entry 2), the model bench's receive
    half run, 4 us long, read V_TH between 3 and 4 us, before it had settled from VREF through up
    to 400 kohm onto C_TH. It gave 81.5 mV at code 5 and 106.3 mV at code 7 against 75 and 100 mV
-   (model bench, typ, run build/run-lead/model), so the model's thresholds sat up to 7 mV high.
-   The run now lasts 10 us, ten of V_TH's time constants.
+   (`signoff sim signoff/sorli.toml model --corner typ`), so the model's thresholds sat up to
+   7 mV high. The run now lasts 10 us, ten of V_TH's time constants.
 4. With the 1.6 Mohm strings the link's wake at typ grew from 0.78 to 0.98 us at code 5 and to
    1.29 us at code 1, while the model still gave 0.77 us (model_link, typ), because it held V_TH
    at its final value from EN on. In sleep the string carries no current and V_TH sits at VREF,
@@ -355,3 +379,19 @@ Link model
    V_TH at its sleep level (vth_wake) and settles it with a time constant for each code
    (tau_th0 to tau_th7, 0.22 to 0.90 us at typ), both fitted in the receive half run. Its wake
    at code 5 is now 0.96 us.
+5. The model kept a nominal default for every parameter, and the logic bench ran it without any
+   plusarg, so the engine was tested against values that no block run had measured (25 mV steps
+   from 25 mV, where the rail gives 31.9 mV at code 0). The model now has no defaults and stops
+   at a missing parameter, and the logic bench passes the typical parameters that
+   `make model_params` writes to model/sorli_link_model_typ.plusargs.
+6. The ladder's section count is written into the model (SECTIONS = 5), while the model bench
+   reads the section resistance and capacitance from the link setup, so a setup with another
+   count would have been modelled with the wrong line. The model bench now stops before its
+   block runs when the counts differ.
+7. The model testbench scored its own bits with a copy of the link scorer that no test covered.
+   It now writes the received RXCLK and RXD as a record, and the model bench scores it with
+   scripts/score_link.tcl. On the committed typical parameters both scorings give 0 errors and
+   the same wake at codes 1, 5 and 7 (1.2683, 0.9579 and 0.8769 us, model_link at commit
+   2f865a1, typ, and the earlier testbench run alone with vvp on the same file), and
+   tests/test_model_bench.tcl holds stuck data and a missing clock to their known counts (64, 63
+   and 127 errors).

@@ -8,9 +8,10 @@ the plan as the first-cut circuits changed it. Neither round ran a simulation. D
 from a reading of the first cut itself: its cells and benches, the rail bench's operating points
 and a clean-clone CI run. E1 to E4 came from a reading of the change that lowered the static
 current for the trimmed-code energy (1.6 Mohm strings, half the VBN branch current, a 1.6 uA
-sink), worked by hand from the specification, the plan and the changed design's measured
-figures, with no simulation. No requirement was eased. The last column names the bench or test
-that shows the fix holds. Where a case is left without a fix, the Fix column gives the reason.
+sink). Their cases were computed from the specification, the plan and the figures that the
+benches had already measured on the changed design, and no simulation was run for them. No
+requirement was eased. The last column names the bench or test that shows the fix holds. Where
+a case is left without a fix, the Fix column gives the reason.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +36,7 @@ that shows the fix holds. Where a case is left without a fix, the Fix column giv
      - High
      - The lead-in lasts 3 us from EN at every rate and is scored for wake_us only. The trim
        engine's EN-low time and wait are cycle counts from a clock-period parameter.
-     - link bench wake_us; link8 bench errors (24-bit lead-in); logic bench, eight cases at each of
+     - link bench wake_us; link8 bench errors (24-bit lead-in); logic bench, ten cases at each of
        the 500 and 125 ns clocks
    * - R3
      - In sleep the clamps pull IBIAS to VSS while the bench keeps sinking 0.5 uA from each half,
@@ -158,8 +159,8 @@ that shows the fix holds. Where a case is left without a fix, the Fix column giv
        with 1.08 V (Design notes, trimmed-code energy).
    * - D2
      - The specification asks the trim to hold on the mismatch sample with the largest receiver
-       offset, but the trim bench printed only six devices' threshold shifts, so nobody could
-       tell which of the ten samples that is.
+       offset, but the trim bench printed only six devices' threshold shifts, so its output did
+       not show which of the ten samples that is.
      - Medium
      - Each trim sample runs a third ngspice session on the same devices, and so the same draw,
        with the receiver's pins driven from the bench. A triangle on the clock pin gives the
@@ -169,7 +170,7 @@ that shows the fix holds. Where a case is left without a fix, the Fix column giv
      - trim bench clock_offset_mv, latch_offset_mv and receiver_offset_mv; known-answer cases in
        tests/test_trim.tcl
    * - D3
-     - This table said that its cases were worked by hand, which says nothing of what was run.
+     - This table's opening did not say what was run to find its cases.
        Two scripts opened with usage blocks instead of a title.
      - Low
      - The table's opening says that the cases were worked from the plan's figures and that no

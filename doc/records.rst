@@ -9,10 +9,27 @@ hysteresis and a fixed delay, and the data latch samples the data pin against V_
 edge of RXCLK. The model counts the energy drawn from VDD: every charge that the rail takes, the
 static current of each half, and a fixed energy per latch decision and per predriver transition.
 
-The model types in none of its parameters. At each corner the model bench measures them in short
-ngspice runs of single blocks or of one half, writes them to a plusarg file and runs the model
-with `+strict`, which stops at any missing parameter. Every figure below comes from the model,
-except the transistor column of the first table.
+The model takes every parameter as a plusarg and has no default for any of them, so it stops
+when one is missing. At each corner the model bench measures them in short ngspice runs of
+single blocks or of one half, writes them to a plusarg file and runs the model with that file.
+The one figure written into the model is the ladder's section count (SECTIONS = 5), and the
+model bench stops before its block runs when the lines in the link setup have another count.
+Every figure below comes from the model, except the transistor column of the first table.
+
+The logic bench has no corner, so it reads the typical parameters from
+model/sorli_link_model_typ.plusargs. That file is written by::
+
+    make model_params
+
+which runs the model bench's block runs alone (the bench model_params of records/sorli.toml) at
+the typical corner (69 s of CPU time for the block runs at commit c4674bc), and copies the file
+into model/. Its first lines
+name the corner, the command and the commit of the cells it was measured on. `make records`
+writes the same file on the way. Run either again whenever the cells change.
+
+The model testbench writes the received RXCLK and RXD as a record, and the model bench scores
+every bit of it with the link bench's own scorer (scripts/score_link.tcl), against the stimulus
+timing of benches/link_pattern.inc.
 
 Parameters
 ----------
@@ -40,10 +57,10 @@ reference and IBIAS sinks. The values are those at the typical corner.
      - the same
      - least squares of ln(1 - VSW/V_S) against the time after the preset, from 10 % to 90 % of V_S
      - 376, 364, 328, 302, 288, 286, 288, 296 ns
-   * - i_tx0 to i_tx7 (i_tx at code 5)
+   * - i_tx0 to i_tx7
      - the same
      - VDD and VREF current averaged over the last 1 us
-     - 2.73 to 3.55 uA (3.47 uA)
+     - 2.73 to 3.55 uA (3.47 uA at code 5)
    * - vth0 to vth7
      - receive half with idle pins, one run at each code
      - V_TH averaged over the last 1 us of a 10 us run
@@ -57,10 +74,10 @@ reference and IBIAS sinks. The values are those at the typical corner.
      - least squares of ln(1 - share) against the time after EN, where share is V_TH's part of
        its step from vth_wake to its final value, from 10 % to 90 %
      - 216, 393, 544, 667, 764, 835, 878, 896 ns
-   * - i_rx0 to i_rx7 (i_rx at code 5)
+   * - i_rx0 to i_rx7
      - the same
      - VDD and VREF current averaged over the last 1 us, RXCLK low
-     - 3.03 to 3.36 uA (3.30 uA)
+     - 3.03 to 3.36 uA (3.30 uA at code 5)
    * - r_line, c_line, c_pin
      - none
      - read from the link setup netlist, walking each line from the transmitter's pin
@@ -203,7 +220,7 @@ The figures above come from commit 24b3591. The model records were written by::
 
 and the agreement table comes from::
 
-    signoff sim signoff/sorli.toml model --corner typ --out build/run-lead/model
+    signoff sim signoff/sorli.toml model --corner typ
 
 whose block runs took 77 s of CPU time and whose link run on transistors took 423 s. The CSV
 files lie in the run folder under spec/model_records/typ/. The transistor columns come from the

@@ -132,9 +132,12 @@ Model records document gives its parameters and its records over the codes and o
 
 ### Trim engine logic and layout
 
-The logic bench runs the trim engine in Icarus against the link model at its nominal parameters,
-on eight cases at each of the 500 and 125 ns clocks, and resets it at five points
-(`signoff sim signoff/sorli.toml logic --corner typ` at commit 24b3591, 41 s of CPU time). The
+The logic bench runs the trim engine in Icarus against the link model at its typical parameters
+(model/sorli_link_model_typ.plusargs, written by `make model_params`), on ten cases at each of the
+500 and 125 ns clocks, and resets it at five points (`signoff sim signoff/sorli.toml logic
+--corner typ` at commit c4674bc, 66 s of CPU time). Its testbench checks every burst's 31
+launches on tx_d against PRBS5. The cases put the lowest passing code at each of codes 0 to 7
+through a receiver offset, pass no code, and put it at code 4 through a wrong last bit. The
 trim engine is placed and routed for 8 Mb/s by the stock OpenROAD flow for IHP SG13G2
 (`signoff sim signoff/sorli.toml flow --corner typ` at commit 1c47e3c). It has 235 cells with
 3175 um2 of cell area in a 9117 um2 core. The flow repairs and times it at the kit's slow and
@@ -142,7 +145,7 @@ fast Liberty corners with a 5 % derate on every delay, early and late.
 
 | Figure | Limit | Value |
 |---|---|---|
-| Engine failures on the eight model cases at both clocks (logic) | 0 | 0 of 16 |
+| Engine failures on the ten model cases at both clocks (logic) | 0 | 0 of 20 |
 | Unknown outputs after reset (logic) | 0 | 0 |
 | DRC violations after detailed routing (flow) | 0 | 0 |
 | Worst setup slack, slow and fast corners (flow) | at least 0 | 1.45 ns (rx_d, slow) |
@@ -160,7 +163,17 @@ engine 2.5 ns to read rx_d, and the wiring from RXD back to the engine is not in
 | tests/faults/bias_switch_phase.patch, the gates of the bias cell's IBIAS switch exchanged, so it conducts in sleep | sorli | the sleep current row (sleep_na) |
 | tests/faults/clkcmp_pair_gate.patch, the last finger of each row of the comparator's input pair with its gate on INN instead of INP | sorli_clkcmp | LVS |
 | tests/faults/bias_vbn_ratio.patch, the bias cell's VBN branch drawn as five PMOS units in parallel instead of two in series, so every NMOS unit mirrored from VBN, the rail's sink among them, runs at about ten times its current | sorli | the model's energy row (model_energy_pj): the block runs give the model 16.97 pJ per bit (model_link, typ, on a patched copy of commit bf7cb6b) |
-| tests/faults/trim_no_step.patch, the engine fuses the lowest passing code without the step | sorli | the logic bench's cases (trim_cases): 16 failures (by hand at commit 97fb7a2) |
+| tests/faults/trim_no_step.patch, the engine fuses the lowest passing code without the step | sorli | the logic bench's cases (trim_cases): 18 case failures |
+| tests/faults/trim_short_burst.patch, the engine sends 7 bits a code instead of 31 | none, run by make check | the logic bench's burst check: 22 case failures |
+| tests/faults/trim_alternating.patch, the engine sends an alternating pattern instead of PRBS5 | none, run by make check | the logic bench's burst check: 22 case failures |
+| tests/faults/trim_last_unchecked.patch, the engine never compares the last bit of a burst | none, run by make check | the logic bench's last-bit case: 2 case failures |
+| tests/faults/trim_wrap.patch, the engine fuses code + 1 without holding at code 7, so code 7 passing gives code 0 | none, run by make check | the logic bench's code 7 case: 2 case failures |
+
+The five trim engine faults are applied to copies of the project by tests/test_trim_faults.tcl,
+which runs the logic bench on each copy and on a clean one, one after another, and expects case
+failures on every patched copy and none on the clean one. The counts above are those that
+`make check` printed at commit c4674bc, over both clocks (ten cases and the reset test at
+each). `signoff run` applies trim_no_step.patch as well, as the [[fault]] of signoff/sorli.toml.
 
 ### Crossings
 
@@ -182,22 +195,39 @@ receiver with a large offset could never see the other chip's swing.
 
 ## Building and testing
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off command), ngspice 45
-with the XSPICE code models and the Icarus co-simulation library, Icarus Verilog, tclsh with
-tcllib, and the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk). The trim engine's layout
-needs OpenROAD, a Yosys with read_slang, and the OpenROAD flow scripts under $FLOW_HOME (default
-/opt/orfs/flow). `make plots` installs matplotlib from PyPI into build/venv-plots.
+The project needs the tools below. `.ci/check_tools` checks every one of them and stops at the
+first that is missing or too old with a line such as `ci: patch is missing`. `.ci/run` first
+installs with apt what Debian packages (make, tcl, ngspice, iverilog, netgen-lvs, patch and
+python3-venv), then runs the checks, then `make test`.
+
+| Tool | Used by | Checked as |
+|---|---|---|
+| `signoff`, the project's sign-off command | every bench and configuration | on the PATH |
+| GNU make | every target | on the PATH |
+| tclsh (Tcl 8.6), without tcllib, which no script uses | the benches' scripts and the tests | on the PATH |
+| ngspice 45 or newer with the XSPICE code models and the Icarus co-simulation library for d_cosim (ivlng) | every analog bench; the trim bench runs the engine in d_cosim | `ngspice -v`, then a bridge deck and a d_cosim deck in a scratch folder |
+| Icarus Verilog (iverilog and vvp) | the logic and model benches, the trim bench's engine | on the PATH, and the d_cosim deck |
+| GNU patch | tests/test_trim_faults.tcl, which applies the trim engine faults to copies | on the PATH |
+| Magic | `make layout` and the drawn blocks' extraction | on the PATH |
+| netgen | LVS of the drawn blocks | on the PATH |
+| OpenROAD, and a Yosys with read_slang | the trim engine's flow | on the PATH, and read_slang on a small module |
+| python3 with its venv module (Debian's python3-venv) | `make plots`, which installs matplotlib from PyPI into build/venv-plots, and CI's fallback for KLayout | `import venv, ensurepip` |
+| KLayout's Python module in $PYTHON_EXE (default /opt/eda/bin/python3) | the rule measurements and the layout pictures | `import klayout.db`; CI installs it from PyPI into build/venv when $PYTHON_EXE lacks it |
+| the IHP SG13G2 PDK under $PDK_ROOT (default /opt/pdk) | every bench and the drawn blocks | its Magic setup and ngspice models |
+| the OpenROAD flow scripts under $FLOW_HOME (default /opt/orfs/flow) | the trim engine's flow | its Makefile and the ihp-sg13g2 platform |
 
 | Command | What it does |
 |---|---|
 | `make` | runs the link bench at the typical corner |
+| `make check` | runs the project's own tests, which took 8.6 minutes at commit c4674bc, most of them in the six logic bench runs of the fault test |
 | `make test` | runs the project's own tests and then `signoff run` whole on each configuration in signoff/, which is what CI runs |
 | `make layout` | draws the clock comparator and the data latch with Magic into build/gds/ |
 | `make rules` | measures LU.b and the wide-metal spacing on both layouts |
 | `make pictures` | redraws the layout pictures in doc/ |
 | `make flow` | runs the trim engine through the stock OpenROAD flow into build/flow |
 | `make crossings` | runs each block's shortest bench once at the supply, temperature and passive crossings outside CI, three runs at a time (CROSS_BENCHES picks benches); see the Crossings document |
-| `make records` | runs the link model's records at typical and then the link on transistors at every code, outside CI; see the Model records document |
+| `make records` | runs the link model's records at typical and then the link on transistors at every code, outside CI, and copies the model's typical parameters into model/; see the Model records document |
+| `make model_params` | runs the model bench's block runs alone at typical and writes the model's typical parameters for the logic bench to model/sorli_link_model_typ.plusargs; run it whenever the cells change |
 | `make plots` | draws the datasheet plots into doc/ from the records and a rail run at typical |
 | `make noise` | estimates the receiver's input-referred noise from .noise at the three corners |
 | `make sleep_corners` | runs the sleep bench at the three corners, though its row holds at typical |
@@ -211,7 +241,7 @@ the pending list, signoff/pending.
 | benches/ | ngspice testbenches, the generated link stimulus, and the Icarus testbenches of the model and the trim engine |
 | layout/ | one Magic script per drawn block |
 | rtl/ | the trim engine |
-| model/ | the real-number link model |
+| model/ | the real-number link model and its typical parameters for the logic bench |
 | flow/ | the trim engine's flow configuration, constraints and flow script |
 | scripts/ | link scoring, stimulus writer, trim, model and logic benches, rule measurements, layout pictures and plots |
 | tests/ | tests of the scripts, with their inputs in tests/cases/ |
@@ -224,10 +254,10 @@ the pending list, signoff/pending.
 | Command | What it does |
 |---|---|
 | `tclsh scripts/score_link.tcl WAVE PATTERN` | scores a link record against its stimulus file and prints errors, lead_errors and wake_us. WAVE is an ngspice wrdata file (wr_singlescale, wr_vecnames) with the columns time, v(rxclk), v(rxd) and v(vdd), and PATTERN is benches/link_pattern.inc or benches/link8_pattern.inc. |
-| `tclsh scripts/trim_bench.tcl [energy]` | the trim bench, run by signoff as a command bench with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. Per mismatch sample it runs the trim engine in d_cosim against the whole link, the per-code runs from code 0 up to the engine's choice, and the receiver offset run, each in its own ngspice session, and fails when the sessions drew different mismatch. It prints code_error, clock_offset_mv, latch_offset_mv and receiver_offset_mv. With energy it runs the link at the trimmed code instead and prints energy_pj. |
+| `tclsh scripts/trim_bench.tcl [energy]` | the trim bench, run by signoff as a command bench with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. Per mismatch sample it runs the trim engine in d_cosim against the whole link, the per-code runs from code 0 up to the code below the engine's (up to code 7 when the engine fuses code 7, since code 6 or code 7 may be the lowest passing one), and the receiver offset run, each in its own ngspice session, and fails when the sessions drew different mismatch. It prints code_error, clock_offset_mv, latch_offset_mv and receiver_offset_mv. With energy it runs the link at the trimmed code instead and prints energy_pj. |
 | `tclsh flow/run_flow.tcl [DIR]` | runs the stock OpenROAD flow on the trim engine through its final report in DIR (default $SIGNOFF_DIR), and prints route_violations, setup_slack_ns and hold_slack_ns (worst of the slow and fast corners) and leakage_nw (typical Liberty) |
-| `tclsh scripts/model_bench.tcl model\|link\|records` | the model bench, run by signoff as a command bench like the trim bench. Its block runs measure every parameter of the link model at the run's corner and write them to model.plusargs in SIGNOFF_DIR. With model it then runs the model and the link on transistors at code 5 and prints energy_error_pct, with link the model alone at code 5 and at every code, and with records the model records of the Model records document as CSV files. |
-| `tclsh scripts/logic_bench.tcl [trim PERIOD_NS OFFSET_CLK OFFSET_DAT]` | the logic bench, run by signoff with no corner: it compiles the trim engine at 500 and 125 ns with the link model and benches/sorli_trim_tb.sv, runs the eight cases and the reset test at each, and prints case_failures and unknown_outputs. With trim it runs one trim at the given receiver offsets (in volts) and prints fuse_code, fail and done. |
+| `tclsh scripts/model_bench.tcl model\|link\|records\|params` | the model bench, run by signoff as a command bench like the trim bench. It stops when the lines of benches/link_setup.inc have another section count than the model's SECTIONS. Its block runs measure every parameter of the link model at the run's corner and write them to model.plusargs in SIGNOFF_DIR. With model it then runs the model and the link on transistors at code 5 and prints energy_error_pct, with link the model alone at code 5 and at every code, and with records the model records of the Model records document as CSV files. With params and with records it also writes sorli_link_model_CORNER.plusargs with its header, which `make model_params` and `make records` copy into model/. Each model run writes RXCLK and RXD to a record that scripts/score_link.tcl scores. |
+| `tclsh scripts/logic_bench.tcl [trim PERIOD_NS OFFSET_CLK OFFSET_DAT]` | the logic bench, run by signoff with no corner: it compiles the trim engine at 500 and 125 ns with the link model and benches/sorli_trim_tb.sv, runs the ten cases and the reset test at each with the model's typical parameters from model/sorli_link_model_typ.plusargs, and prints case_failures and unknown_outputs. With trim it runs one trim at the given receiver offsets (in volts) and prints fuse_code, fail and done. |
 | `tclsh scripts/make_patterns.tcl DIR` | writes the link stimulus files into DIR |
 | `$PYTHON_EXE scripts/measure_rules.py GDS ...` | measures LU.b and the wide-metal spacing on each layout and prints lu_b_violations and wide_space_violations |
 | `$PYTHON_EXE scripts/layout_picture.py GDS PNG` | draws a layout picture with the PDK's layer colours |
@@ -259,7 +289,7 @@ The benches added since that run were timed in their `signoff sim` runs at typic
 |---|---|---|---|
 | model | 1 | block runs, the model, and the link at code 5 | 500 s (77 s of block runs, 423 s of link) |
 | model_link | 3 corners | block runs and the model at every code | about 90 s |
-| logic | 1 | Icarus, 16 cases and the reset test | 41 s |
+| logic | 1 | Icarus, 20 cases and the reset test | 66 s |
 | flow | 1 | stock OpenROAD flow, two cores | 231 s (174 s wall) |
 | noise | 3 corners | AC and two noise runs | under 2 s |
 
