@@ -128,7 +128,7 @@ proc logic::folder {} {
     return $dir
 }
 
-# Run the eight cases and the reset test at both clock periods
+# Run the ten cases and the reset test at both clock periods
 proc logic::main {} {
     variable periods
     variable parameters
