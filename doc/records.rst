@@ -22,7 +22,7 @@ model/sorli_link_model_typ.plusargs. That file is written by::
     make model_params
 
 which runs the model bench's block runs alone (the bench model_params of records/sorli.toml) at
-the typical corner (69 s of CPU time for the block runs at commit c4674bc), and copies the file
+the typical corner (81 s of CPU time for the block runs at commit 6f13c5b), and copies the file
 into model/. Its first lines
 name the corner, the command and the commit of the cells it was measured on. `make records`
 writes the same file on the way. Run either again whenever the cells change.
