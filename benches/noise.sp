@@ -20,7 +20,7 @@ CTH1 thc 0 2p
 RTH2 th thl 50k
 CTH2 thl 0 2p
 
-* clock comparator, its pin held 10 mV above V_TH through the line
+* clock comparator with FAST low, its pin held 10 mV above V_TH through the line
 * A hysteretic stage has no stable balanced point, so the pin sits just outside the
 * hysteresis and the first stage is still far from its rails.
 VCLK clk_src 0 {vth + step} ac 1
@@ -35,7 +35,7 @@ CC4 c4 0 1p
 RC5 c4 clkr 20
 CC5 clkr 0 1p
 CCP clkr 0 2p
-XCMP clkr thc rxclk vbp 0 vdd vdd 0 sorli_clkcmp
+XCMP clkr thc rxclk vbp vdd 0 vdd 0 sorli_clkcmp
 XCL rxclk 0 cap_cmim w=4u l=4u
 
 * data latch input pair during integration: copies of the latch's input resistors, tail and

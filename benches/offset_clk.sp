@@ -18,6 +18,9 @@ XMS ib nref 0 0 sg13_lv_nmos w=1u l=4u ng=1
 VEN enp 0 PWL(0 0 100n 0 105n {vdd} 27u {vdd} 27.005u 0)
 REN enp en 2k
 
+* FAST low, the 2 Mb/s mode
+RFAST fastpin 0 2k
+
 * threshold tap, code 5
 VTH th 0 {vth}
 RTH th inn 50k
@@ -46,7 +49,7 @@ CPIN inp 0 2p
 
 * bias and comparator
 XBIAS ib en vbp vdd 0 sorli_rxbias
-XDUT inp inn out vbp 0 en vddc 0 sorli_clkcmp
+XDUT inp inn out vbp en fastpin vddc 0 sorli_clkcmp
 
 * wire loads
 CWBP vbp 0 5f

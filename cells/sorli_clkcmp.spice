@@ -1,9 +1,26 @@
 * SORLI clock comparator
-.subckt sorli_clkcmp INP INN OUT VBP VBN EN VDD VSS
-* VBN is not connected inside. It is kept so that both receiver comparators share the bias port list.
+.subckt sorli_clkcmp INP INN OUT VBP EN FAST VDD VSS
+
+* enable inverter
+* Both sides are stacked, since EN and FAST sit still in sleep and either side can be the off one.
+XIEP1 ENBP EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1     ; static gate, small
+XIEP2 ENB EN ENBP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1     ; stacked with XIEP1
+XIEN1 ENB EN ENBN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1    ; minimum, off in sleep
+XIEN2 ENBN EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1    ; stacked with XIEN1
+
+* mode inverter
+XIFP1 FASTBP FAST VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; static gate, small
+XIFP2 FASTB FAST FASTBP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; stacked with XIFP1
+XIFN1 FASTB FAST FASTBN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
+XIFN2 FASTBN FAST VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; stacked with XIFN1
+
+* tail header and mode switch
+XMH HEAD ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1        ; off in sleep, under 2 mV drop at 1.4 uA
+XMFS SWITCHED FASTB HEAD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; FAST high adds seven tail units
 
 * tail
-XMT TAIL VBP VDD VDD sg13_lv_pmos w=14u l=2u ng=14        ; fourteen bias units, 1.4 uA, for the delay with wiring
+XMT TAIL VBP HEAD VDD sg13_lv_pmos w=7u l=2u ng=7          ; seven bias units, 0.7 uA, the 2 Mb/s delay
+XMTF TAIL VBP SWITCHED VDD sg13_lv_pmos w=7u l=2u ng=7     ; seven more for the 8 Mb/s delay with wiring
 
 * input pair
 * Bulks go to VDD so that the back bias raises |Vth| and keeps the pair saturated with the inputs at ground.
@@ -17,16 +34,20 @@ XM5 LEFT RIGHT VSS VSS sg13_lv_nmos w=0.575u l=1u ng=1    ; 1.15 times the diode
 XM6 RIGHT LEFT VSS VSS sg13_lv_nmos w=0.575u l=1u ng=1    ; matches XM5
 
 * second stage
-* Only the XM8 and XM10 branch draws static current, so XM9 and XM11 are made twice as strong for speed.
-XM8 MIRROR LEFT VSS VSS sg13_lv_nmos w=0.25u l=1u ng=1    ; half of XM3 keeps the total near 1.5 uA
-XM9 OUTB RIGHT VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1      ; twice XM8
+* Only the XM8 and XM10 branch draws static current, so XM9 and XM11 are made twice as strong for
+* speed. XM8 copies the load current, so the second stage follows the tail in both modes.
+XM8 MIRROR LEFT FOOT VSS sg13_lv_nmos w=0.25u l=1u ng=1   ; half of XM3 keeps the total near 1.5 uA
+XM9 OUTB RIGHT FOOT VSS sg13_lv_nmos w=0.5u l=1u ng=1     ; twice XM8
 XM10 MIRROR MIRROR VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 ; short to keep the mirror node fast
 XM11 OUTB MIRROR VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1    ; twice XM10 to balance XM9
+XMF FOOT EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1        ; off in sleep under XM8 and XM9, a few mV awake
 
 * sleep pull-up holds OUT low
 XMS OUTB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1      ; minimum switch
 
 * output inverter
-XMOP OUT OUTB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1      ; drives the latch clock
+* The PMOS side is off in sleep, so it is two devices in series.
+XMOP1 OUTP OUTB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1    ; drives the latch clock
+XMOP2 OUT OUTB OUTP VDD sg13_lv_pmos w=1u l=0.13u ng=1    ; stacked with XMOP1
 XMON OUT OUTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    ; half the PMOS width
 .ends

@@ -137,22 +137,33 @@ set m4 {nmos 0.5 1 1 {RIGHT VSS} {RIGHT}}
 set m5 {nmos 0.575 1 1 {LEFT VSS} {RIGHT}}
 set m6 {nmos 0.575 1 1 {RIGHT VSS} {LEFT}}
 
-# second-stage and output devices
-set m8 {nmos 0.25 1 1 {MIRROR VSS} {LEFT}}
-set m9 {nmos 0.5 1 1 {OUTB VSS} {RIGHT}}
+# second-stage and output devices, the stacks as two fingers on one diffusion
+set m8 {nmos 0.25 1 1 {MIRROR FOOT} {LEFT}}
+set m9 {nmos 0.5 1 1 {OUTB FOOT} {RIGHT}}
 set mon {nmos 0.5 0.13 1 {OUT VSS} {OUTB}}
+set mf {nmos 1 0.13 1 {FOOT VSS} {EN}}
 set m10 {pmos 0.5 0.5 1 {MIRROR VDD} {MIRROR}}
 set m11 {pmos 1 0.5 1 {OUTB VDD} {MIRROR}}
 set ms {pmos 0.5 0.13 1 {OUTB VDD} {EN}}
-set mop {pmos 1 0.13 1 {OUT VDD} {OUTB}}
+set mop {pmos 1 0.13 2 {VDD OUTP OUT} {OUTB OUTB}}
+
+# enable and mode inverters, tail header and mode switch
+set ien {nmos 0.15 0.13 2 {ENB ENBN VSS} {EN EN}}
+set ifn {nmos 0.15 0.13 2 {FASTB FASTBN VSS} {FAST FAST}}
+set iep {pmos 0.3 0.13 2 {VDD ENBP ENB} {EN EN}}
+set ifp {pmos 0.3 0.13 2 {VDD FASTBP FASTB} {FAST FAST}}
+set mh {pmos 2 0.13 1 {HEAD VDD} {ENB}}
+set mfs {pmos 1 0.13 1 {SWITCHED HEAD} {FASTB}}
 
 # input pair, XM1 as A and XM2 as B, one ABBA diffusion in each row between dummies
 set dp {pmos 2 1 1 {VDD VDD} {VDD}}
 set abba {pmos 2 1 4 {LEFT TAIL RIGHT TAIL LEFT} {INP INN INN INP}}
 
-# tail in four rows, each pair sharing its columns
-set tail4 {pmos 1 2 4 {TAIL VDD TAIL VDD TAIL} {VBP VBP VBP VBP}}
-set tail3 {pmos 1 2 3 {TAIL VDD TAIL VDD} {VBP VBP VBP}}
+# tail in four rows, the units under the header facing those behind the mode switch
+set tail4 {pmos 1 2 4 {TAIL HEAD TAIL HEAD TAIL} {VBP VBP VBP VBP}}
+set tail4f {pmos 1 2 4 {TAIL SWITCHED TAIL SWITCHED TAIL} {VBP VBP VBP VBP}}
+set tail3 {pmos 1 2 3 {TAIL HEAD TAIL HEAD} {VBP VBP VBP}}
+set tail3f {pmos 1 2 3 {TAIL SWITCHED TAIL SWITCHED} {VBP VBP VBP}}
 
 # Stack from the bottom. Rows that face one another share a channel, with their columns
 # lined up on the same nets. LEFT, RIGHT, MIRROR and OUTB are kept short and apart, because
@@ -163,26 +174,27 @@ set stack [list \
     [list row 0 1 [list $dn $m5 $m4 $dn]] \
     {channel {LEFT VSS RIGHT}} \
     [list row 0 -1 [list $dn $m3 $m6 $dn]] \
-    {channel {LEFT VSS RIGHT OUTB}} \
-    [list row 1.14 1 [list $m8 $m9 $mon]] \
-    {channel {MIRROR VSS OUTB VSS OUT}} \
+    {channel {LEFT VSS RIGHT OUTB EN FAST}} \
+    [list row 1.14 1 [list $m8 $m9 $mon $mf $ien $ifn]] \
+    {channel {MIRROR VSS OUTB VSS OUT FOOT ENB ENBN FASTB FASTBN}} \
     {tie VSS} {well} {tie VDD} \
-    {channel {MIRROR EN OUTB}} \
-    [list row 0.6 1 [list $m10 $m11 $ms $mop]] \
-    {channel {MIRROR VDD OUTB VDD OUT}} \
+    {channel {MIRROR EN OUTB ENB FASTB FAST}} \
+    [list row 0.6 1 [list $m10 $m11 $ms $mop $mh $mfs $iep $ifp]] \
+    {channel {MIRROR VDD OUTB VDD OUT OUTP HEAD SWITCHED ENBP ENB FASTBP FASTB}} \
     {channel {VDD INP INN}} \
     [list row 0 1 [list $dp $abba $dp]] \
     {channel {LEFT TAIL RIGHT VDD}} \
     [list row 0 -1 [list $dp $abba $dp]] \
     {channel {VDD INP INN}} \
+    {tie VDD} \
     {channel {VBP}} \
     [list row 0 1 [list $tail4]] \
-    {channel {TAIL VDD}} \
-    [list row 0 -1 [list $tail4]] \
+    {channel {TAIL HEAD SWITCHED}} \
+    [list row 0 -1 [list $tail4f]] \
     {channel {VBP}} \
     [list row 0 1 [list $tail3]] \
-    {channel {TAIL VDD}} \
-    [list row 0 -1 [list $tail3]] \
+    {channel {TAIL HEAD SWITCHED}} \
+    [list row 0 -1 [list $tail3f]] \
     {channel {VBP}} \
     {tie VDD} {well}]
 
@@ -244,12 +256,12 @@ foreach channel $channels {
 # Place the Metal4 spines of inner nets by hand near their pads, and the rest at the sides
 set spine [dict create MIRROR 0.75 LEFT 2.43 RIGHT 5.19 OUTB 6.6]
 set x -0.8
-foreach net {TAIL INN INP VSS VDD} {
+foreach net {TAIL HEAD SWITCHED INN INP VSS VDD} {
     dict set spine $net $x
     set x [expr {$x - $pitch}]
 }
 set x [expr {$width + 0.8}]
-foreach net {VBP EN OUT} {
+foreach net {VBP EN OUT ENB FASTB FAST} {
     dict set spine $net $x
     set x [expr {$x + $pitch}]
 }
@@ -273,8 +285,16 @@ foreach tie $ties {
 }
 
 # Run each track to its spine, at least 0.6 um long for the Metal3 area rule
+# The middle of a stack stays in its channel, so its track only joins its own pads.
+set local {FOOT OUTP ENBN ENBP FASTBN FASTBP}
 dict for {key xs} $tracks {
     lassign $key net y
+    if {$net in $local} {
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.6)}]
+        rect metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+        continue
+    }
     set xs [dict get $spine $net]
     set x1 [expr {[tcl::mathfunc::min $xs {*}[dict get $tracks $key]] - 0.15}]
     set x2 [expr {[tcl::mathfunc::max $xs {*}[dict get $tracks $key]] + 0.15}]
@@ -293,13 +313,8 @@ dict for {net ys} $reach {
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     rect metal4 [expr {$xs - 0.15}] $y1 [expr {$xs + 0.15}] $y2
-    label_at $net $xs [expr {$y2 - 0.1}] [expr {$net ni {LEFT RIGHT TAIL MIRROR OUTB}}]
+    label_at $net $xs [expr {$y2 - 0.1}] [expr {$net ni {LEFT RIGHT TAIL MIRROR OUTB HEAD SWITCHED ENB FASTB}}]
 }
-
-# Label VBN on a Metal4 shape of its own, since nothing inside uses it
-set x [expr {$x + 0.2}]
-rect metal4 [expr {$x - 0.15}] 1.0 [expr {$x + 0.15}] 2.0
-label_at VBN $x 1.5 1
 
 # Write the cell
 select top cell

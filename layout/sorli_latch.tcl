@@ -42,18 +42,29 @@ array set kind {
     lps  {pmos 1   0.2  S     R     MIDN}
     lpr  {pmos 1   0.2  R     S     MIDP}
     tail {pmos 0.5 1    TAIL  CLKB  VDD}
-    gp1  {pmos 1   0.13 CLKB  CLK   VDD}
-    gp2  {pmos 1   0.13 CLKB  EN    VDD}
-    dap  {pmos 2   0.13 CLKA  CLKB  VDD}
+    gp1a {pmos 1   0.13 CLKB  CLK   CLKBP1}
+    gp1b {pmos 1   0.13 CLKBP1 CLK  VDD}
+    gp2a {pmos 1   0.13 CLKB  EN    CLKBP2}
+    gp2b {pmos 1   0.13 CLKBP2 EN   VDD}
+    dap1 {pmos 1   0.13 CLKA  CLKB  CLKAP}
+    dap2 {pmos 1   0.13 CLKAP CLKB  VDD}
     dbp  {pmos 2   0.13 CLKD  CLKA  VDD}
-    bsp  {pmos 1   0.13 SB    S     VDD}
-    brp  {pmos 1   0.13 RB    R     VDD}
-    hp1  {pmos 0.5 0.13 HOLD  SB    VDD}
-    hp2  {pmos 0.5 0.13 HOLD  HOLDB VDD}
-    kp1  {pmos 0.5 0.13 HOLDB RB    VDD}
-    kp2  {pmos 0.5 0.13 HOLDB HOLD  VDD}
-    kp3  {pmos 0.5 0.13 HOLDB EN    VDD}
-    op   {pmos 2   0.13 Q     HOLDB VDD}
+    bsp1 {pmos 1   0.13 SB    S     SBP}
+    bsp2 {pmos 1   0.13 SBP   S     VDD}
+    brp1 {pmos 1   0.13 RB    R     RBP}
+    brp2 {pmos 1   0.13 RBP   R     VDD}
+    hp1a {pmos 0.5 0.13 HOLD  SB    HOLDP1}
+    hp1b {pmos 0.5 0.13 HOLDP1 SB   VDD}
+    hp2a {pmos 0.5 0.13 HOLD  HOLDB HOLDP2}
+    hp2b {pmos 0.5 0.13 HOLDP2 HOLDB VDD}
+    kp1a {pmos 0.5 0.13 HOLDB RB    HOLDBP1}
+    kp1b {pmos 0.5 0.13 HOLDBP1 RB  VDD}
+    kp2a {pmos 0.5 0.13 HOLDB HOLD  HOLDBP2}
+    kp2b {pmos 0.5 0.13 HOLDBP2 HOLD VDD}
+    kp3a {pmos 0.5 0.13 HOLDB EN    HOLDBP3}
+    kp3b {pmos 0.5 0.13 HOLDBP3 EN  VDD}
+    op1  {pmos 1   0.13 Q     HOLDB QP}
+    op2  {pmos 1   0.13 QP    HOLDB VDD}
     dnl  {nmos 0.5 0.2  VSS   VSS   VSS}
     lns  {nmos 0.5 0.2  S     R     VSS}
     lnr  {nmos 0.5 0.2  R     S     VSS}
@@ -61,24 +72,29 @@ array set kind {
     rr   {nmos 0.5 0.13 R     CLKB  VSS}
     rmn  {nmos 0.5 0.13 MIDN  CLKB  VSS}
     rmp  {nmos 0.5 0.13 MIDP  CLKB  VSS}
-    bsn  {nmos 0.5 0.13 SB    S     VSS}
-    brn  {nmos 0.5 0.13 RB    R     VSS}
-    gn1  {nmos 1   0.13 CLKB  CLK   GATEMID}
-    gn2  {nmos 1   0.13 GATEMID EN  VSS}
+    bsn1 {nmos 0.5 0.13 SB    S     SBN}
+    bsn2 {nmos 0.5 0.13 SBN   S     VSS}
+    brn1 {nmos 0.5 0.13 RB    R     RBN}
+    brn2 {nmos 0.5 0.13 RBN   R     VSS}
+    gn1  {nmos 1.5 0.13 CLKB  CLK   GATEMID}
+    gn2  {nmos 1.5 0.13 GATEMID EN  GATEMID2}
+    gn3  {nmos 1.5 0.13 GATEMID2 EN VSS}
     dan  {nmos 1   0.13 CLKA  CLKB  VSS}
-    dbn  {nmos 0.15 2   CLKD  CLKA  VSS}
+    dbn1 {nmos 0.15 1   CLKD  CLKA  CLKDN}
+    dbn2 {nmos 0.15 1   CLKDN CLKA  VSS}
     hn1  {nmos 1   0.13 HOLD  SB    HOLD1}
     hn2  {nmos 1   0.13 HOLD1 HOLDB VSS}
     kn1  {nmos 1   0.13 HOLDB RB    HOLDB1}
     kn2  {nmos 1   0.13 HOLDB1 HOLD HOLDB2}
     kn3  {nmos 1   0.13 HOLDB2 EN   VSS}
-    on   {nmos 1   0.13 Q     HOLDB VSS}
+    on1  {nmos 1   0.13 Q     HOLDB QN}
+    on2  {nmos 1   0.13 QN    HOLDB VSS}
 }
 
 # twins, exchanged between the two halves of the core
 array set twin {
-    inp inn  canp cann  lps lpr  lns lnr  rs rr  rmn rmp  bsp brp  bsn brn
-    GATEP GATEN  MIDP MIDN  S R  SB RB
+    inp inn  canp cann  lps lpr  lns lnr  rs rr  rmn rmp  bsp1 brp1  bsp2 brp2  bsn1 brn1  bsn2 brn2
+    GATEP GATEN  MIDP MIDN  S R  SB RB  SBP RBP  SBN RBN
 }
 foreach {a b} [array get twin] {set twin($b) $a}
 
@@ -93,21 +109,22 @@ proc swap {name} {
 # at its ends. The full rows above the core hold the clock gate, the tail and the delayed
 # clock, and those below it hold the SR latch.
 set rows {
-    VSS full {gn1 gn2 dan dbn}
-    VDD full {gp1 gp2 tail dap dbp}
+    VSS full {gn1 gn2 gn3 dan dbn1 dbn2}
+    VDD full {gp1a gp1b gp2a gp2b tail dap1 dap2 dbp}
     VDD core {canp cann cann canp dpi}
     VDD core {inp inn inn inp dpi}
-    VDD core {lps dpl bsp}
+    VDD core {lps dpl bsp1 bsp2}
     VDD core {lpr dpl}
-    VSS core {lns dnl rs bsn}
+    VSS core {lns dnl rs bsn1 bsn2}
     VSS core {lnr dnl rmn}
-    VSS full {hn1 hn2 kn1 kn2 kn3 on}
-    VDD full {hp1 hp2 kp1 kp2 kp3 op}
+    VSS full {hn1 hn2 kn1 kn2 kn3 on1 on2}
+    VDD full {hp1a hp1b hp2a hp2b kp1a kp1b kp2a kp2b kp3a kp3b op1 op2}
 }
 set pair_row 3
 
 # Nodes inside a series stack join neighbouring devices on Metal2 above the row.
-set local {GATEMID HOLD1 HOLDB1 HOLDB2}
+set local {GATEMID GATEMID2 CLKBP1 CLKBP2 CLKAP CLKDN HOLD1 HOLDB1 HOLDB2 HOLDP1 HOLDP2
+    HOLDBP1 HOLDBP2 HOLDBP3 QP QN SBP SBN RBP RBN}
 
 # Spine distance from the axis. A twin's right-half spine mirrors its twin's left-half spine,
 # and a Metal5 line joins the two halves of each twin. The gate spines share places with the
@@ -264,7 +281,9 @@ set edge [expr {$half + 1.6}]
 set spines {}
 foreach key [dict keys $tracks] {
     lassign $key net side
-    if {$side eq "L"} {
+    if {$net in $local} {
+        continue
+    } elseif {$side eq "L"} {
         set spine [list $net [expr {-$slot($net)}] L]
     } elseif {$side eq "R"} {
         set spine [list $net $slot([swap $net]) R]
