@@ -141,19 +141,19 @@ set m6 {nmos 0.575 1 1 {RIGHT VSS} {LEFT}}
 set m8 {nmos 0.25 1 1 {MIRROR FOOT} {LEFT}}
 set m9 {nmos 0.5 1 1 {OUTB FOOT} {RIGHT}}
 set mon {nmos 0.5 0.13 1 {OUT VSS} {OUTB}}
-set mf {nmos 1 0.13 1 {FOOT VSS} {EN}}
+set mf {nmos 2 0.13 1 {FOOT VSS} {EN}}
 set m10 {pmos 0.5 0.5 1 {MIRROR VDD} {MIRROR}}
-set m11 {pmos 1 0.5 1 {OUTB VDD} {MIRROR}}
+set m11 {pmos 1.3 0.5 1 {OUTB VDD} {MIRROR}}
 set ms {pmos 0.5 0.13 1 {OUTB VDD} {EN}}
-set mop {pmos 1 0.13 2 {VDD OUTP OUT} {OUTB OUTB}}
+set mop {pmos 1 0.13 2 {VDD OUTP OUT} {ENB OUTB}}
 
 # enable and mode inverters, tail header and mode switch
 set ien {nmos 0.15 0.13 2 {ENB ENBN VSS} {EN EN}}
 set ifn {nmos 0.15 0.13 2 {FASTB FASTBN VSS} {FAST FAST}}
 set iep {pmos 0.3 0.13 2 {VDD ENBP ENB} {EN EN}}
 set ifp {pmos 0.3 0.13 2 {VDD FASTBP FASTB} {FAST FAST}}
-set mh {pmos 2 0.13 1 {HEAD VDD} {ENB}}
-set mfs {pmos 1 0.13 1 {SWITCHED HEAD} {FASTB}}
+set mh {pmos 2 0.13 2 {HEAD VDD HEAD} {ENB ENB}}
+set mfs {pmos 2 0.13 1 {SWITCHED HEAD} {FASTB}}
 
 # input pair, XM1 as A and XM2 as B, one ABBA diffusion in each row between dummies
 set dp {pmos 2 1 1 {VDD VDD} {VDD}}
@@ -168,19 +168,25 @@ set tail3f {pmos 1 2 3 {TAIL SWITCHED TAIL SWITCHED} {VBP VBP VBP}}
 # Stack from the bottom. Rows that face one another share a channel, with their columns
 # lined up on the same nets. LEFT, RIGHT, MIRROR and OUTB are kept short and apart, because
 # every femtofarad on them slows the decision.
+# The enable and mode logic sits at the bottom and the header row at the top, clear of the
+# spines of the inner nets, which lengthened and slowed the decision by 3 ns in the middle rows.
 set stack [list \
+    {tie VSS} \
+    {channel {EN FAST}} \
+    [list row 0 1 [list $ien $ifn]] \
+    {channel {ENB ENBN FASTB FASTBN VSS}} \
     {tie VSS} \
     {channel {RIGHT VSS}} \
     [list row 0 1 [list $dn $m5 $m4 $dn]] \
     {channel {LEFT VSS RIGHT}} \
     [list row 0 -1 [list $dn $m3 $m6 $dn]] \
-    {channel {LEFT VSS RIGHT OUTB EN FAST}} \
-    [list row 1.14 1 [list $m8 $m9 $mon $mf $ien $ifn]] \
-    {channel {MIRROR VSS OUTB VSS OUT FOOT ENB ENBN FASTB FASTBN}} \
+    {channel {LEFT VSS RIGHT OUTB EN}} \
+    [list row 1.14 1 [list $m8 $m9 $mon $mf]] \
+    {channel {MIRROR VSS OUTB VSS OUT FOOT}} \
     {tie VSS} {well} {tie VDD} \
-    {channel {MIRROR EN OUTB ENB FASTB FAST}} \
-    [list row 0.6 1 [list $m10 $m11 $ms $mop $mh $mfs $iep $ifp]] \
-    {channel {MIRROR VDD OUTB VDD OUT OUTP HEAD SWITCHED ENBP ENB FASTBP FASTB}} \
+    {channel {MIRROR EN OUTB ENB}} \
+    [list row 0.6 1 [list $m10 $m11 $ms $mop]] \
+    {channel {MIRROR VDD OUTB VDD OUT OUTP}} \
     {channel {VDD INP INN}} \
     [list row 0 1 [list $dp $abba $dp]] \
     {channel {LEFT TAIL RIGHT VDD}} \
@@ -195,7 +201,9 @@ set stack [list \
     [list row 0 1 [list $tail3]] \
     {channel {TAIL HEAD SWITCHED}} \
     [list row 0 -1 [list $tail3f]] \
-    {channel {VBP}} \
+    {channel {VBP ENB FASTB EN FAST}} \
+    [list row 0 1 [list $mh $mfs $iep $ifp]] \
+    {channel {HEAD SWITCHED ENBP ENB FASTBP FASTB VDD}} \
     {tie VDD} {well}]
 
 # Walk the stack, giving each channel its tracks and placing each row on the channel below
@@ -261,7 +269,7 @@ foreach net {TAIL HEAD SWITCHED INN INP VSS VDD} {
     set x [expr {$x - $pitch}]
 }
 set x [expr {$width + 0.8}]
-foreach net {VBP EN OUT ENB FASTB FAST} {
+foreach net {OUT VBP EN ENB FASTB FAST} {
     dict set spine $net $x
     set x [expr {$x + $pitch}]
 }
