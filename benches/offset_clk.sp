@@ -2,7 +2,7 @@ SORLI clock comparator offset and delay
 .include cells/sorli_rxbias.spice
 .include cells/sorli_clkcmp.spice
 
-.param vth=75m vswing=150m
+.param vth=75m vswing=150m fast=0
 
 * supplies
 VDD vdd 0 {vdd}
@@ -18,8 +18,9 @@ XMS ib nref 0 0 sg13_lv_nmos w=1u l=4u ng=1
 VEN enp 0 PWL(0 0 100n 0 105n {vdd} 27u {vdd} 27.005u 0)
 REN enp en 2k
 
-* FAST low, the 2 Mb/s mode
-RFAST fastpin 0 2k
+* mode, FAST low for the 2 Mb/s rows
+VFAST fastp 0 {fast*vdd}
+RFAST fastp fastpin 2k
 
 * threshold tap, code 5
 VTH th 0 {vth}
