@@ -145,5 +145,7 @@ echo "idd_ua = $idd_fast5"
 echo "idd_2m_ua = $idd_slow5"
 echo "pair_margin_c0_mv = $margin_slow0"
 echo "pair_margin_c1_mv = $margin_slow1"
+echo "pair_margin_c5_mv = $margin_slow5"
+echo "pair_margin_fast_c5_mv = $margin_fast5"
 .endc
 .end
