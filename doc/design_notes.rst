@@ -10,8 +10,9 @@ Interfaces
 1. The reference string has taps T1 to T15 and no separate T16 port. The top tap is VTOP itself,
    because a second port on the same node would need a device between them. The transmitter's
    selector takes T2, T4 and so on to T14, and VTOP for code 7.
-2. VBN is a port of sorli_clkcmp but is not connected inside, so the receiver's bias port list is
-   shared by both comparators.
+2. sorli_clkcmp had a VBN port that nothing inside used, kept so that both comparators shared one
+   bias port list. The receiver now has its own bias cell, which makes VBP only, and the port
+   list is INP INN OUT VBP EN FAST VDD VSS.
 3. The trim engine in ngspice d_cosim (Icarus) reported zero co-simulator ports until the source
    carried a `timescale` directive. The RTL now has one.
 4. A command bench's netlist holds only the cells named by its `cell` key, and a listed parent
@@ -138,6 +139,54 @@ Clock comparator
    wide instead of 0.575 um. LVS accepts this within its 1 % and the extracted netlist simulates
    0.58 um.
 
+9. The FAST pin switches tail units. Seven 1u/2u units always run behind a header (XMH, off in
+   sleep), and seven more join through a mode switch (XMFS) when FAST is high. The second stage
+   needs no switch of its own, because XM8 copies the diode loads' current, so it halves with the
+   tail. The comparator draws 1.31 uA with FAST low and 2.47 uA with FAST high at typ, against
+   2.54 uA before (clkcmp_delay, typ, extracted).
+10. In sleep at fast_hot the comparator drew 19.5 nA (offset_clk, `--samples 0`, extracted,
+    commit 288a8a9). A print of every device's drain current in sleep showed where: the sleep
+    pull-up into XM9 (7.3 nA), the mirror diode into XM8 (6.2 nA), the output PMOS into XMON
+    (4.2 nA) and the tail (1.3 nA, with VBP clamped to VDD). XM8 and XM9 now share a footer
+    (XMF) that is off in sleep, the output PMOS has an ENB switch in series, the tail has its
+    header, and the EN and FAST inverters are stacked on both sides.
+11. The first redraw put the header, the mode switch, the footer and both inverters in the two
+    middle rows of the comparator. The delay with FAST high rose from 23.9 to 28.0 ns at slow_cold,
+    and the delay with FAST low at code 1 reached 64.8 ns against 60 ns (clkcmp_delay, extracted,
+    commit 07fb505). The new tracks in the middle channels lengthened the Metal4 spines of LEFT,
+    RIGHT and OUTB, which raised LEFT to RIGHT from 0.85 to 1.11 fF and OUTB to RIGHT from 0.81 to
+    1.19 fF. The inverters now stand in a row of their own at the bottom and the header and mode
+    switch in a row at the top, next to the tail: 26.1 ns at slow_cold and 60.3 ns at code 1.
+12. The output PMOS was first stacked as two devices gated by OUTB, which doubled the gate load on
+    OUTB, and OUTB's rise sets the delay. The series device is now gated by ENB instead: 25.7 ns at
+    slow_cold. The 2u header, 1u switch and 1u footer also dropped a few millivolts, so the
+    comparator drew 2.40 uA against 2.54 uA before at typ. They are now 4u, 2u and 2u: 2.47 uA and
+    25.4 ns.
+13. In copies of the extracted netlist at slow_cold, FOOT's 0.67 fF to OUT and 0.49 fF to OUTB cost
+    0.45 ns, OUT's wiring 0.4 ns, and the footer's resistance nothing. A VSS shield between FOOT and
+    the other tracks lengthened every inner spine by one more track and gave 25.6 ns, so it was
+    dropped. XM11, the mirror output that pulls OUTB up, draws no static current, and it was made
+    stronger instead. At 1.5u (three times XM10) the rising delay limited at 24.6 ns, and at 1.3u
+    the two edges are even: 24.3 ns at slow_cold (clkcmp_delay, extracted, commit 851d4c9). Each
+    step in entries 11 to 13 was run with
+    `signoff sim signoff/sorli_clkcmp.toml clkcmp_delay --corner typ,slow_cold` on the extracted
+    comparator. The intermediate layouts were not committed.
+14. The delay bench copies each input pair device outside the comparator, with its four terminals
+    buffered from the comparator's nodes, and reads V_DS and V_DSsat from the copy, because an
+    extracted netlist numbers its devices. The figure is the smaller of the two devices' margins
+    over the third pulse. With FAST low it is at least 29.8 mV at codes 0 and 1 and 21.7 mV at
+    code 5 at every corner. With FAST high at code 5 the conducting device sits at the edge of
+    saturation between pulses, at -1.2, 1.5 and -10.7 mV at typ, slow_cold and fast_hot
+    (clkcmp_delay, extracted, `signoff run signoff/sorli_clkcmp.toml` at commit a4ba9cf). The
+    delay row at 8 Mb/s holds there, but the pair is not saturated through the whole cycle.
+
+15. With FAST low the hysteresis is larger than with FAST high: 8.18 against 7.16 mV on nominal
+    devices at code 5, and 3.81 to 18.18 mV over 30 samples (offset_clk, typ, extracted, commit
+    cb3f4bc, with `--samples 0` and `--at fast=1` for the nominal pair). At code 0 it is 3.81 mV
+    at typ and 1.76 mV at fast_hot (`--at vth=0.0125 --at vswing=0.025`, `--samples 0`). The
+    offset sigma with FAST low is 3.46 mV over 30 samples with a mean of -0.76 mV, against
+    3.52 mV before.
+
 Data latch
 ----------
 
@@ -223,6 +272,69 @@ Data latch
    time (offset_dat and latch_delay, extracted, in the Crossings document). The gate lines still
    run below and above one rail, since GATEN and GATEP differ by 0.01 fF and the offset moves by
    only 0.1 mV per fF there.
+
+9. In sleep at fast_hot the latch drew 32.8 nA (offset_dat, `--samples 0`, extracted, commit
+   288a8a9), with the clock high as in that bench. Every path that is off in sleep had a single
+   device: the CLKA inverter's PMOS (7.5 nA), the output PMOS (7.5 nA), the CLKD inverter's NMOS
+   (4.7 nA), the NAND latch's two PMOS (4.9 nA), the clock gate's EN device with CLK high and the
+   S and R buffers' NMOS. The clock gate, the S and R buffers, the NAND latch and the output buffer
+   are now two devices in series on each side, the clock gate's NMOS stack holds EN twice, and
+   the off sides of the CLKA and CLKD inverters are stacked: 15.3 nA (schematic). The stacked
+   output PMOS and CLKA pull-up were then narrowed to 1u each, because RXD is one small gate and
+   CLKD falls slowly anyway: 13.5 nA (schematic) and 12.8 nA (extracted, commit 07fb505).
+10. Two in series cut the leakage of a pair by only 2.5 to 4 times at fast_hot. The largest part
+    left is the CLKD inverter. CLKD is high in sleep, so the kickback copies' channels stay
+    inverted and about 0.95 nA tunnels through the gate of each copy into GATEP and GATEN, and
+    from there into the data pin and V_TH. That current would move a floating 2 pF V_TH by about
+    47 mV in 100 us. An attempt gated CLKA with EN, which holds CLKD low in sleep. It saved only
+    0.7 nA, because the CLKD pull-up then had to be stacked, and the copies' channels formed at
+    every EN rise, which stepped V_TH. The kick rose from 1.15 to 5.48 mV (latch_delay, typ,
+    schematic) and the offset search read 10.7 mV on nominal devices (offset_dat, fast_hot,
+    `--samples 0`, schematic), because the step lands inside the search's first clock. It was not
+    kept. A V_TH held over a pause will need the copies' gate current taken into account.
+
+Receiver sleep at fast_hot
+--------------------------
+
+Both receiver blocks were taken through a print of every device's drain current in sleep at
+fast_hot, in a copy of the deck that `signoff sim` writes for offset_clk and offset_dat (an `op`
+and then `show n : ids`, with the kit's .spiceinit beside it). The Clock comparator and Data
+latch sections give the paths that it found and what was done to each. The figures below are the
+benches' own sleep currents, from transients with the nodes settled (`signoff sim
+signoff/sorli.toml offset_clk offset_dat --corner fast_hot --samples 0`, extracted blocks).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Figure
+     - Before (commit 288a8a9)
+     - After (commit a4ba9cf)
+   * - sorli_clkcmp
+     - offset_clk sleep_na
+     - 19.5 nA
+     - 4.01 nA
+   * - sorli_latch
+     - offset_dat idd_sleep_na
+     - 32.8 nA
+     - 12.8 nA
+   * - Both
+     -
+     - 52.3 nA
+     - 16.8 nA
+
+The pair was meant to reach about 5 nA together, and it does not. In the latch's print after the
+change, the CLKD inverter carries the most (4.3 nA, of which about 1.9 nA goes through the gates
+of the kickback copies), then the NAND latch's HOLD side (2.0 nA), the output buffer (1.7 nA),
+the clock gate (1.5 nA with the clock high) and the CLKA inverter (1.2 nA). Each of these already
+has two off devices in series. In the comparator the output stage (1.3 nA) and the second
+stage's footer (1.0 nA) lead. The widened header and footer of entry 12 of the Clock comparator
+section took the comparator from 3.33 nA (commit 07fb505) to 4.01 nA.
+
+Drawn areas after the change, from the sign-off runs of the blocks' own configurations at commit
+a4ba9cf: sorli_clkcmp 1514.6 um2 (931.7 um2 before) and sorli_latch 2729.9 um2 (2624.7 um2
+before). The comparator grew because the logic row at the bottom and the header row at the top
+were added to its stack, and because the rows between its inner spines were kept short.
 
 Trim bench
 ----------
