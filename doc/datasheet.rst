@@ -448,11 +448,11 @@ Layout
      - DRC
      - LVS
    * - sorli_clkcmp
-     - 931.74 um2
+     - 1514.6 um2
      - clean
      - match
    * - sorli_latch
-     - 2624.7 um2
+     - 2729.9 um2
      - clean
      - match
 

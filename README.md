@@ -110,8 +110,8 @@ The draws differ from those of earlier runs because the bias cell gained two dev
 
 | Block | Area | DRC | LVS | Picture |
 |---|---|---|---|---|
-| sorli_clkcmp | 931.74 um2 | clean | match | doc/sorli_clkcmp.png |
-| sorli_latch | 2624.7 um2 | clean | match | doc/sorli_latch.png |
+| sorli_clkcmp | 1514.6 um2 | clean | match | doc/sorli_clkcmp.png |
+| sorli_latch | 2729.9 um2 | clean | match | doc/sorli_latch.png |
 
 Both layouts also pass the project's own rule measurements (rules bench): no N+ area outside a
 well lies farther than 20 um from a substrate tie (LU.b), and no gap beside a wide Metal1 to
