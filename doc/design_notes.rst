@@ -185,9 +185,8 @@ Clock comparator
     cb3f4bc, with `--samples 0` and `--at fast=1` for the nominal pair). At code 0 it is 3.81,
     6.01 and 1.76 mV at typ, slow_cold and fast_hot with FAST low, and 3.48 and 1.58 mV at typ and
     fast_hot with FAST high (`--at vth=0.0125 --at vswing=0.025`, `--samples 0`, commit 04c0572).
-    Mismatch at code 0 was not run. The
-    offset sigma with FAST low is 3.46 mV over 30 samples with a mean of -0.76 mV, against
-    3.52 mV before.
+    Mismatch at code 0 was not run. The offset sigma with FAST low is 3.46 mV over 30 samples
+    with a mean of -0.76 mV, against 3.52 mV before.
 
 Data latch
 ----------
