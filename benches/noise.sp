@@ -20,7 +20,7 @@ CTH1 thc 0 2p
 RTH2 th thl 50k
 CTH2 thl 0 2p
 
-* clock comparator, its pin held 10 mV above V_TH through the line
+* clock comparator with FAST low, its pin held 10 mV above V_TH through the line
 * A hysteretic stage has no stable balanced point, so the pin sits just outside the
 * hysteresis and the first stage is still far from its rails.
 VCLK clk_src 0 {vth + step} ac 1

@@ -137,53 +137,73 @@ set m4 {nmos 0.5 1 1 {RIGHT VSS} {RIGHT}}
 set m5 {nmos 0.575 1 1 {LEFT VSS} {RIGHT}}
 set m6 {nmos 0.575 1 1 {RIGHT VSS} {LEFT}}
 
-# second-stage and output devices
-set m8 {nmos 0.25 1 1 {MIRROR VSS} {LEFT}}
-set m9 {nmos 0.5 1 1 {OUTB VSS} {RIGHT}}
+# second-stage and output devices, the stacks as two fingers on one diffusion
+set m8 {nmos 0.25 1 1 {MIRROR FOOT} {LEFT}}
+set m9 {nmos 0.5 1 1 {OUTB FOOT} {RIGHT}}
 set mon {nmos 0.5 0.13 1 {OUT VSS} {OUTB}}
+set mf {nmos 2 0.13 1 {FOOT VSS} {EN}}
 set m10 {pmos 0.5 0.5 1 {MIRROR VDD} {MIRROR}}
-set m11 {pmos 1 0.5 1 {OUTB VDD} {MIRROR}}
+set m11 {pmos 1.3 0.5 1 {OUTB VDD} {MIRROR}}
 set ms {pmos 0.5 0.13 1 {OUTB VDD} {EN}}
-set mop {pmos 1 0.13 1 {OUT VDD} {OUTB}}
+set mop {pmos 1 0.13 2 {VDD OUTP OUT} {ENB OUTB}}
+
+# enable and mode inverters, tail header and mode switch
+set ien {nmos 0.15 0.13 2 {ENB ENBN VSS} {EN EN}}
+set ifn {nmos 0.15 0.13 2 {FASTB FASTBN VSS} {FAST FAST}}
+set iep {pmos 0.3 0.13 2 {VDD ENBP ENB} {EN EN}}
+set ifp {pmos 0.3 0.13 2 {VDD FASTBP FASTB} {FAST FAST}}
+set mh {pmos 2 0.13 2 {HEAD VDD HEAD} {ENB ENB}}
+set mfs {pmos 2 0.13 1 {SWITCHED HEAD} {FASTB}}
 
 # input pair, XM1 as A and XM2 as B, one ABBA diffusion in each row between dummies
 set dp {pmos 2 1 1 {VDD VDD} {VDD}}
 set abba {pmos 2 1 4 {LEFT TAIL RIGHT TAIL LEFT} {INP INN INN INP}}
 
-# tail in four rows, each pair sharing its columns
-set tail4 {pmos 1 2 4 {TAIL VDD TAIL VDD TAIL} {VBP VBP VBP VBP}}
-set tail3 {pmos 1 2 3 {TAIL VDD TAIL VDD} {VBP VBP VBP}}
+# tail in four rows, the units under the header facing those behind the mode switch
+set tail4 {pmos 1 2 4 {TAIL HEAD TAIL HEAD TAIL} {VBP VBP VBP VBP}}
+set tail4f {pmos 1 2 4 {TAIL SWITCHED TAIL SWITCHED TAIL} {VBP VBP VBP VBP}}
+set tail3 {pmos 1 2 3 {TAIL HEAD TAIL HEAD} {VBP VBP VBP}}
+set tail3f {pmos 1 2 3 {TAIL SWITCHED TAIL SWITCHED} {VBP VBP VBP}}
 
 # Stack from the bottom. Rows that face one another share a channel, with their columns
 # lined up on the same nets. LEFT, RIGHT, MIRROR and OUTB are kept short and apart, because
 # every femtofarad on them slows the decision.
+# The enable and mode logic sits at the bottom and the header row at the top, clear of the
+# spines of the inner nets, which lengthened and slowed the decision by 3 ns in the middle rows.
 set stack [list \
+    {tie VSS} \
+    {channel {EN FAST}} \
+    [list row 0 1 [list $ien $ifn]] \
+    {channel {ENB ENBN FASTB FASTBN VSS}} \
     {tie VSS} \
     {channel {RIGHT VSS}} \
     [list row 0 1 [list $dn $m5 $m4 $dn]] \
     {channel {LEFT VSS RIGHT}} \
     [list row 0 -1 [list $dn $m3 $m6 $dn]] \
-    {channel {LEFT VSS RIGHT OUTB}} \
-    [list row 1.14 1 [list $m8 $m9 $mon]] \
-    {channel {MIRROR VSS OUTB VSS OUT}} \
+    {channel {LEFT VSS RIGHT OUTB EN}} \
+    [list row 1.14 1 [list $m8 $m9 $mon $mf]] \
+    {channel {MIRROR VSS OUTB VSS OUT FOOT}} \
     {tie VSS} {well} {tie VDD} \
-    {channel {MIRROR EN OUTB}} \
+    {channel {MIRROR EN OUTB ENB}} \
     [list row 0.6 1 [list $m10 $m11 $ms $mop]] \
-    {channel {MIRROR VDD OUTB VDD OUT}} \
+    {channel {MIRROR VDD OUTB VDD OUT OUTP}} \
     {channel {VDD INP INN}} \
     [list row 0 1 [list $dp $abba $dp]] \
     {channel {LEFT TAIL RIGHT VDD}} \
     [list row 0 -1 [list $dp $abba $dp]] \
     {channel {VDD INP INN}} \
+    {tie VDD} \
     {channel {VBP}} \
     [list row 0 1 [list $tail4]] \
-    {channel {TAIL VDD}} \
-    [list row 0 -1 [list $tail4]] \
+    {channel {TAIL HEAD SWITCHED}} \
+    [list row 0 -1 [list $tail4f]] \
     {channel {VBP}} \
     [list row 0 1 [list $tail3]] \
-    {channel {TAIL VDD}} \
-    [list row 0 -1 [list $tail3]] \
-    {channel {VBP}} \
+    {channel {TAIL HEAD SWITCHED}} \
+    [list row 0 -1 [list $tail3f]] \
+    {channel {VBP ENB FASTB EN FAST}} \
+    [list row 0 1 [list $mh $mfs $iep $ifp]] \
+    {channel {HEAD SWITCHED ENBP ENB FASTBP FASTB VDD}} \
     {tie VDD} {well}]
 
 # Walk the stack, giving each channel its tracks and placing each row on the channel below
@@ -244,12 +264,12 @@ foreach channel $channels {
 # Place the Metal4 spines of inner nets by hand near their pads, and the rest at the sides
 set spine [dict create MIRROR 0.75 LEFT 2.43 RIGHT 5.19 OUTB 6.6]
 set x -0.8
-foreach net {TAIL INN INP VSS VDD} {
+foreach net {TAIL HEAD SWITCHED INN INP VSS VDD} {
     dict set spine $net $x
     set x [expr {$x - $pitch}]
 }
 set x [expr {$width + 0.8}]
-foreach net {VBP EN OUT} {
+foreach net {OUT VBP EN ENB FASTB FAST} {
     dict set spine $net $x
     set x [expr {$x + $pitch}]
 }
@@ -273,8 +293,16 @@ foreach tie $ties {
 }
 
 # Run each track to its spine, at least 0.6 um long for the Metal3 area rule
+# The middle of a stack stays in its channel, so its track only joins its own pads.
+set local {FOOT OUTP ENBN ENBP FASTBN FASTBP}
 dict for {key xs} $tracks {
     lassign $key net y
+    if {$net in $local} {
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.6)}]
+        rect metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+        continue
+    }
     set xs [dict get $spine $net]
     set x1 [expr {[tcl::mathfunc::min $xs {*}[dict get $tracks $key]] - 0.15}]
     set x2 [expr {[tcl::mathfunc::max $xs {*}[dict get $tracks $key]] + 0.15}]
@@ -293,13 +321,8 @@ dict for {net ys} $reach {
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     rect metal4 [expr {$xs - 0.15}] $y1 [expr {$xs + 0.15}] $y2
-    label_at $net $xs [expr {$y2 - 0.1}] [expr {$net ni {LEFT RIGHT TAIL MIRROR OUTB}}]
+    label_at $net $xs [expr {$y2 - 0.1}] [expr {$net ni {LEFT RIGHT TAIL MIRROR OUTB HEAD SWITCHED ENB FASTB}}]
 }
-
-# Label VBN on a Metal4 shape of its own, since nothing inside uses it
-set x [expr {$x + 0.2}]
-rect metal4 [expr {$x - 0.15}] 1.0 [expr {$x + 0.15}] 2.0
-label_at VBN $x 1.5 1
 
 # Write the cell
 select top cell
