@@ -2,7 +2,8 @@ SORLI clock comparator offset and delay
 .include cells/sorli_rxbias.spice
 .include cells/sorli_clkcmp.spice
 
-.param vth=75m vswing=150m fast=0
+.param code=5 fast=0
+.param vth={(code + 1) * 12.5m} vswing={(code + 1) * 25m}
 
 * supplies
 VDD vdd 0 {vdd}
