@@ -495,7 +495,7 @@ proc trim::run_link {dir code} {
 
 # Read the code that a typical trim run fused for one mismatch sample
 proc trim::fused_code {folder seed} {
-    set log [file join $folder typ_sample_$seed run.log]
+    set log [file join $folder typ_sample_$seed command.log]
     if {![file readable $log]} {
         error "no trim run of sample $seed in $folder"
     }
@@ -522,7 +522,7 @@ proc trim::fused {dir folder} {
     puts "energy_pj = $energy"
 }
 
-proc trim::main {mode {folder {}}} {
+proc trim::main {{mode {}} {folder {}}} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists ::env($name)]} { error "$name is not set" }
     }
