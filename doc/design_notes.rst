@@ -492,6 +492,47 @@ Link model
    V_TH at its sleep level (vth_wake) and settles it with a time constant for each code
    (tau_th0 to tau_th7, 0.22 to 0.90 us at typ), both fitted in the receive half run. Its wake
    at code 5 is now 0.96 us.
+5. The model kept a nominal default for every parameter, and the logic bench ran it without any
+   plusarg, so the engine was tested against values that no block run had measured (25 mV steps
+   from 25 mV, where the rail gives 31.9 mV at code 0). The model now has no defaults and stops
+   at a missing parameter, and the logic bench passes the typical parameters that
+   `make model_params` writes to model/sorli_link_model_typ.plusargs.
+6. The ladder's section count is written into the model (SECTIONS = 5), while the model bench
+   reads the section resistance and capacitance from the link setup, so a setup with another
+   count would have been modelled with the wrong line. The model bench now stops before its
+   block runs when the counts differ.
+7. The model testbench scored its own bits with a copy of the link scorer that no test covered.
+   It now writes the received RXCLK and RXD as a record, and the model bench scores it with
+   scripts/score_link.tcl. On the committed typical parameters both scorings give 0 errors and
+   the same wake at codes 1, 5 and 7 (1.2683, 0.9579 and 0.8769 us, model_link at commit
+   2f865a1, typ, and the earlier testbench run alone with vvp on the same file), and
+   tests/test_model_bench.tcl holds stuck data and a missing clock to their known counts (64, 63
+   and 127 errors).
+
+Sleep current
+-------------
+
+You can list the drain current of every MOS device in the sleep bench with `make
+sleep_devices`. It runs the sleep bench at fast_hot through `signoff sim`, turns its deck into an
+operating point (`op` and `show n : ids`), and prints the devices by current, the sum for each
+half, and the supply of each block (VDD, and VREF for the strings), with the drawn clock
+comparator and data latch apart. `tclsh scripts/sleep_devices.tcl typ` does the same at
+another corner. A stack carries its current through each of its devices, so the device sum is
+larger than the supply. The bench's reference mirrors XMR1 and XMR2 run from the bench supply,
+which the sleep figure leaves out.
+
+1. The sleep bench read 4.32 nA at typ (Trimmed-code energy, entry 2) but 171.7 nA at fast_hot
+   (sleep, commit 288a8a9), while the specification's row holds at typ alone. Most paths from VDD
+   or VREF to VSS in sleep held a single off device, and at fast_hot the kit's long NMOS devices
+   and short PMOS devices leak most. The listing shows it: the 3.8u/2u follower with VDD across it
+   takes 38.1 nA, the one-shot's 0.5u/1u sense NMOS 7.0 nA and each string's 10u/0.13u switch 7.1
+   nA from VREF alone, while a 0.5u/0.13u NMOS of a minimum inverter leaks 0.86 nA. A 0.5u/0.13u
+   PMOS leaks 2.47 nA, but the OTA's 7u/2u tail only 0.67 nA. Operating points of single devices at
+   the fast_hot models (run outside the benches) also give about 2 nA of gate leakage per um2 of
+   NMOS gate held at VDD. The largest devices and each block's supply at fast_hot were (`make
+   sleep_devices` on the cells of commit 288a8a9):
+
+   ==================== ======= ========================= =========
    Device               nA      Block                     nA
    ==================== ======= ========================= =========
    xtx.xrail.xmdv       38.81   xtx.xrail (sorli_rail)    46.06
@@ -618,45 +659,3 @@ Link model
     the line from 1.95 to 18.2 uA (rail, typ, operating point of the bench's deck, on a patched
     copy of the same commit), and the block runs give the model 16.53 pJ per bit (model_link,
     typ, on the same copy).
-=======
-5. The model kept a nominal default for every parameter, and the logic bench ran it without any
-   plusarg, so the engine was tested against values that no block run had measured (25 mV steps
-   from 25 mV, where the rail gives 31.9 mV at code 0). The model now has no defaults and stops
-   at a missing parameter, and the logic bench passes the typical parameters that
-   `make model_params` writes to model/sorli_link_model_typ.plusargs.
-6. The ladder's section count is written into the model (SECTIONS = 5), while the model bench
-   reads the section resistance and capacitance from the link setup, so a setup with another
-   count would have been modelled with the wrong line. The model bench now stops before its
-   block runs when the counts differ.
-7. The model testbench scored its own bits with a copy of the link scorer that no test covered.
-   It now writes the received RXCLK and RXD as a record, and the model bench scores it with
-   scripts/score_link.tcl. On the committed typical parameters both scorings give 0 errors and
-   the same wake at codes 1, 5 and 7 (1.2683, 0.9579 and 0.8769 us, model_link at commit
-   2f865a1, typ, and the earlier testbench run alone with vvp on the same file), and
-   tests/test_model_bench.tcl holds stuck data and a missing clock to their known counts (64, 63
-   and 127 errors).
-
-Sleep current
--------------
-
-You can list the drain current of every MOS device in the sleep bench with `make
-sleep_devices`. It runs the sleep bench at fast_hot through `signoff sim`, turns its deck into an
-operating point (`op` and `show n : ids`), and prints the devices by current, the sum for each
-half, and the supply of each block (VDD, and VREF for the strings), with the drawn clock
-comparator and data latch apart. `tclsh scripts/sleep_devices.tcl typ` does the same at
-another corner. A stack carries its current through each of its devices, so the device sum is
-larger than the supply. The bench's reference mirrors XMR1 and XMR2 run from the bench supply,
-which the sleep figure leaves out.
-
-1. The sleep bench read 4.32 nA at typ (Trimmed-code energy, entry 2) but 171.7 nA at fast_hot
-   (sleep, commit 288a8a9), while the specification's row holds at typ alone. Most paths from VDD
-   or VREF to VSS in sleep held a single off device, and at fast_hot the kit's long NMOS devices
-   and short PMOS devices leak most. The listing shows it: the 3.8u/2u follower with VDD across it
-   takes 38.1 nA, the one-shot's 0.5u/1u sense NMOS 7.0 nA and each string's 10u/0.13u switch 7.1
-   nA from VREF alone, while a 0.5u/0.13u NMOS of a minimum inverter leaks 0.86 nA. A 0.5u/0.13u
-   PMOS leaks 2.47 nA, but the OTA's 7u/2u tail only 0.67 nA. Operating points of single devices at
-   the fast_hot models (run outside the benches) also give about 2 nA of gate leakage per um2 of
-   NMOS gate held at VDD. The largest devices and each block's supply at fast_hot were (`make
-   sleep_devices` on the cells of commit 288a8a9):
-
-   ==================== ======= ========================= ==
