@@ -23,6 +23,15 @@ Interfaces
    letter, because ngspice lowers the case of a `.model` string and d_cosim then looked for the
    engine in another folder. The trim bench now stops with that reason when its run folder is not
    in lower case.
+6. The bench's IBIAS sink is an NMOS mirror of two 1u/4u devices fed from 1.75 Mohm, and its
+   output runs above its reference, because the sink's drain sits at the bias cell's VBP while the
+   diode sits at its own V_GS. Measured through a 0 V source in the sink's drain, IBIAS is
+   0.583 uA at typ and 1.2 V, 0.440 and 0.612 uA at slow_cold with 1.08 and 1.32 V, and 0.556 uA
+   at fast_hot with 1.08 V (rail, ibias_ua,  on the cells of commit 388da82 with
+   the sink probe that commit 55dead4 added, schematic). The benches therefore run every current mirrored from VBP about 17 %
+   above its value at 0.5 uA, which puts the energy per bit on the high side. The benches were
+   left as they are, because every row and earlier figure was measured with that sink, and the
+   bias range records (Crossings document) set the current at 0.45, 0.5 and 0.55 uA themselves.
 
 Swing rail loop
 ---------------
@@ -659,3 +668,10 @@ which the sleep figure leaves out.
     the line from 1.95 to 18.2 uA (rail, typ, operating point of the bench's deck, on a patched
     copy of the same commit), and the block runs give the model 16.53 pJ per bit (model_link,
     typ, on the same copy).
+11. With the stacked clock comparator and data latch (Clock comparator, entries 9 to 13, and
+    Receiver sleep at fast_hot) the sleep bench reads 1.31 nA at typ, 0.30 nA at slow_cold and
+    23.9 nA at fast_hot (sleep, commit f190e38, schematic with the extracted receiver), so the
+    own row sleep_all_na is met at every corner and has left the pending list. The 10 nA wanted at
+    fast_hot is not reached. The data latch alone draws 12.8 nA there, through stacks whose two
+    devices cut a path's leakage only 2.5 to 4 times at 85 C and through the gates of its
+    kickback copies.
