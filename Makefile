@@ -145,20 +145,25 @@ model_params: layout
 RECORD_JOBS ?= 6
 
 fused_codes: layout
-	signoff sim signoff/sorli.toml trim --corner typ -j $(RECORD_JOBS) --out build/fused/trim
+	@status=0; \
+	signoff sim signoff/sorli.toml trim --corner typ -j $(RECORD_JOBS) --out build/fused/trim || status=1; \
 	signoff sim records/fused.toml fused --corner slow_cold,fast_hot --at vdd=1.08 --samples 10 \
-	    -j $(RECORD_JOBS) --out build/fused/link
+	    -j $(RECORD_JOBS) --out build/fused/link || status=1; \
+	exit $$status
 
 # Records outside CI: the rail at bench bias currents of 0.45, 0.5 and 0.55 uA, at fast_hot
 # with 1.08 V and at slow_cold, then both gate margins over ten mismatch samples at fast_hot with
 # 1.08 V. The bench mirror's output runs 15.6 % above its reference at fast_hot and 6.8 % at
 # slow_cold, so each corner takes its own references; the bench prints the current as ibias_ua.
 ibias_range: layout
+	@status=0; \
 	signoff sim signoff/sorli.toml rail --corner fast_hot --at vdd=1.08 \
-	    --at ibias_ref=3.893e-7,4.325e-7,4.758e-7 -j 3 --out build/ibias/fast_hot
+	    --at ibias_ref=3.893e-7,4.325e-7,4.758e-7 -j 3 --out build/ibias/fast_hot || status=1; \
 	signoff sim signoff/sorli.toml rail --corner slow_cold --at vdd=1.08 \
-	    --at ibias_ref=4.213e-7,4.682e-7,5.15e-7 -j 3 --out build/ibias/slow_cold
-	signoff sim records/ibias.toml rail --corner fast_hot --at vdd=1.08 --samples 10 -j 3 --out build/ibias/samples
+	    --at ibias_ref=4.213e-7,4.682e-7,5.15e-7 -j 3 --out build/ibias/slow_cold || status=1; \
+	signoff sim records/ibias.toml rail --corner fast_hot --at vdd=1.08 --samples 10 -j 3 \
+	    --out build/ibias/samples || status=1; \
+	exit $$status
 
 # Records outside CI: short bursts at codes 1, 2 and 5 with the receiver's ground above and
 # below the transmitter's, at typical

@@ -5,7 +5,7 @@
 * The drain switch is the second off device under VDD in sleep, because a long follower leaks
 * about 26 nA at fast_hot whatever its length. L=0.5u gives it the least leakage for its resistance.
 XMH FD ENB VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1       ; about 4 kohm, 20 mV at code 7 with the line
-XMF FD G VSW VSS sg13_lv_nmos w=3.8u l=2u ng=1         ; W/L 1.9 centres G in the OTA range with the 1.6 uA sink
+XMF FD G VSW VSS sg13_lv_nmos w=3.35u l=2u ng=1        ; W/L 1.7 centres G in the OTA range with the 1.6 uA sink
 XMK VSW VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=16      ; sixteen NMOS units, 1.6 uA, to narrow the follower's V_GS spread
 
 * compensation
@@ -38,7 +38,7 @@ XMNP2 NP PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMSF1 FS PREB VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1  ; stacked feed switch, on only while PRE is high
 XMSF2 FEED PREB FS VDD sg13_lv_pmos w=0.5u l=0.3u ng=1 ; about 20 kohm in all against the feed resistor
 XRF FEED REP VSS rppd w=0.5u l=590u                    ; 300 kohm, 2 to 4 uA over corners
-XMRP REP REP VSS VSS sg13_lv_nmos w=11.4u l=2u ng=3    ; three 3.8u/2u follower units at about 1 uA each, just under the code 0 gate
+XMRP REP REP VSS VSS sg13_lv_nmos w=10.05u l=2u ng=3   ; three 3.35u/2u follower units at about 1 uA each, just under the code 0 gate
 
 * preset G and the C_C node
 XMPG G PRE REP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1    ; small, it loads the gate
