@@ -109,6 +109,32 @@ Swing rail loop
     mirror, a 1u/3u pair on a 0.6 uA tail held the error to 5.7 mV but left only 12.1 mV of low
     margin at fast_hot with 1.08 V (run build/rail/pair3). The window and the gain therefore
     still pull against each other. More sink current widens the window but hardly changes the error.
+12. The bias range records (`make ibias_range`) set the bench's IBIAS itself. At fast_hot with
+    1.08 V the low gate margin was 13.3, 17.0 and 20.4 mV with 0.46, 0.51 and 0.55 uA sunk, and
+    the high margin 20.3 to 20.4 mV (`make ibias_range` on the rail and OTA cells of commit
+    388da82, schematic). The window held the 20 mV row only because the bench's sink runs above 0.5 uA
+    (Interfaces, entry 6), since the follower's V_GS falls with the sink current. The window was
+    widened in one step, tried at fast_hot with 1.08 V and 0.46 and 0.51 uA on the rail bench
+    alone (working copies of the same cells, each changed as below):
+
+    ================================ ============ ============ ===========
+    OTA pair, follower               High, mV     Low, mV      Worst error
+    ================================ ============ ============ ===========
+    1u/5u, 3.8u/2u (before)          20.3, 20.4   13.3, 17.0   5.6 mV
+    1u/8u, 3.1u/2u                   15.2, 15.1   27.1, 31.5   8.2 mV
+    1u/6.5u, 3.5u/2u                 20.6, 20.6   19.1, 23.2   7.2 mV
+    1u/6.5u, 3.3u/2u                 14.6, 14.6   22.5, 26.7   7.6 mV
+    1u/8u, 3.45u/2u                  26.1, 26.1   20.9, 25.1   7.6 mV
+    1u/8u, 3.35u/2u (landed)         23.1, 23.1   22.6, 26.8   7.7 mV
+    ================================ ============ ============ ===========
+
+    The longer pair raises the OTA's ceiling and the narrower follower lifts the gate back toward
+    the middle of the window. The preset replica follows the follower (three 3.35u/2u units). On
+    the bench's own sink every rail row holds, with 22.9 and 30.9 mV of high and low margin at
+    fast_hot with 1.08 V (rail, commit 63004bb, three corners at 1.08, 1.2 and 1.32 V,
+    schematic). The cost is the OTA's lower gm: code 7 settles in 2.47 us at slow_cold with
+    1.08 V against 2.26 us, code 0 in 2.18 against 1.77 us, and the worst rail error of the
+    stretch row is 8.9 mV (typ, 1.32 V) against 7.5 mV.
 
 Clock comparator
 ----------------
