@@ -33,5 +33,14 @@ let itotal = -(i(VDDT) + i(VDDR) + i(VREFT) + i(VREFR))
 meas tran iaverage avg itotal from=20u to=40u
 let idd_na = iaverage * 1e9
 print idd_na
+
+* split the macro's supply from the references, which can run backward
+let ivdd = -(i(VDDT) + i(VDDR))
+let iref = -(i(VREFT) + i(VREFR))
+meas tran ivdd_average avg ivdd from=20u to=40u
+meas tran iref_average avg iref from=20u to=40u
+let idd_vdd_na = ivdd_average * 1e9
+let iref_na = iref_average * 1e9
+print idd_vdd_na iref_na
 .endc
 .end

@@ -222,6 +222,13 @@ Clock comparator
     fast_hot with FAST high (`--at vth=0.0125 --at vswing=0.025`, `--samples 0`, commit 04c0572).
     Mismatch at code 0 was not run. The offset sigma with FAST low is 3.46 mV over 30 samples
     with a mean of -0.76 mV, against 3.52 mV before.
+16. On the landed layout the delay with FAST low is 45.1, 56.6 and 38.8 ns at code 1 and 29.1,
+    36.9 and 25.3 ns at code 5 (typ, slow_cold and fast_hot), under the 60 ns of the row
+    clkcmp_delay_2m, and 19.8, 24.3 and 17.8 ns with FAST high at code 5 against 25 ns
+    (`signoff run signoff/sorli_clkcmp.toml` at commit a4ba9cf, extracted). At code 0 the delay
+    with FAST low reaches 65.7 ns at typ and 82.1 ns at slow_cold (offset_clk, `--at code=0`,
+    commit 4383834, extracted). A die whose comparator is that slow at code 0 fails code 0 in the
+    trim and is fused one code higher.
 
 Data latch
 ----------

@@ -11,7 +11,9 @@ current for the trimmed-code energy (1.6 Mohm strings, half the VBN branch curre
 sink). Their cases were computed from the specification, the plan and the figures that the
 benches had already measured on the changed design, and no simulation was run for them. P1 to P3 came from a reading of the power-mode plan (a FAST pin for the
 comparator current and two off devices in series on every sleep path) against the landed cells
-and the project's own crossing runs, computed with no simulation. No requirement was eased. The last column names the bench or test that shows the fix holds. Where
+and the project's own crossing runs, computed with no simulation. F1 to F4 came from a reading
+of the changed cells and their design notes, computed by hand with no simulation. No requirement
+was eased. The last column names the bench or test that shows the fix holds. Where
 a case is left without a fix, the Fix column gives the reason.
 
 .. list-table::
@@ -253,3 +255,37 @@ a case is left without a fix, the Fix column gives the reason.
        in the order of the per-device print at fast_hot.
      - sleep bench idd_na (own row sleep_all_na, at every corner); `make sleep_devices`
        (Design notes, hot sleep)
+   * - F1
+     - The follower gate window at fast_hot with 1.08 V held the 20 mV row only on the bench's
+       sink, which runs at 0.556 uA there. At 0.5 uA the low margin computed to about 17 mV, and
+       `make ibias_range` then measured 17.0 mV at 0.51 uA and 13.3 mV at 0.46 uA.
+     - Medium
+     - The window is wider: the OTA's input pair is 1u/8u and the follower 3.35u/2u, with the
+       preset replica to match (Design notes, Swing rail loop, entry 12).
+     - `make ibias_range` (Crossings document); rail bench gate_margin_hi_mv and
+       gate_margin_lo_mv at every corner with vdd 1.08 and 1.32
+   * - F2
+     - The design notes gave 60.3 ns for the FAST low delay at code 1 on an earlier layout and no
+       FAST low delay for the landed one, so nothing recorded showed the 60 ns row met.
+     - Low
+     - The delays at codes 1 and 5 at every corner are in the design notes (Clock comparator,
+       entry 16).
+     - clkcmp_delay bench delay_2m_ns (row clkcmp_delay_2m, every corner, extracted)
+   * - F3
+     - Two sleep paths keep one off device: the OTA's tail (VBP clamped to VDD, 0.72 nA at
+       fast_hot) and the data latch's StrongARM tail (CLKB at VDD, about 0.1 to 0.3 nA).
+     - Low
+     - None. The OTA has no EN pin, and a header would need one and a local inverter that leaks
+       about as much. A header on the latch's tail would slow the tail's turn-on, to which the
+       kickback copies are timed. Both stay far inside the 40 nA row.
+     - sleep bench idd_na at every corner (own row sleep_all_na)
+   * - F4
+     - The sleep figure adds the VDD and VREF currents with their signs. Gate leakage that enters
+       from VDD and leaves through VREF (the kickback copies and the selectors' gates) cancels in
+       the sum, so VDD alone draws at least 0.7 nA more than the figure at fast_hot.
+     - Low
+     - The sleep bench also prints VDD alone (idd_vdd_na) and the references (iref_na). At
+       fast_hot (1.32 V, the corner's supply) they are 24.7 and -0.8 nA against 23.9 nA, still
+       under 40 nA.
+     - sleep bench idd_vdd_na and iref_na
+
