@@ -125,16 +125,24 @@ Swing rail loop
     1u/6.5u, 3.5u/2u                 20.6, 20.6   19.1, 23.2   7.2 mV
     1u/6.5u, 3.3u/2u                 14.6, 14.6   22.5, 26.7   7.6 mV
     1u/8u, 3.45u/2u                  26.1, 26.1   20.9, 25.1   7.6 mV
-    1u/8u, 3.35u/2u (landed)         23.1, 23.1   22.6, 26.8   7.7 mV
+    1u/8u, 3.35u/2u                  23.1, 23.1   22.6, 26.8   7.7 mV
+    1u/10u, 3.35u/2u (landed)        30.9, 31.0   23.7, 28.1   8.1 mV
     ================================ ============ ============ ===========
 
     The longer pair raises the OTA's ceiling and the narrower follower lifts the gate back toward
-    the middle of the window. The preset replica follows the follower (three 3.35u/2u units). On
-    the bench's own sink every rail row holds, with 22.9 and 30.9 mV of high and low margin at
-    fast_hot with 1.08 V (rail, commit 63004bb, three corners at 1.08, 1.2 and 1.32 V,
-    schematic). The cost is the OTA's lower gm: code 7 settles in 2.47 us at slow_cold with
-    1.08 V against 2.26 us, code 0 in 2.18 against 1.77 us, and the worst rail error of the
-    stretch row is 8.9 mV (typ, 1.32 V) against 7.5 mV.
+    the middle of the window. The 1u/8u pair with the 3.35u/2u follower held every rail row on
+    the bench's own sink and at 0.46 to 0.55 uA (rail, commit 63004bb, schematic), but in the
+    ten mismatch samples at fast_hot with 1.08 V the high margin fell to 15.2 and 19.1 mV in two
+    of them (`make ibias_range`, commit 63004bb). A 1u/10u pair adds about 8 mV to the ceiling:
+    with the 3.35u/2u follower the samples keep at least 22.9 mV high and 24.9 mV low, and with a
+    3.2u/2u follower one sample fell to 18.1 mV high (records configuration of the bias range,
+    working copies of commit 63004bb). The landed design is the 1u/10u pair and the 3.35u/2u
+    follower, with three 3.35u/2u units in the preset replica. On the bench's own sink it has
+    30.9 and 32.4 mV of high and low margin at fast_hot with 1.08 V, and every rail row holds at
+    every corner at 1.08, 1.2 and 1.32 V. The cost is the OTA's lower gm: code 7 settles in
+    2.58 us at slow_cold with 1.08 V against 2.26 us, code 0 in 2.36 against 1.77 us, and the
+    worst rail error of the stretch row is 9.8 mV (typ, 1.32 V) against 7.5 mV (rail, on a
+    working copy equal to the landed cells).
 
 Clock comparator
 ----------------
