@@ -260,7 +260,7 @@ a case is left without a fix, the Fix column gives the reason.
        sink, which runs at 0.556 uA there. At 0.5 uA the low margin computed to about 17 mV, and
        `make ibias_range` then measured 17.0 mV at 0.51 uA and 13.3 mV at 0.46 uA.
      - Medium
-     - The window is wider: the OTA's input pair is 1u/8u and the follower 3.35u/2u, with the
+     - The window is wider: the OTA's input pair is 1u/10u and the follower 3.35u/2u, with the
        preset replica to match (Design notes, Swing rail loop, entry 12).
      - `make ibias_range` (Crossings document); rail bench gate_margin_hi_mv and
        gate_margin_lo_mv at every corner with vdd 1.08 and 1.32
