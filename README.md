@@ -241,6 +241,9 @@ python3-venv), then runs the checks, then `make test`.
 | `make noise` | estimates the receiver's input-referred noise from .noise at the three corners |
 | `make sleep_corners` | runs the sleep bench at the three corners |
 | `make sleep_devices` | lists the drain current of every MOS device and the supply of every block in sleep at fast_hot; see the Design notes, Sleep current |
+| `make fused_codes` | runs the trim at typical, then the link at the code fused for each of its ten mismatch samples, with the same draw, at slow_cold and at fast_hot with 1.08 V, outside CI (RECORD_JOBS runs at a time); see the Crossings document |
+| `make ibias_range` | runs the rail bench with IBIAS at 0.45, 0.5 and 0.55 uA at fast_hot with 1.08 V and at slow_cold, and ten mismatch samples at fast_hot with 1.08 V, outside CI; see the Crossings document |
+| `make ground_offset` | runs short bursts at codes 1, 2 and 5 with the receiver's ground 10, 20 and 50 mV above and below the transmitter's, at typical, outside CI; see the datasheet |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on
 the pending list, signoff/pending.
@@ -264,7 +267,8 @@ the pending list, signoff/pending.
 | Command | What it does |
 |---|---|
 | `tclsh scripts/score_link.tcl WAVE PATTERN` | scores a link record against its stimulus file and prints errors, lead_errors and wake_us. WAVE is an ngspice wrdata file (wr_singlescale, wr_vecnames) with the columns time, v(rxclk), v(rxd) and v(vdd), and PATTERN is benches/link_pattern.inc or benches/link8_pattern.inc. |
-| `tclsh scripts/trim_bench.tcl [energy]` | the trim bench, run by signoff as a command bench with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. Per mismatch sample it runs the trim engine in d_cosim against the whole link, the per-code runs from code 0 up to the code below the engine's (up to code 7 when the engine fuses code 7, since code 6 or code 7 may be the lowest passing one), and the receiver offset run, each in its own ngspice session, and fails when the sessions drew different mismatch. It prints code_error, clock_offset_mv, latch_offset_mv and receiver_offset_mv. With energy it runs the link at the trimmed code instead and prints energy_pj. |
+| `tclsh scripts/trim_bench.tcl [energy\|fused FOLDER]` | the trim bench, run by signoff as a command bench with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. Per mismatch sample it runs the trim engine in d_cosim against the whole link, the per-code runs from code 0 up to the code below the engine's (up to code 7 when the engine fuses code 7, since code 6 or code 7 may be the lowest passing one), and the receiver offset run, each in its own ngspice session, and fails when the sessions drew different mismatch. It prints code_error, clock_offset_mv, latch_offset_mv and receiver_offset_mv. With energy it runs the link at the trimmed code instead and prints energy_pj. With fused it reads the code that a typical trim run in FOLDER fused for the same sample (its command.log) and runs the link at that code, printing fused_code, errors, wake_us and energy_pj. |
+| `tclsh scripts/ground_bench.tcl` | the ground offset bench, run by signoff as a command bench: it moves the receiver, its supply, reference, IBIAS sink, pins and loads onto a ground of its own, runs 31-bit PRBS5 bursts at codes 1, 2 and 5 with that ground above and below the transmitter's, and prints the wrong bits of each burst |
 | `tclsh flow/run_flow.tcl [DIR]` | runs the stock OpenROAD flow on the trim engine through its final report in DIR (default $SIGNOFF_DIR), and prints route_violations, setup_slack_ns and hold_slack_ns (worst of the slow and fast corners) and leakage_nw (typical Liberty) |
 | `tclsh scripts/model_bench.tcl model\|link\|records\|params` | the model bench, run by signoff as a command bench like the trim bench. It stops when the lines of benches/link_setup.inc have another section count than the model's SECTIONS. Its block runs measure every parameter of the link model at the run's corner and write them to model.plusargs in SIGNOFF_DIR. With model it then runs the model and the link on transistors at code 5 and prints energy_error_pct, with link the model alone at code 5 and at every code, and with records the model records of the Model records document as CSV files. With params and with records it also writes sorli_link_model_CORNER.plusargs with its header, which `make model_params` and `make records` copy into model/. Each model run writes RXCLK and RXD to a record that scripts/score_link.tcl scores. |
 | `tclsh scripts/logic_bench.tcl [trim PERIOD_NS OFFSET_CLK OFFSET_DAT]` | the logic bench, run by signoff with no corner: it compiles the trim engine at 500 and 125 ns with the link model and benches/sorli_trim_tb.sv, runs the ten cases and the reset test at each with the model's typical parameters from model/sorli_link_model_typ.plusargs, and prints case_failures and unknown_outputs. With trim it runs one trim at the given receiver offsets (in volts) and prints fuse_code, fail and done. |
