@@ -667,10 +667,12 @@ and the rail error misses its stretch row at every crossing.
      - What happened
      - Cause
    * - sleep.fast_hot_low.log, sleep.fast_hot_wcs.log
-     - sleep_na and sleep_all_na missed, 49.1 and 58.4 nA against 40 nA.
-     - Leakage of ff devices at 85 C. The clock comparator and data latch draw 51.0 nA of the
-       58.4 nA at fast_hot, and every other block 7.4 nA (Design notes, Sleep current). The
-       specification's row holds at typical and 27 C, where the figure is 1.6 nA.
+     - sleep_na and sleep_all_na missed, 49.1 and 58.4 nA against 40 nA, on the cells of commit
+       a5f4ab9. Mended: 19.3 and 23.9 nA on the cells of commit 15155d1 (Crossings of the
+       power-mode cells, below).
+     - Leakage of ff devices at 85 C. The clock comparator and data latch drew 51.0 nA of the
+       58.4 nA at fast_hot before their own sleep paths were stacked, and every other block
+       7.4 nA (Design notes, Sleep current).
    * - rail.*.log
      - rail_error missed, 5.6 to 7.0 mV against the 5 mV stretch row.
      - The five-transistor OTA's gain against the gate's swing from code 0 to code 7 (see the
@@ -763,3 +765,97 @@ Before the window was widened, the same target gave 13.3, 17.0 and 20.4 mV of lo
 fast_hot with 1.08 V, and two of the ten samples fell to 15.2 and 19.1 mV of high margin (the
 cells of commit 388da82 and of commit 63004bb). Those runs and the attempts between them are in
 the Design notes (Swing rail loop, entry 12).
+
+Crossings of the power-mode cells
+---------------------------------
+
+Every block except the string changed for the power modes: the FAST pin and the sleep stacks of
+the clock comparator and data latch, two off devices on every sleep path of the other blocks,
+and the wider gate window of the rail (1u/10u OTA pair, 3.35u/2u follower). The shortest benches
+of those blocks were run again at every crossing on the cells of commit 15155d1 (`make crossings
+CROSS_BENCHES="rail clkcmp_delay offset_clk latch_delay offset_dat sleep" CROSS_JOBS=1`, 30 runs,
+834 s of CPU). The clock comparator's benches run it with FAST low unless a figure says FAST
+high. The link was not run at the crossings on these cells. `make fused_codes` runs it at
+slow_cold and at fast_hot with 1.08 V on the trim's ten mismatch samples (below). The tables
+above stay as the record of the earlier cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold_low
+     - slow_cold_high
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+   * - Rail high and low gate margins (at least 20 mV)
+     - 56.2, 246 mV
+     - 91.8, 252 mV
+     - 30.9, 32.4 mV
+     - 56.7, 246 mV
+     - 64.5, 40.9 mV
+   * - Rail phase margin (at least 45 deg)
+     - 64.8 deg
+     - 68.3 deg
+     - 58.9 deg
+     - 59.9 deg
+     - 66.9 deg
+   * - Rail settling, codes 0 and 7
+     - 2.36, 2.58 us
+     - 1.93, 2.38 us
+     - 1.96, 2.12 us
+     - 1.79, 2.06 us
+     - 2.25, 2.46 us
+   * - Rail error, worst (stretch, at most 5 mV)
+     - 7.3 mV
+     - 8.8 mV
+     - 6.9 mV
+     - 7.3 mV
+     - 8.9 mV
+   * - Comparator delay, FAST high, code 5 (at most 25 ns)
+     - 24.3 ns
+     - 19.7 ns
+     - 19.5 ns
+     - 24.2 ns
+     - 17.8 ns
+   * - Comparator delay, FAST low, codes 1 and 5 (at most 60 ns)
+     - 56.6, 36.9 ns
+     - 44.6, 29.2 ns
+     - 42.9, 28.1 ns
+     - 56.3, 36.7 ns
+     - 38.9, 25.4 ns
+   * - Comparator pair saturation margin, FAST low, codes 0 and 1
+     - 33.2, 29.8 mV
+     - 54.6, 50.6 mV
+     - 18.2, 13.6 mV
+     - 33.2, 29.8 mV
+     - 39.1, 34.1 mV
+   * - Comparator hysteresis and offset, code 5, no mismatch
+     - 10.4, -0.01 mV
+     - 9.7, 0.00 mV
+     - 5.6, 0.52 mV
+     - 10.4, -0.01 mV
+     - 5.4, 0.45 mV
+   * - Data latch clock to Q (at most 25 ns) and kickback
+     - 7.91 ns, 0.95 mV
+     - 4.84 ns, 0.79 mV
+     - 6.08 ns, 1.07 mV
+     - 7.90 ns, 1.34 mV
+     - 4.51 ns, 0.61 mV
+   * - Data latch offset, no mismatch
+     - -0.05 mV
+     - -0.15 mV
+     - -0.05 mV
+     - 0.05 mV
+     - -0.15 mV
+   * - Sleep current (own row at most 40 nA)
+     - 0.30 nA
+     - 0.51 nA
+     - 19.3 nA
+     - 0.30 nA
+     - 23.9 nA
+
+Every row judged at these crossings is met except the rail error's stretch row, which is missed
+at all five (Design notes, Swing rail loop, entries 11 and 12). The comparator's FAST low delay at
+code 1 keeps 3.4 ns under its 60 ns at both slow crossings, the thinnest margin here. At
+fast_hot_low the comparator's input pair keeps 13.6 mV of saturation margin at code 1.
