@@ -104,7 +104,8 @@ Operating conditions
    * - VREF
      - 200 mV
    * - IBIAS
-     - 0.5 uA, sunk through a current mirror whose current stops when its drain is let go
+     - 0.45 to 0.55 uA (0.5 uA nominal), sunk through a current mirror whose current stops when
+       its drain is let go
    * - Line
      - five sections of 20 ohm and 1 pF, 2 pF at the receiver pin
    * - Code
@@ -126,6 +127,140 @@ sleep. Both are counted in the energy per bit at VDD.
 
 The code must be the one fused at production test for this pair of chips, the same at both
 halves. The Tester procedure gives the trim.
+
+Set FAST before EN rises and leave it while EN is high. FAST low gives the comparator current
+for 2 Mb/s and is the mode of every 2 Mb/s figure below. FAST high doubles the clock comparator's
+tail for 8 Mb/s. The transmitter has the pin too, so that both halves take the same pins, but
+leaves it unconnected.
+
+Integrating the macro
+---------------------
+
+Digital pins
+~~~~~~~~~~~~
+
+EN, C2 to C0, FAST, TXCLK and TXD are CMOS gate inputs on the macro's VDD, with no pull-up,
+pull-down or Schmitt trigger. Drive them from 0 to VDD. The benches drive EN, TXCLK and TXD
+through 1 kohm and C2 to C0 and FAST through 10 kohm, all with 2 ns edges. RXCLK and RXD are
+inverter outputs (a 2u/1u pair drives RXD), and every figure below was taken with 10 fF on each.
+Keep their loads near that, because a heavier RXCLK load slows the data latch's clock and adds
+to the clock comparator's delay.
+
+RXD changes after each rising edge of RXCLK by the data latch's clock to Q, 4.5 to 7.9 ns over
+the corners (latch_delay, extracted), and holds until the same time after the next rising edge.
+RXCLK follows the clock line by the clock comparator's delay (Results). Read RXD on the falling
+edge of RXCLK, which at 2 Mb/s leaves about 240 ns of setup and 250 ns of hold.
+
+No pads
+~~~~~~~
+
+The macro has no pads and no ESD devices. CLKP and DATP connect to your pads, and a pad's
+capacitance adds to the line's 7 pF. The energy per bit grows with it (C x V_S x VDD for each
+rising edge, 1.25 edges per bit on average), and the swing rail's loop was checked with the 7 pF
+line only.
+
+Trim engine
+~~~~~~~~~~~
+
+The trim engine is logic of its own, outside the macro. Place it in the sending chip, next to
+the transmitter, because it drives TXD and runs from the bit clock. At production test the tester
+carries its en and code[2:0] to the EN and C2 to C0 pins of both halves, the companion chip's
+included, and returns the companion chip's RXD to rx_d (Tester procedure). The engine reads
+rx_d one bit after each launch. Its constraints take RXD as arriving 60 ns after the rising clock
+edge, which leaves 190 ns at 2 Mb/s and 2.5 ns at 8 Mb/s for the return path through the tester.
+
+Currents in the energy figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The energy per bit counts every current that the macro draws, at VDD: both halves' own supplies,
+both VREF inputs, and both IBIAS currents, which the macro draws from its VDD through its bias
+diodes into the bench's sinks. The reference legs of the bench's sink mirrors run from the
+bench's supply and are not counted, because a chip's own bias generator replaces them.
+
+Ground offset
+~~~~~~~~~~~~~
+
+The two chips' grounds can differ by a static offset, which shifts the line's levels against
+the receiver's threshold. `make ground_offset` puts the receiver, its supply, reference, IBIAS
+sink and loads on a ground of its own and sends a 31-bit PRBS5 burst at each code with that
+ground above and below the transmitter's (typical, nominal devices, extracted receiver, commit
+15155d1). Every burst was received without error:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - V_S
+     - Receiver ground against the transmitter's
+     - Wrong bits of 31
+   * - 1
+     - 50 mV
+     - +10 mV and -10 mV
+     - 0 and 0
+   * - 2
+     - 75 mV
+     - +20 mV and -20 mV
+     - 0 and 0
+   * - 5
+     - 150 mV
+     - +50 mV and -50 mV
+     - 0 and 0
+
+Larger offsets were not run. The offset adds to the receiver's own offset, so on a real die
+count only the margin that the trim leaves: the fused code sits one step above the lowest
+passing code, which is 12.5 mV of threshold. Keep the static ground offset between the chips
+under that, or fuse a higher code.
+
+Area
+~~~~
+
+The clock comparator and the data latch are drawn (Layout). The other blocks are not drawn yet,
+so their areas below are estimates from their netlists: 55 um2 for each MOS device, the mean of
+the two drawn blocks (1514.6 um2 for 27 devices and 2729.9 um2 for 53), 1.1 times each
+cap_cmim plate, and 1 um2 for each micron of 0.5 um rppd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Half
+     - Part
+     - Area
+     - Source
+   * - transmitter
+     - reservoir C_RES, ten 72 x 72 um cap_cmim plates
+     - 57,000 um2
+     - estimate
+   * - transmitter
+     - one-shot and compensation capacitors (C_C)
+     - 2,700 um2
+     - estimate
+   * - transmitter
+     - rppd: string, R_C, preset feed and one-shot delay (6,747 um)
+     - 6,700 um2
+     - estimate
+   * - transmitter
+     - 149 MOS devices
+     - 8,200 um2
+     - estimate
+   * - transmitter
+     - in all
+     - about 75,000 um2
+     - estimate
+   * - receiver
+     - clock comparator and data latch
+     - 4,245 um2
+     - drawn
+   * - receiver
+     - C_TH, string, bias cell and selector (51 MOS devices)
+     - 7,400 um2
+     - estimate
+   * - receiver
+     - in all
+     - about 12,000 um2
+     - estimate
+
+The reservoir is three quarters of the macro. The estimates leave out the wiring between
+blocks and the supply rails, so plan for more.
 
 Results
 -------
