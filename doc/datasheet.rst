@@ -15,7 +15,7 @@ to C_line x V_S x VDD for each rising edge plus the static current, so you shoul
 the lowest code that its receiver still resolves. That code is found for each pair of chips at
 production test by the trim engine and fused (see the Tester procedure).
 
-The receiver recovers the clock with a continuous-time comparator with about 5 mV of hysteresis.
+The receiver recovers the clock with a continuous-time comparator with 2 to 12 mV of hysteresis.
 A StrongARM latch with PMOS inputs samples the data on the rising edge of the recovered clock,
 half a bit after its launch, and an SR latch holds RXD for the whole bit. Both compare against
 V_S / 2, taken from the receiver's own copy of the string at the same code.
@@ -379,6 +379,85 @@ close to the trip point as .noise can look. The data latch regenerates at any DC
 clock high, so its estimate is the input noise of a copy of its input resistors, tail and input
 pair, integrated from 1 kHz to 100 MHz (the latch integrates for about 5 ns). Both are an order
 of magnitude under the receivers' offset sigma.
+
+Clock comparator over the codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clock comparator's hysteresis and delay change with the code, because V_TH and the line's
+swing both scale with V_S. The figures below are for nominal devices with FAST low, the line
+driven from a 1 kohm source and V_TH on its 2 pF node (`signoff sim signoff/sorli.toml offset_clk
+--corner typ,slow_cold,fast_hot --samples 0 --at code=0,1,2,3,4,5,6,7`, commit 4383834, extracted
+comparator with the schematic bias cell). Over 30 mismatch samples at code 5 and typical the
+hysteresis spans 3.8 to 18.2 mV (Design notes, Clock comparator, entry 15). The delay at code 0
+passes 60 ns, so a die whose lowest passing code would be 0 with a slow comparator is fused one
+code higher by the trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Hysteresis, typ
+     - slow_cold
+     - fast_hot
+     - Delay with FAST low, typ
+     - slow_cold
+     - fast_hot
+   * - 0
+     - 3.8 mV
+     - 6.0 mV
+     - 1.8 mV
+     - 65.7 ns
+     - 82.1 ns
+     - 54.8 ns
+   * - 1
+     - 5.0 mV
+     - 7.1 mV
+     - 2.7 mV
+     - 45.2 ns
+     - 57.0 ns
+     - 38.9 ns
+   * - 2
+     - 5.9 mV
+     - 8.1 mV
+     - 3.5 mV
+     - 37.6 ns
+     - 47.9 ns
+     - 32.6 ns
+   * - 3
+     - 6.7 mV
+     - 8.9 mV
+     - 4.2 mV
+     - 33.5 ns
+     - 42.8 ns
+     - 29.2 ns
+   * - 4
+     - 7.5 mV
+     - 9.7 mV
+     - 4.8 mV
+     - 30.9 ns
+     - 39.5 ns
+     - 26.9 ns
+   * - 5
+     - 8.2 mV
+     - 10.4 mV
+     - 5.4 mV
+     - 29.1 ns
+     - 37.2 ns
+     - 25.3 ns
+   * - 6
+     - 8.8 mV
+     - 11.1 mV
+     - 6.0 mV
+     - 27.9 ns
+     - 35.9 ns
+     - 24.1 ns
+   * - 7
+     - 9.5 mV
+     - 11.8 mV
+     - 6.5 mV
+     - 26.9 ns
+     - 35.1 ns
+     - 23.2 ns
 
 Mismatch
 ~~~~~~~~
