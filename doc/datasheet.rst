@@ -269,11 +269,9 @@ Every figure below names the run that made it and the netlist it was simulated f
 "extracted" for the clock comparator and data latch from their layouts (capacitance only),
 "schematic" for the other blocks with estimated wire loads, and "model" for the real-number
 link model. A whole-link figure marked "extracted receiver" has the drawn receiver pair and the
-other blocks on their schematics. A figure marked "sim" comes from
-`signoff sim` of that bench at its corners on the cells of commit e630a83, the design as it is
-now. A figure marked "CI" comes from the CI run (`make test`) on a clean clone of commit 5fc0bef.
-The blocks that such a bench holds (the drawn clock comparator and data latch) have not changed
-since.
+other blocks on their schematics. A figure marked "CI" comes from the CI run (`bash .ci/run`,
+which runs `make test`) on a clean clone of commit 4546967. Every 2 Mb/s figure is taken with
+FAST low and every 8 Mb/s figure with FAST high.
 
 Link over the corners
 ~~~~~~~~~~~~~~~~~~~~~
@@ -292,84 +290,105 @@ Link over the corners
      - 0
      - 0
      - 0
-     - link, sim, extracted receiver
+     - link, CI, extracted receiver
    * - Wake-up, EN to the first bit after which none is wrong
      - at most 3 us
-     - 0.98 us
+     - 1.30 us
+     - 1.34 us
      - 1.29 us
-     - 0.90 us
-     - link, sim, extracted receiver
+     - link, CI, extracted receiver
    * - Energy per bit at 2 Mb/s, code 5, bench currents included
      - at most 10 pJ at typ
-     - 6.37 pJ
-     -
-     -
-     - link, sim, extracted receiver
+     - 5.71 pJ
+     - 4.23 pJ
+     - 7.64 pJ
+     - link, CI, extracted receiver
    * - PRBS7 errors of 127 at 8 Mb/s, code 5 (stretch)
      - 0
      - 0
      - 0
      - 0
-     - link8, sim, extracted receiver
+     - link8, CI, extracted receiver
+   * - Energy per bit at 8 Mb/s, code 5
+     -
+     - 3.64 pJ
+     - 2.90 pJ
+     - 4.60 pJ
+     - link8, CI, extracted receiver
    * - Sleep current, both halves and the bench sinks
-     - at most 40 nA at typ, 27 C
-     - 1.62 nA
-     - 0.27 nA
-     - 58.4 nA
-     - sleep, sim at commit a5f4ab9, schematic with the extracted receiver
+     - at most 40 nA (at typ and 27 C by the specification, at every corner by the project's
+       own row)
+     - 1.31 nA
+     - 0.30 nA
+     - 23.9 nA
+     - sleep, CI, schematic with the extracted receiver
    * - Swing-rail phase margin, worst of codes 0 and 7 with and without line load
      - at least 45 deg
-     - 63.7 deg
-     - 65.1 deg
+     - 63.6 deg
+     - 64.8 deg
      - 62.1 deg
-     - rail, sim at commit a5f4ab9, schematic
+     - rail, CI, schematic
    * - Follower gate under the OTA's ceiling, code 7, at 1.08 and 1.32 V
      - at least 20 mV
-     - 38.6, 73.2 mV
-     - 51.3, 86.1 mV
-     - 20.3, 54.1 mV
-     - rail, sim at commit a5f4ab9, schematic
+     - 45.8, 81.0 mV
+     - 56.2, 91.8 mV
+     - 30.9, 65.0 mV
+     - rail, CI, schematic
    * - Follower gate over the OTA's floor, code 0, at 1.08 and 1.32 V
      - at least 20 mV
-     - 127.3, 132.1 mV
-     - 236.5, 240.5 mV
-     - 20.6, 27.0 mV
-     - rail, sim at commit a5f4ab9, schematic
+     - 139.0, 145.2 mV
+     - 246.4, 251.6 mV
+     - 32.4, 40.7 mV
+     - rail, CI, schematic
    * - VSW against V_REFSEL, worst of codes 0 and 7, at 1.08, 1.2 and 1.32 V (stretch)
      - at most 5 mV
-     - 6.3, 6.9, 7.5 mV
-     - 5.6, 6.2, 6.7 mV
-     - 5.6, 6.1, 7.0 mV
-     - rail, sim at commit a5f4ab9, schematic
-   * - Clock comparator delay, code 5
+     - 8.2, 9.0, 9.8 mV
+     - 7.3, 8.1, 8.8 mV
+     - 6.9, 7.7, 8.9 mV
+     - rail, CI, schematic
+   * - Clock comparator delay, code 5, FAST high
      - at most 25 ns
-     - 18.5 ns
-     - 23.9 ns
-     - 16.0 ns
+     - 19.8 ns
+     - 24.3 ns
+     - 17.8 ns
+     - clkcmp_delay, CI, extracted
+   * - Clock comparator delay, FAST low, worse of codes 1 and 5
+     - at most 60 ns
+     - 45.1 ns
+     - 56.6 ns
+     - 38.8 ns
      - clkcmp_delay, CI, extracted
    * - Data latch clock to Q, code 5
      - at most 25 ns
-     - 4.83 ns
-     - 6.86 ns
-     - 3.87 ns
+     - 5.63 ns
+     - 7.91 ns
+     - 4.50 ns
      - latch_delay, CI, extracted
-   * - Clock comparator input-referred noise, rms (estimate)
+   * - Clock comparator input-referred noise, rms (estimate), FAST low
      -
-     - 0.47 mV
-     - 0.41 mV
-     - 0.49 mV
-     - noise, `make noise` at commit f0eee92, extracted
+     - 0.50 mV
+     - 0.43 mV
+     - 0.52 mV
+     - noise, `make noise` at commit 15155d1, extracted
    * - Data latch input-referred noise, rms (estimate)
      -
      - 0.27 mV
      - 0.24 mV
      - 0.29 mV
-     - noise, `make noise` at commit f0eee92, schematic copy of the input pair
+     - noise, `make noise` at commit 15155d1, schematic copy of the input pair
 
-The sleep current is specified at typical and 27 C. At fast_hot (85 C) the two halves draw
-58.4 nA, of which the clock comparator and the data latch take 51.0 nA and every other block
-7.4 nA together, so budget for it if your chip sleeps hot. `make sleep_devices` lists the
-current of each device and block.
+With FAST low the clock comparator draws 1.31 uA at typ against 2.47 uA with FAST high
+(clkcmp_delay, `signoff run signoff/sorli_clkcmp.toml` at commit a4ba9cf, extracted), and the
+receiver's bias cell has no VBN branch. That is why the energy per bit at code 5 is 5.71 pJ
+against 6.37 pJ before the power modes. At 8 Mb/s the static current is spread over four times as
+many bits, so a duty-cycled system that can take the faster clock spends least by sending with
+FAST high at 8 Mb/s and sleeping longer.
+
+The sleep current is specified at typical and 27 C, and the project holds it to 40 nA at every
+corner. At fast_hot (85 C, 1.32 V) the two halves draw 23.9 nA, of which the data latch takes
+about 12.8 nA and the clock comparator 4.0 nA. The sleep bench also prints VDD alone: 24.7 nA at
+fast_hot, because 0.8 nA of gate leakage enters from VDD and leaves through the VREF inputs.
+`make sleep_devices` lists the current of every device in sleep.
 
 The noise figures are estimates, because ngspice has no periodic noise analysis and its devices
 are silent in transient. For the clock comparator, the output noise of its first stage over the
@@ -469,42 +488,44 @@ Mismatch
      - Limit
      - Value
      - Run, netlist
-   * - Clock comparator offset, sigma of 30 samples
+   * - Clock comparator offset, sigma of 30 samples, FAST low
      - at most 8 mV
-     - 4.39 mV (mean 0.39 mV)
-     - offset_clk, sim at commit a5f4ab9, typ, extracted comparator with the schematic bias cell
+     - 4.48 mV
+     - offset_clk, CI, typ, extracted comparator with the schematic bias cell
    * - Data latch offset, sigma of 30 samples
      - at most 8 mV
-     - 5.86 mV (mean -0.96 mV)
+     - 3.49 mV
      - offset_dat, CI, typ, extracted
    * - Trim engine code against per-code runs, 10 samples
      - 0 codes
      - 0 in every sample (code 1 in nine, code 2 in the sample with the largest receiver
-       offset, 9.25 mV)
-     - trim, sim, typ, extracted receiver, engine in Icarus through d_cosim
-   * - Energy per bit at the trimmed code (stretch)
+       offset, 8.70 mV)
+     - trim, CI, typ, extracted receiver, engine in Icarus through d_cosim
+   * - Energy per bit at the trimmed code, FAST low (stretch)
      - at most 5 pJ
-     - 4.95 pJ at code 1
-     - trim_energy, sim, typ, extracted receiver
+     - 4.36 pJ at code 1
+     - trim_energy, CI, typ, extracted receiver
 
 Crossings
 ~~~~~~~~~
 
 Each block's shortest bench was also run once at the crossings of the specification's ranges
 that the corners leave out: slow and cold at 1.08 and 1.32 V, fast and hot at 1.08 V, and the
-passives' corners against the transistors' (`make crossings`, see the Crossings document for
-each figure and its commit). The link makes no error at any crossing, wakes within 1.29 us and
-takes 4.68 to 8.52 pJ per bit. The clock comparator's delay stays within 23.9 ns and the latch's
-clock to Q within 6.86 ns. The follower gate keeps 20.3 mV under the OTA's ceiling and 20.6 mV
-over its floor at the fast and hot crossing with 1.08 V, the thinnest margins of the design. The
-sleep current reaches 49.1 and 58.4 nA at the two fast and hot crossings.
+passives' corners against the transistors' (`make crossings` on the cells of commit 15155d1, see
+the Crossings document for each figure). The clock comparator's delay stays within 24.3 ns with
+FAST high and 56.6 ns with FAST low, and the latch's clock to Q within 7.91 ns. The follower gate
+keeps at least 30.9 mV under the OTA's ceiling and 32.4 mV over its floor, and the sleep current
+stays within 23.9 nA. The link was not run at the crossings on these cells. At slow_cold and at
+fast_hot with 1.08 V it was run at the fused code of each of the trim's ten mismatch samples
+(`make fused_codes`, Crossings document).
 
 Energy against code
 ~~~~~~~~~~~~~~~~~~~
 
 You set the energy per bit with the code. The link bench at typical gives the figures below
 (`signoff sim signoff/sorli.toml link --corner typ --at code=0,1,2,3,4,5,6,7`, the second half of
-`make records`, on the cells of commit bf7cb6b, extracted receiver). Each run made no bit error.
+`make records`, on the cells of commit 15155d1, extracted receiver, FAST low). Each run made no
+bit error.
 
 .. list-table::
    :header-rows: 1
@@ -515,45 +536,45 @@ You set the energy per bit with the code. The link bench at typical gives the fi
      - Wake-up
    * - 0
      - 25 mV
-     - 4.44 pJ
-     - 0.92 us
+     - 3.88 pJ
+     - 1.32 us
    * - 1
      - 50 mV
-     - 4.95 pJ
-     - 1.29 us
+     - 4.36 pJ
+     - 1.33 us
    * - 2
      - 75 mV
-     - 5.36 pJ
-     - 1.29 us
+     - 4.75 pJ
+     - 1.33 us
    * - 3
      - 100 mV
-     - 5.71 pJ
-     - 1.28 us
+     - 5.08 pJ
+     - 1.33 us
    * - 4
      - 125 mV
-     - 6.04 pJ
-     - 1.28 us
+     - 5.40 pJ
+     - 1.31 us
    * - 5
      - 150 mV
-     - 6.37 pJ
-     - 0.98 us
+     - 5.71 pJ
+     - 1.30 us
    * - 6
      - 175 mV
-     - 6.69 pJ
-     - 0.94 us
+     - 6.01 pJ
+     - 1.30 us
    * - 7
      - 200 mV
-     - 7.00 pJ
-     - 0.91 us
+     - 6.32 pJ
+     - 1.29 us
 
-From code 2 up, each step of code adds about 0.26 pJ of line charge (7 pF x 25 mV x 1.2 V for
-each rising edge, 1.25 of them per bit) and about 0.07 pJ of static current, because the rail's
-sink draws more at a higher V_S. At code 0 the lines take about 0.34 pJ, so most of the 4.44 pJ
-is static current, the bench currents included. Each microampere of static current costs 0.6 pJ
-per bit at 2 Mb/s, so the energy per bit falls at higher bit rates and rises at lower ones. The
-wake-up is longest at codes 1 to 4. V_TH starts each wake at VREF and must fall below the line's
-high level before the clock is recovered, and at the low codes that level is far below VREF.
-At code 0, V_TH settles fastest, through the smallest share of the string. The model curve is the link model at typical (Model records document).
+Each step of code adds about 0.26 pJ of line charge (7 pF x 25 mV x 1.2 V for each rising edge,
+1.25 of them per bit) and a little static current, because the rail's sink draws more at a
+higher V_S. At code 0 the lines take about 0.34 pJ, so most of the 3.88 pJ is
+static current, the bench currents included. Each microampere of static current costs 0.6 pJ per
+bit at 2 Mb/s, so the energy per bit falls at higher bit rates and rises at lower ones. The
+wake-up is between 1.29 and 1.33 us at every code, set by the rail's settling and by V_TH, which
+starts each wake at VREF and must fall below the line's high level before the clock is
+recovered. The model curve is the link model at typical (Model records document).
 
 .. image:: energy_code.png
 
@@ -576,8 +597,7 @@ procedure gives its ports and its use at production test.
        and code 4 from a wrong last bit), at 500 and 125 ns
      - 0
      - 0 of 20
-     - logic, `signoff sim` at commit c4674bc, engine in Icarus against the model at its
-       typical parameters
+     - logic, CI, engine in Icarus against the model at its typical parameters
    * - Unknown outputs after reset (before start, in sleep, in the wake wait, mid-burst, after
        done)
      - 0
@@ -586,7 +606,7 @@ procedure gives its ports and its use at production test.
    * - DRC violations after detailed routing
      - 0
      - 0
-     - flow, `signoff sim` at commit 1c47e3c, stock OpenROAD flow at 125 ns
+     - flow, CI, stock OpenROAD flow at 125 ns
    * - Worst setup slack, slow and fast corners, 5 % derate
      - at least 0
      - 1.45 ns (rx_d, slow)
@@ -605,9 +625,9 @@ RXD as arriving 60 ns after the rising clock edge, with the clock comparator and
 at their 25 ns limits, so place the engine near the receiver's RXD.
 
 Over 200 draws of the two receiver offsets with the measured sigmas, the engine fuses code 1 on
-191 and code 2 on 9, and none fails (model, Model records document). A pair fused at code 1
-takes 4.95 pJ per bit and one fused at code 2 takes 5.36 pJ (transistors), against the stretch
-figure of 5 pJ.
+195 and code 2 on 5, and none fails (model, Model records document). A pair fused at code 1
+takes 4.36 pJ per bit and one fused at code 2 takes 4.75 pJ (transistors, FAST low), against the
+stretch figure of 5 pJ.
 
 .. image:: trim_codes.png
 
@@ -634,21 +654,21 @@ and the offsets.
      - Run
    * - Model energy per bit against the transistors, code 5
      - at most 10 %
-     - 2.29 % (6.45 against 6.31 pJ)
+     - 0.10 % (5.70 against 5.71 pJ)
      -
      -
-     - model, `signoff sim` at commit 8da20d9
+     - model, CI
    * - Model energy per bit, code 5
      - at most 10 pJ at typ
-     - 6.45 pJ
-     - 4.71 pJ
-     - 8.54 pJ
-     - model_link, `signoff sim` at commit b214d7d
+     - 5.70 pJ
+     - 4.23 pJ
+     - 7.44 pJ
+     - model_link, CI
    * - Model wake-up, code 5
      - at most 3 us
-     - 0.968 us
-     - 1.275 us
-     - 0.895 us
+     - 1.280 us
+     - 1.295 us
+     - 1.274 us
      - model_link, the same runs
    * - Model PRBS7 errors of 127, code 5
      - 0

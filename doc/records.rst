@@ -22,7 +22,7 @@ model/sorli_link_model_typ.plusargs. That file is written by::
     make model_params
 
 which runs the model bench's block runs alone (the bench model_params of records/sorli.toml) at
-the typical corner (81 s of CPU time for the block runs at commit 6f13c5b), and copies the file
+the typical corner (72 s of CPU time for the block runs at commit 15155d1), and copies the file
 into model/. Its first lines
 name the corner, the command and the commit of the cells it was measured on. `make records`
 writes the same file on the way. Run either again whenever the cells change.
@@ -48,19 +48,19 @@ reference and IBIAS sinks. The values are those at the typical corner.
    * - vs0 to vs7
      - transmit half with both lines attached and idle, an EN step at each code in one session
      - VSW averaged over the last 0.5 us of an 8 us wake
-     - 31.9, 55.5, 79.5, 103.6, 127.7, 151.9, 176.1, 200.3 mV
+     - 34.0, 57.3, 81.0, 104.8, 128.7, 152.7, 176.7, 200.7 mV
    * - t_preset
      - the same, code 5
      - from EN to the fall of PRE, both at VDD/2
-     - 0.409 us
+     - 0.428 us
    * - tau0 to tau7
      - the same
      - least squares of ln(1 - VSW/V_S) against the time after the preset, from 10 % to 90 % of V_S
-     - 376, 364, 328, 302, 288, 286, 288, 296 ns
+     - 482, 502, 470, 437, 414, 401, 399, 404 ns
    * - i_tx0 to i_tx7
      - the same
      - VDD and VREF current averaged over the last 1 us
-     - 2.73 to 3.55 uA (3.47 uA at code 5)
+     - 2.76 to 3.54 uA (3.46 uA at code 5)
    * - vth0 to vth7
      - receive half with idle pins, one run at each code
      - V_TH averaged over the last 1 us of a 10 us run
@@ -68,16 +68,16 @@ reference and IBIAS sinks. The values are those at the typical corner.
    * - vth_wake
      - the same, code 5
      - V_TH over the last 0.2 us before EN rises, where the sleeping string leaves it
-     - 200.0 mV
+     - 200.1 mV
    * - tau_th0 to tau_th7
      - the same
      - least squares of ln(1 - share) against the time after EN, where share is V_TH's part of
        its step from vth_wake to its final value, from 10 % to 90 %
-     - 216, 393, 544, 667, 764, 835, 878, 896 ns
+     - 218, 395, 545, 668, 764, 834, 878, 895 ns
    * - i_rx0 to i_rx7
      - the same
      - VDD and VREF current averaged over the last 1 us, RXCLK low
-     - 3.03 to 3.36 uA (3.30 uA at code 5)
+     - 1.86 to 2.04 uA (2.01 uA at code 5)
    * - r_line, c_line, c_pin
      - none
      - read from the link setup netlist, walking each line from the transmitter's pin
@@ -93,17 +93,17 @@ reference and IBIAS sinks. The values are those at the typical corner.
    * - e_drive
      - the same
      - driver supply energy over eight input transitions, less its idle current
-     - 34 fJ
+     - 29 fJ
    * - t_cmp, hyst
-     - clock comparator on the receiver's bias cell, with the data latch as its load
+     - clock comparator on the receiver's bias cell with FAST low, with the data latch as its load
      - delay from the pin crossing V_TH to RXCLK at VDD/2, mean of eight edges of V_S pulses;
        trip points on a 10 mV/us triangle
-     - 14.9 ns, 5.85 mV
+     - 24.6 ns, 6.72 mV
    * - t_latch, e_latch
      - data latch with its clock inverter on the same supply, code 5
      - clock to Q, mean of four edges of Q; supply energy over eight decisions, less the idle
        current
-     - 4.78 ns, 0.353 pJ
+     - 5.56 ns, 0.373 pJ
 
 The static current of both halves rises with the code, while each half's VREF current stays at
 0.13 uA.
@@ -121,13 +121,13 @@ bit. The specification allows the model 10 % of error at the typical corner.
 ================================= ============ ===========
 Figure, code 5, typ               Model        Transistors
 ================================= ============ ===========
-Energy per bit                    6.515 pJ     6.369 pJ
-Wake-up                           0.958 us     0.983 us
+Energy per bit                    5.702 pJ     5.708 pJ
+Wake-up                           1.280 us     1.303 us
 PRBS7 errors of 127               0            0
-VSW 1.5 us before the end         154.6 mV     151.9 mV
+VSW 1.5 us before the end         156.3 mV     153.3 mV
 ================================= ============ ===========
 
-The energy error is 2.29 %. The model's VSW has a sawtooth of about 11 mV from the line charge at
+The energy error is 0.10 %. The model's VSW has a sawtooth of about 11 mV from the line charge at
 each clock edge, so a single sample of it can lie a few millivolts from the transistors' rail.
 
 Energy and wake-up per code
@@ -141,24 +141,25 @@ those runs made no bit error.
 Code V_S      V_TH     Energy,       Energy,       Wake-up,     Wake-up,
                        model         transistors   model        transistors
 ==== ======== ======== ============= ============= ============ ============
-0    31.9 mV  12.5 mV  4.45 pJ       4.44 pJ       0.859 us     0.92 us
-1    55.5 mV  25.0 mV  5.00 pJ       4.95 pJ       1.268 us     1.29 us
-2    79.5 mV  37.5 mV  5.44 pJ       5.36 pJ       1.269 us     1.29 us
-3    103.6 mV 50.0 mV  5.82 pJ       5.71 pJ       1.269 us     1.28 us
-4    127.7 mV 62.5 mV  6.17 pJ       6.04 pJ       1.269 us     1.28 us
-5    151.9 mV 75.0 mV  6.51 pJ       6.37 pJ       0.958 us     0.98 us
-6    176.1 mV 87.5 mV  6.85 pJ       6.69 pJ       0.913 us     0.94 us
-7    200.3 mV 100.0 mV 7.18 pJ       7.00 pJ       0.877 us     0.91 us
+0    34.0 mV   12.7 mV  3.77 pJ       3.88 pJ       0.934 us     1.32 us
+1    57.3 mV   25.2 mV  4.28 pJ       4.36 pJ       1.279 us     1.33 us
+2    81.0 mV   37.7 mV  4.69 pJ       4.75 pJ       1.282 us     1.33 us
+3    104.8 mV  50.2 mV  5.05 pJ       5.08 pJ       1.282 us     1.33 us
+4    128.7 mV  62.6 mV  5.38 pJ       5.40 pJ       1.281 us     1.31 us
+5    152.7 mV  75.1 mV  5.70 pJ       5.71 pJ       1.280 us     1.30 us
+6    176.7 mV  87.6 mV  6.02 pJ       6.01 pJ       1.279 us     1.30 us
+7    200.7 mV  100.1 mV 6.33 pJ       6.32 pJ       1.278 us     1.29 us
 ==== ======== ======== ============= ============= ============ ============
 
-The model stays within 2.6 % of the transistors' energy at every code, and every run made no
+The model stays within 2.9 % of the transistors' energy at every code, and every run made no
 bit error. The wake-up is set by V_TH, which starts each wake at VREF and must fall below the
-line's high level, so it is longest at codes 1 to 4. The model follows the transistors' wake
-within 0.07 us at every code.
+line's high level, and by the rail, which settles more slowly since its OTA pair was lengthened
+for the bias range (Design notes, Swing rail loop, entry 12). The model follows the transistors'
+wake within 0.38 us at every code.
 
 The model also wrote VSW and both pin voltages every 10 ns at codes 0 and 7 (vsw_code0.csv and
-vsw_code7.csv in the run folder) for plots. After the wake, the model's VSW runs from 28.9 to
-33.6 mV at code 0 (mean 31.8 mV) and from 184 to 210 mV at code 7 (mean 199.9 mV).
+vsw_code7.csv in the run folder) for plots. After the wake, the model's VSW runs from 30.3 to
+36.1 mV at code 0 (mean 33.8 mV) and from 181 to 212 mV at code 7 (mean 199.9 mV).
 
 .. image:: vsw_wake.png
 
@@ -169,33 +170,32 @@ Trim over receiver offsets
 --------------------------
 
 The trim engine (rtl/sorli_trim.sv) was run against the model at 2 Mb/s once for each of 200 pairs
-of receiver offsets. The pairs are normal draws about zero from a fixed seed (7), with 4.39 mV
-for the clock comparator (the larger of its two measured sigmas, 4.39 and 3.52 mV on two draws)
-and 5.86 mV for the data latch. The
-largest drawn offsets are 12.0 mV in the clock comparator and 16.2 mV in the data latch.
+of receiver offsets. The pairs are normal draws about zero from a fixed seed (7), with 4.48 mV
+for the clock comparator and 3.49 mV for the data latch, the sigmas of the offset_clk and
+offset_dat benches in the CI run of commit 4546967. The largest drawn offsets are 12.3 mV in the
+clock comparator and 9.6 mV in the data latch.
 
 =========== ======= ===========================
 Fused code  Pairs   Model energy per bit there
 =========== ======= ===========================
-1           191     5.00 pJ
-2           9       5.44 pJ
+1           195     4.28 pJ
+2           5       4.69 pJ
 =========== ======= ===========================
 
 No pair failed, and no pair was fused at code 0 or above code 2. Code 1 is the lowest passing
-code 0 plus the engine's step. The nine pairs fused at code 2 fail code 0, each with a clock
-comparator offset below -9.9 mV or a data latch offset below -12.6 mV. Over the 200 pairs the
-mean energy per bit at the fused code is 5.02 pJ (model). trim_offsets.csv lists each pair and its
-result, and trim_codes.csv the counts.
+code 0 plus the engine's step. The five pairs fused at code 2 fail code 0, each with a clock
+comparator offset below -9.5 mV. Over the 200 pairs the mean energy per bit at the fused code is
+4.29 pJ (model). trim_offsets.csv lists each pair and its result, and trim_codes.csv the counts.
 
 .. image:: trim_codes.png
 
 Differences from the transistors
 --------------------------------
 
-The block runs take each half's static current with the lines idle, so RXCLK is low. The clock
-comparator draws 2.53 uA with RXCLK low and 1.66 uA with it high (clock comparator block run,
-typ), and RXCLK is high for half of every bit, so the model counts about 0.27 pJ per bit that the
-receiver does not draw. What makes up the rest of the 2.3 % has not been measured.
+The block runs take each half's static current with the lines idle, so RXCLK is low, and the
+model counts that current for the whole burst. The clock comparator's current with RXCLK high
+was not measured on these cells. The model's energy lies 0.10 % under the transistors' at
+code 5, and what makes up that difference has not been measured.
 
 The block runs measure r_drive, e_drive, t_cmp, hyst, t_latch and e_latch at code 5 only, and the
 model uses them at every code.
@@ -214,19 +214,16 @@ at a time, into build/records/link/. That second run takes about 60 minutes of C
 `make plots` then draws the plots of this document and of the datasheet into doc/ from both
 runs and from a rail bench run at typical.
 
-The figures above come from commit 24b3591. The model records were written by::
+The figures above come from the cells of commit 15155d1, with the offset sigmas of the trim
+records set to the CI run's. The model records were written by::
 
     signoff sim records/sorli.toml model_records --corner typ --out build/records/model
 
-and the agreement table comes from::
+whose block runs took 72 s of CPU time. The agreement table comes from the model bench of the CI
+run on a clean clone of commit 4546967, which holds the same cells. The CSV files lie in the run
+folder under spec/model_records/typ/. The transistor columns come from the second half of
+`make records` on the same cells::
 
-    signoff sim signoff/sorli.toml model --corner typ
+    signoff sim signoff/sorli.toml link --corner typ --at code=0,1,2,3,4,5,6,7 -j 2 --out build/records/link
 
-whose block runs took 77 s of CPU time and whose link run on transistors took 423 s. The CSV
-files lie in the run folder under spec/model_records/typ/. The transistor columns come from the
-second half of `make records` on the same cells (commit bf7cb6b)::
-
-    signoff sim signoff/sorli.toml link --corner typ --at code=0,1,2,3,4,5,6,7 -j 3 --out build/records/link
-
-That run was not timed. An earlier run of the same eight codes on the cells before the
-trimmed-code energy change took 3280 s of CPU time.
+That run shared the machine with other runs and was not timed.

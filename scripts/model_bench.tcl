@@ -1059,8 +1059,8 @@ proc model::wave_to_csv {from to} {
 namespace eval model {
     variable trim_samples 200
     variable trim_seed 7
-    variable sigma_clk 4.39e-3
-    variable sigma_dat 5.86e-3
+    variable sigma_clk 4.48e-3
+    variable sigma_dat 3.49e-3
 }
 
 # Return count pairs of normal draws, clock comparator then data latch, from a fixed seed

@@ -50,47 +50,41 @@ energy per bit is close to C_line x V_S x VDD plus the static current.
 The datasheet (doc/datasheet.rst) is the user guide, with every figure below, the sleep current
 and noise at each corner, the energy at every code, the model and the plots.
 
-The sign-off figures below come from `signoff sim` runs of each bench at its corners on the cells
-of commit e630a83, which lowered the static current (Design notes, trimmed-code energy). The
-clock comparator and latch delays, the data latch offset and the rule measurements come from the
-whole `make test` that CI ran on a clean clone of commit 5fc0bef, and nothing they hold has
-changed since. The rail, sleep and clock comparator offset rows were run again on the cells of
-commit a5f4ab9, which gave every sleep path two off devices (Design notes, Sleep current). The
-link at typical on those cells makes no error, wakes in 0.99 us and takes 6.31 pJ per bit, and
-the model and model_link benches were run again on them (Link model below). The link at the
-other two corners and the link8, trim and trim_energy benches, which also hold these cells, were
-not run again on them. In every bench that
-contains them, the clock comparator (sorli_clkcmp) and the data latch
-(sorli_latch) are simulated from their extracted layouts (capacitance only). Every other block is
-simulated from its schematic with estimated wire loads, so a row that holds the whole link is
-marked "extracted receiver" and the rest "schematic". The model, logic bench and flow figures
-that follow come from `signoff sim` runs of those benches at the commits named there.
+Every figure in the tables below comes from the whole `bash .ci/run` (`make test`) on a clean
+clone of commit CI_COMMIT, unless a row names another run. In every bench that contains them,
+the clock comparator (sorli_clkcmp) and the data latch (sorli_latch) are simulated from their
+extracted layouts (capacitance only). Every other block is simulated from its schematic with
+estimated wire loads, so a row that holds the whole link is marked "extracted receiver" and the
+rest "schematic". The 2 Mb/s figures are taken with FAST low, and the 8 Mb/s ones with FAST high.
 signoff/pending, which CI prints, lists what is not met.
 
 | Figure | Limit | typ | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
 | PRBS7 errors of 127 at 2 Mb/s, code 5 (link) | 0 | 0 | 0 | 0 | extracted receiver |
-| Wake-up, EN to the first bit after which none is wrong (link) | at most 3 us | 0.98 us | 1.29 us | 0.90 us | extracted receiver |
-| Energy per bit at 2 Mb/s, code 5 (link) | at most 10 pJ at typ | 6.37 pJ | | | extracted receiver |
+| Wake-up, EN to the first bit after which none is wrong (link) | at most 3 us | 1.30 us | 1.34 us | 1.29 us | extracted receiver |
+| Energy per bit at 2 Mb/s, code 5 (link) | at most 10 pJ at typ | 5.71 pJ | 4.23 pJ | 7.64 pJ | extracted receiver |
 | PRBS7 errors of 127 at 8 Mb/s, code 5 (link8, stretch) | 0 | 0 | 0 | 0 | extracted receiver |
-| Swing-rail phase margin, worst of codes 0 and 7 with and without line load (rail) | at least 45 deg | 63.7 deg | 65.1 deg | 62.1 deg | schematic |
-| Follower gate under the OTA's ceiling, code 7, at 1.08 and 1.32 V (rail) | at least 20 mV | 38.6, 73.2 mV | 51.3, 86.1 mV | 20.3, 54.1 mV | schematic |
-| Follower gate over the OTA's floor, code 0, at 1.08 and 1.32 V (rail) | at least 20 mV | 127.3, 132.1 mV | 236.5, 240.5 mV | 20.6, 27.0 mV | schematic |
-| VSW against V_REFSEL, worst of codes 0 and 7 with and without the line, at 1.08, 1.2 and 1.32 V (rail, stretch) | at most 5 mV | 6.3, 6.9, 7.5 mV | 5.6, 6.2, 6.7 mV | 5.6, 6.1, 7.0 mV | schematic |
-| Clock comparator delay at code 5 (sorli_clkcmp) | at most 25 ns | 18.5 ns | 23.9 ns | 16.0 ns | extracted |
-| Data latch clock to Q at code 5 (sorli_latch) | at most 25 ns | 4.83 ns | 6.86 ns | 3.87 ns | extracted |
+| Energy per bit at 8 Mb/s, code 5, FAST high (link8) | none | 3.64 pJ | 2.90 pJ | 4.60 pJ | extracted receiver |
+| Sleep current, both halves with the bench sinks (sleep) | at most 40 nA, at typ by the specification and at every corner by the project's own row | 1.31 nA | 0.30 nA | 23.9 nA | schematic, extracted receiver |
+| Swing-rail phase margin, worst of codes 0 and 7 with and without line load (rail) | at least 45 deg | 63.6 deg | 64.8 deg | 62.1 deg | schematic |
+| Follower gate under the OTA's ceiling, code 7, at 1.08 and 1.32 V (rail) | at least 20 mV | 45.8, 81.0 mV | 56.2, 91.8 mV | 30.9, 65.0 mV | schematic |
+| Follower gate over the OTA's floor, code 0, at 1.08 and 1.32 V (rail) | at least 20 mV | 139.0, 145.2 mV | 246.4, 251.6 mV | 32.4, 40.7 mV | schematic |
+| VSW against V_REFSEL, worst of codes 0 and 7 with and without the line, at 1.08, 1.2 and 1.32 V (rail, stretch) | at most 5 mV | 8.2, 9.0, 9.8 mV | 7.3, 8.1, 8.8 mV | 6.9, 7.7, 8.9 mV | schematic |
+| Clock comparator delay at code 5, FAST high (sorli_clkcmp) | at most 25 ns | 19.8 ns | 24.3 ns | 17.8 ns | extracted |
+| Clock comparator delay with FAST low, worse of codes 1 and 5 (sorli_clkcmp, own row) | at most 60 ns | 45.1 ns | 56.6 ns | 38.8 ns | extracted |
+| Data latch clock to Q at code 5 (sorli_latch) | at most 25 ns | 5.63 ns | 7.91 ns | 4.50 ns | extracted |
 
 | Figure | Limit | Value | Bench, corner, netlist |
 |---|---|---|---|
-| Sleep current, both halves with the bench sinks | at most 40 nA | 1.62 nA | sleep, typ, schematic |
-| Sleep current at every corner (own row, missed at fast_hot) | at most 40 nA | 1.62, 0.27, 58.4 nA at typ, slow_cold, fast_hot | sleep, three corners, schematic |
-| Clock comparator offset, sigma of 30 samples | at most 8 mV | 4.39 mV (mean 0.39 mV) | offset_clk, typ, extracted comparator with the schematic bias cell |
-| Data latch offset, sigma of 30 samples | at most 8 mV | 5.86 mV (mean -0.96 mV) | offset_dat, typ, extracted latch |
+| Clock comparator offset, sigma of 30 samples, FAST low | at most 8 mV | 4.48 mV | offset_clk, typ, extracted comparator with the schematic bias cell |
+| Data latch offset, sigma of 30 samples | at most 8 mV | 3.49 mV | offset_dat, typ, extracted latch |
 | Trim engine code against per-code runs, 10 samples | 0 codes | 0 in every sample (codes 1 and 2) | trim, typ, extracted receiver |
-| Energy per bit at the trimmed code (stretch) | at most 5 pJ | 4.95 pJ at code 1 | trim_energy, typ, extracted receiver |
+| Energy per bit at the trimmed code, FAST low (stretch) | at most 5 pJ | 4.36 pJ at code 1 | trim_energy, typ, extracted receiver |
 
 The stretch rows gate nothing in `signoff run`, so the one that is missed, the rail error, stands
-in signoff/pending under a key of the project's own. The Design notes give its cause.
+in signoff/pending under a key of the project's own. The Design notes give its cause. The
+energy per bit at 2 Mb/s fell from 6.37 to 5.71 pJ at code 5, because FAST low halves the clock
+comparator's tail and the receiver's bias cell lost its VBN branch.
 
 ### Trim on the mismatch samples
 
@@ -99,20 +93,22 @@ ngspice draw as its trim and per-code runs. The receiver offset is the larger of
 
 | Sample | Clock comparator | Data latch | Receiver | Engine code | code_error |
 |---|---|---|---|---|---|
-| 1 | -9.25 mV | -6.43 mV | 9.25 mV | 2 | 0 |
-| 2 | 3.94 mV | -0.23 mV | 3.94 mV | 1 | 0 |
-| 3 | -0.82 mV | -0.22 mV | 0.82 mV | 1 | 0 |
-| 4 | 2.48 mV | -2.59 mV | 2.59 mV | 1 | 0 |
-| 5 | 8.26 mV | 4.82 mV | 8.26 mV | 1 | 0 |
-| 6 | 0.68 mV | -1.36 mV | 1.36 mV | 1 | 0 |
-| 7 | -1.95 mV | 4.77 mV | 4.77 mV | 1 | 0 |
-| 8 | -3.33 mV | -5.16 mV | 5.16 mV | 1 | 0 |
-| 9 | -1.01 mV | 4.82 mV | 4.82 mV | 1 | 0 |
-| 10 | -7.99 mV | 4.78 mV | 7.99 mV | 1 | 0 |
+| 1 | -5.96 mV | 2.33 mV | 5.96 mV | 1 | 0 |
+| 2 | 4.96 mV | -6.30 mV | 6.30 mV | 1 | 0 |
+| 3 | -1.53 mV | -3.76 mV | 3.76 mV | 1 | 0 |
+| 4 | 0.44 mV | -2.42 mV | 2.42 mV | 1 | 0 |
+| 5 | 3.54 mV | -7.61 mV | 7.61 mV | 1 | 0 |
+| 6 | 4.74 mV | -0.05 mV | 4.74 mV | 1 | 0 |
+| 7 | -4.19 mV | -1.37 mV | 4.19 mV | 1 | 0 |
+| 8 | -1.31 mV | 1.16 mV | 1.31 mV | 1 | 0 |
+| 9 | -0.21 mV | 1.22 mV | 1.22 mV | 1 | 0 |
+| 10 | 3.26 mV | -8.70 mV | 8.70 mV | 2 | 0 |
 
-Sample 1 has the largest receiver offset, 9.25 mV in its clock comparator, and the engine's code
-there (code 2, the lowest passing code 1 plus one step) matches the per-code runs.
-The draws differ from those of earlier runs because the bias cell gained two devices.
+Sample 10 has the largest receiver offset, 8.70 mV in its data latch, and the engine's code
+there (code 2, the lowest passing code 1 plus one step) matches the per-code runs. The draws
+differ from those of earlier runs because the bias cells, the comparator and the latch gained
+devices. The link at each sample's fused code, at slow_cold and at fast_hot with 1.08 V, is in
+the Crossings document (`make fused_codes`).
 
 ### Drawn blocks
 
@@ -128,15 +124,14 @@ Metal5 or TopMetal2 line is under the kit's wide-metal spacing.
 ### Link model
 
 The link model (model/sorli_link_model.sv) takes every parameter from block runs on transistors
-at the same corner, in the model and model_link benches (`signoff sim` at commits 8da20d9 and
-b214d7d, which hold the same cells). The
-Model records document gives its parameters and its records over the codes and offsets.
+at the same corner, in the model and model_link benches of the CI run above. The Model records
+document gives its parameters and its records over the codes and offsets.
 
 | Figure | Limit | typ | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|
-| Model energy per bit against the transistors, code 5 (model) | at most 10 % | 2.29 % (6.45 against 6.31 pJ) | | | model, extracted receiver |
-| Model energy per bit, code 5 (model_link) | at most 10 pJ at typ | 6.45 pJ | 4.71 pJ | 8.54 pJ | model |
-| Model wake-up, code 5 (model_link) | at most 3 us | 0.968 us | 1.275 us | 0.895 us | model |
+| Model energy per bit against the transistors, code 5 (model) | at most 10 % | 0.10 % (5.70 against 5.71 pJ) | | | model, extracted receiver |
+| Model energy per bit, code 5 (model_link) | at most 10 pJ at typ | 5.70 pJ | 4.23 pJ | 7.44 pJ | model |
+| Model wake-up, code 5 (model_link) | at most 3 us | 1.280 us | 1.295 us | 1.274 us | model |
 | Model PRBS7 errors of 127, code 5 (model_link) | 0 | 0 | 0 | 0 | model |
 
 ### Trim engine logic and layout
@@ -144,11 +139,11 @@ Model records document gives its parameters and its records over the codes and o
 The logic bench runs the trim engine in Icarus against the link model at its typical parameters
 (model/sorli_link_model_typ.plusargs, written by `make model_params`), on ten cases at each of the
 500 and 125 ns clocks, and resets it at five points (`signoff sim signoff/sorli.toml logic
---corner typ` at commit c4674bc, 66 s of CPU time). Its testbench checks every burst's 31
+--corner typ` in the CI run above). Its testbench checks every burst's 31
 launches on tx_d against PRBS5. The cases put the lowest passing code at each of codes 0 to 7
 through a receiver offset, pass no code, and put it at code 4 through a wrong last bit. The
 trim engine is placed and routed for 8 Mb/s by the stock OpenROAD flow for IHP SG13G2
-(`signoff sim signoff/sorli.toml flow --corner typ` at commit 1c47e3c). It has 235 cells with
+(the flow bench of the CI run above). It has 235 cells with
 3175 um2 of cell area in a 9117 um2 core. The flow repairs and times it at the kit's slow and
 fast Liberty corners with a 5 % derate on every delay, early and late.
 
@@ -181,14 +176,18 @@ engine 2.5 ns to read rx_d, and the wiring from RXD back to the engine is not in
 The five trim engine faults are applied to copies of the project by tests/test_trim_faults.tcl,
 which runs the logic bench on each copy and on a clean one, one after another, and expects case
 failures on every patched copy and none on the clean one. The counts above are those that
-`make check` printed at commit c4674bc, over both clocks (ten cases and the reset test at
-each). `signoff run` applies trim_no_step.patch as well, as the [[fault]] of signoff/sorli.toml.
+`make check` printed in the CI run above, over both clocks (ten cases and the reset test at
+each). The CI run reported its three faults of sorli and the one of sorli_clkcmp as caught. `signoff run` applies trim_no_step.patch as well, as the [[fault]] of signoff/sorli.toml.
 
-### Crossings
+### Crossings and records
 
 Each block's shortest bench was also run once outside CI at the supply, temperature and passive
-crossings (`make crossings`). The link makes no error at any of them, and the rows that apply are
-met except the rail error's stretch row. The Crossings document has every figure and its run.
+crossings (`make crossings`), on the cells of commit 15155d1 for every block that the power modes
+changed. The rows that apply are met at every crossing except the rail error's stretch row. The
+link at each trim sample's fused code at slow_cold and at fast_hot with 1.08 V
+(`make fused_codes`) and the rail over the bias current range and ten mismatch samples
+(`make ibias_range`, 0.45 to 0.55 uA) are recorded there too. The Crossings document has every
+figure and its run.
 
 ## Using the macro
 
