@@ -859,3 +859,88 @@ Every row judged at these crossings is met except the rail error's stretch row, 
 at all five (Design notes, Swing rail loop, entries 11 and 12). The comparator's FAST low delay at
 code 1 keeps 3.4 ns under its 60 ns at both slow crossings, the thinnest margin here. At
 fast_hot_low the comparator's input pair keeps 13.6 mV of saturation margin at code 1.
+
+Fused codes at the corners
+--------------------------
+
+The trim is run at production test at 1.2 V and 27 C, and the fused code must then hold from
+-40 to 85 C and from 1.08 to 1.32 V. `make fused_codes` runs the trim bench at typical on its ten
+mismatch samples, then the link (127 PRBS7 bits at 2 Mb/s, FAST low) at the code that the engine
+fused for each sample, with the same draw, at slow_cold and at fast_hot with 1.08 V. The
+figures below are from the run on the cells of commit 15155d1 (`make fused_codes
+RECORD_JOBS=4`, extracted receiver). Each link cell gives the wrong bits of 127, the wake-up and
+the energy per bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Offsets, clock comparator and data latch (typ)
+     - Fused code
+     - slow_cold, 1.08 V
+     - fast_hot, 1.08 V
+   * - 1
+     - -5.96, 2.33 mV
+     - 1
+     - 0, 1.38 us, 3.12 pJ
+     - 0, 1.31 us, 3.91 pJ
+   * - 2
+     - 4.96, -6.30 mV
+     - 1
+     - 0, 1.91 us, 3.04 pJ
+     - 0, 1.46 us, 3.81 pJ
+   * - 3
+     - -1.53, -3.76 mV
+     - 1
+     - 0, 1.41 us, 2.99 pJ
+     - 0, 1.32 us, 3.82 pJ
+   * - 4
+     - 0.44, -2.42 mV
+     - 1
+     - stopped at 49.8 us (see below)
+     - 0, 1.34 us, 3.83 pJ
+   * - 5
+     - 3.54, -7.61 mV
+     - 1
+     - 0, 1.36 us, 3.19 pJ
+     - 0, 1.32 us, 3.97 pJ
+   * - 6
+     - 4.74, -0.05 mV
+     - 1
+     - 0, 1.47 us, 3.03 pJ
+     - 0, 1.36 us, 3.84 pJ
+   * - 7
+     - -4.19, -1.37 mV
+     - 1
+     - 0, 1.46 us, 3.05 pJ
+     - 0, 1.33 us, 3.80 pJ
+   * - 8
+     - -1.31, 1.16 mV
+     - 1
+     - 0, 1.40 us, 2.99 pJ
+     - 0, 1.31 us, 3.81 pJ
+   * - 9
+     - -0.21, 1.22 mV
+     - 1
+     - 0, 1.44 us, 2.99 pJ
+     - 0, 1.33 us, 3.80 pJ
+   * - 10
+     - 3.26, -8.70 mV
+     - 2
+     - 0, 1.48 us, 3.32 pJ
+     - 0, 1.35 us, 4.16 pJ
+
+Every sample that finished made no error at its fused code at both corners, so the trim's one
+step above the lowest passing code covers the temperature and supply range on these ten dies.
+The engine's code matched the per-code runs in every sample (code_error 0), as in the trim row.
+
+The run of sample 4 at slow_cold stopped at 49.8 us, when ngspice reported "timestep too small"
+on the EN node, and the bench counts it as a failed run. The 90 PRBS7 bits before the stop were
+all received right (its link record scored with scripts/score_link.tcl up to the stop). The run
+was not repeated with other simulator options. This is a failure of the simulation, not a wrong
+bit, and it stays listed here.
+
+The clock comparator's figures at fast_hot that the trim depends on are in Crossings of the
+power-mode cells above and in the CI run: with FAST low its delay at code 1 is 38.8 ns at
+fast_hot (42.9 ns at fast_hot with 1.08 V), and its input pair keeps 39.1 and 34.1 mV of
+saturation margin at codes 0 and 1 (18.2 and 13.6 mV at fast_hot with 1.08 V).
