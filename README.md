@@ -51,7 +51,7 @@ The datasheet (doc/datasheet.rst) is the user guide, with every figure below, th
 and noise at each corner, the energy at every code, the model and the plots.
 
 Every figure in the tables below comes from the whole `bash .ci/run` (`make test`) on a clean
-clone of commit CI_COMMIT, unless a row names another run. In every bench that contains them,
+clone of commit 4546967, unless a row names another run. In every bench that contains them,
 the clock comparator (sorli_clkcmp) and the data latch (sorli_latch) are simulated from their
 extracted layouts (capacitance only). Every other block is simulated from its schematic with
 estimated wire loads, so a row that holds the whole link is marked "extracted receiver" and the
@@ -279,33 +279,44 @@ the pending list, signoff/pending.
 
 ## CPU time per bench
 
-Each bench runs one ngspice thread. The times are the wall time of each run in the CI run
-above (from the first to the last file that the run wrote), in which eight runs shared eight
-cores, so they are close to the CPU time of one run.
+The last whole CI run, `bash .ci/run` on a clean clone of commit 4546967 with an empty HOME,
+ended every configuration with SIGNOFF PASS:
 
-| Bench | Runs | Simulated time | Time per run |
+```
+SIGNOFF PASS sorli: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS sorli_clkcmp: 6 passed; not applicable: lef, rebuilt, goals
+SIGNOFF PASS sorli_latch: 5 passed; not applicable: lef, rebuilt, goals, faults
+```
+
+It took 59.6 minutes of wall time and 244 minutes of CPU time (user and system, from
+/usr/bin/time around the whole run). `make check` printed 353 passed, 0 failed. The machine has
+8 cores, and during that run the fused-code records, the link at every code, the ground offset
+runs and the crossings shared them (four to seven further ngspice runs at a time), so the wall
+time is longer than a quiet run's.
+
+Each bench runs one ngspice thread. The times below are the wall time of each run in that CI run
+(from the first to the last file that the run wrote). With 12 to 14 runs on 8 cores they are up
+to about twice the CPU time of a run on a quiet machine.
+
+| Bench | Runs | What a run holds | Wall time per run |
 |---|---|---|---|
-| link | 3 corners | 68 us | 7.6 to 7.7 min |
-| link8 | 3 corners | 20 us at 8 Mb/s | 7.6 to 8.0 min |
-| trim | 10 samples | engine run and per-code runs up to the engine's code | 5.8 to 6.1 min (code 1), 10.3 min (code 2) |
-| trim_energy | 1 | engine run and a link run at the trimmed code | 9.4 min |
-| offset_dat | 30 samples | threshold bisection and a full-swing run | 85 to 109 s |
-| offset_clk | 30 samples | 30 us | 8 to 14 s |
-| rail | 3 corners, and 3 supplies at each | AC runs and three transients | 4 to 6 s |
-| sleep | 1 | 40 us | 2 s |
-| rules | 1 per corner | none, the layouts are measured | 5 to 6 s |
-| clkcmp_delay | 3 corners | extracted comparator | 1.5 to 1.7 s |
-| latch_delay | 3 corners | extracted latch | 34 to 35 s |
+| link | 3 corners | 68 us of the whole link | 15.9 to 16.2 min |
+| link8 | 3 corners | 20 us at 8 Mb/s | 14.5 to 15.1 min |
+| trim | 10 samples | engine run, per-code runs up to the engine's code, offset run | 13.2 to 18.7 min |
+| trim_energy | 1 | engine run and a link run at the trimmed code | 17.0 min |
+| model | 1 | block runs, the model, and the link at code 5 | 16.1 min |
+| model_link | 3 corners | block runs and the model at every code | 135 to 161 s |
+| offset_dat | 30 samples | threshold bisection and a full-swing run | 122 to 176 s |
+| offset_clk | 30 samples | 30 us | 13 to 27 s |
+| rail | 3 corners, and 3 supplies at each | AC runs and three transients | 8 to 12 s |
+| sleep | 3 corners | 40 us | 3 s |
+| rules | 1 per corner | none, the layouts are measured | 8 to 9 s |
+| logic | 1 | Icarus, 20 cases and the reset test | 113 s |
+| flow | 1 | stock OpenROAD flow, two cores | 302 s |
+| clkcmp_delay | 3 corners | extracted comparator, four cases | 7 to 8 s |
+| latch_delay | 3 corners | extracted latch | 33 s |
 
-The benches added since that run were timed in their `signoff sim` runs at typical (CPU time).
-
-| Bench | Runs | What a run holds | Time per run |
-|---|---|---|---|
-| model | 1 | block runs, the model, and the link at code 5 | 500 s (77 s of block runs, 423 s of link) |
-| model_link | 3 corners | block runs and the model at every code | about 90 s |
-| logic | 1 | Icarus, 20 cases and the reset test | 66 s |
-| flow | 1 | stock OpenROAD flow, two cores | 231 s (174 s wall) |
-| noise | 3 corners | AC and two noise runs | under 2 s |
-
-The whole `make test` took 25.5 minutes on 8 cores and 174 minutes of CPU time before those
-benches were added.
+The block runs of the model bench took 72 s of CPU time on their own (`make model_params`
+outside CI), and `make check` about 6 to 9 minutes, most of it in the six logic bench runs of the
+fault test. The last quiet CI run, on commit 5fc0bef before the power modes, took 25.5 minutes
+on 8 cores and 174 minutes of CPU time.
