@@ -331,7 +331,10 @@ Extracted layout.
 Clock comparator offset (offset_clk)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Extracted comparator with the schematic bias cell, `--samples 0`.
+Extracted comparator with the schematic bias cell, `--samples 0`, code 5. The hysteresis is the
+distance between the trip points on the bench's triangle, which crosses V_TH at 15 mV/us, so it
+includes the comparator's slow response near its trip point and grows with that rate. It is not
+the static hysteresis, which is smaller.
 
 .. list-table::
    :header-rows: 1
@@ -350,7 +353,7 @@ Extracted comparator with the schematic bias cell, `--samples 0`.
      - 0.17
      - -0.03
      - 0.15
-   * - Hysteresis (mV)
+   * - Hysteresis on the triangle (mV)
      -
      - 9.0
      - 8.7
@@ -769,15 +772,16 @@ the Design notes (Swing rail loop, entry 12).
 Crossings of the power-mode cells
 ---------------------------------
 
-Every block except the string changed for the power modes: the FAST pin and the sleep stacks of
-the clock comparator and data latch, two off devices on every sleep path of the other blocks,
-and the wider gate window of the rail (1u/10u OTA pair, 3.35u/2u follower). The shortest benches
-of those blocks were run again at every crossing on the cells of commit 15155d1 (`make crossings
+Every block except the string changed for the power modes: the FAST pin and the sleep stacks of the
+clock comparator and data latch, two off devices on every sleep path of the other blocks, and the
+wider gate window of the rail (1u/10u OTA pair, 3.35u/2u follower). The shortest benches of those
+blocks were run again at every crossing on the cells of commit 15155d1 (`make crossings
 CROSS_BENCHES="rail clkcmp_delay offset_clk latch_delay offset_dat sleep" CROSS_JOBS=1`, 30 runs,
-834 s of CPU). The clock comparator's benches run it with FAST low unless a figure says FAST
-high. The link was not run at the crossings on these cells. `make fused_codes` runs it at
-slow_cold and at fast_hot with 1.08 V on the trim's ten mismatch samples (below). The tables
-above stay as the record of the earlier cells.
+834 s of CPU). The clock comparator's benches run it with FAST low unless a figure says FAST high,
+and its hysteresis is taken on offset_clk's triangle at 15 mV/us, as in the Clock comparator offset
+table above. The link was not run at the crossings on these cells. `make fused_codes` runs it at
+slow_cold and at fast_hot with 1.08 V on the trim's ten mismatch samples (below). The tables above
+stay as the record of the earlier cells.
 
 .. list-table::
    :header-rows: 1
@@ -830,7 +834,7 @@ above stay as the record of the earlier cells.
      - 18.2, 13.6 mV
      - 33.2, 29.8 mV
      - 39.1, 34.1 mV
-   * - Comparator hysteresis and offset, code 5, no mismatch
+   * - Comparator hysteresis on the triangle, and offset, code 5, no mismatch
      - 10.4, -0.01 mV
      - 9.7, 0.00 mV
      - 5.6, 0.52 mV

@@ -15,7 +15,7 @@ to C_line x V_S x VDD for each rising edge plus the static current, so you shoul
 the lowest code that its receiver still resolves. That code is found for each pair of chips at
 production test by the trim engine and fused (see the Tester procedure).
 
-The receiver recovers the clock with a continuous-time comparator with 2 to 12 mV of hysteresis.
+The receiver recovers the clock with a continuous-time comparator with hysteresis.
 A StrongARM latch with PMOS inputs samples the data on the rising edge of the recovered clock,
 half a bit after its launch, and an SR latch holds RXD for the whole bit. Both compare against
 V_S / 2, taken from the receiver's own copy of the string at the same code.
@@ -402,22 +402,24 @@ of magnitude under the receivers' offset sigma.
 Clock comparator over the codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The clock comparator's hysteresis and delay change with the code, because V_TH and the line's
-swing both scale with V_S. The figures below are for nominal devices with FAST low, the line
-driven from a 1 kohm source and V_TH on its 2 pF node (`signoff sim signoff/sorli.toml offset_clk
---corner typ,slow_cold,fast_hot --samples 0 --at code=0,1,2,3,4,5,6,7`, commit 4383834, extracted
-comparator with the schematic bias cell). Over 30 mismatch samples at code 5 and typical the
-hysteresis spans 3.8 to 18.2 mV (Design notes, Clock comparator, entry 15). The delay at code 0
-passes 60 ns, so a die whose lowest passing code would be 0 with a slow comparator is fused one
-code higher by the trim.
+The delay changes with the code, because the line's swing scales with V_S. The hysteresis column is
+the distance between the trip points on a triangle that crosses V_TH at (code + 1) x 2.5 mV/us, so
+it includes the comparator's slow response near its trip point and grows with that rate. It is not
+the static hysteresis, which is smaller. The figures below are for nominal devices with FAST low,
+the line driven from a 1 kohm source and V_TH on its 2 pF node (`signoff sim signoff/sorli.toml
+offset_clk --corner typ,slow_cold,fast_hot --samples 0 --at code=0,1,2,3,4,5,6,7`, commit 4383834,
+extracted comparator with the schematic bias cell). Over 30 mismatch samples at code 5 and typical
+the hysteresis on that triangle spans 3.8 to 18.2 mV (Design notes, Clock comparator, entry 15).
+The delay at code 0 passes 60 ns, so a die whose lowest passing code would be 0 with a slow
+comparator is fused one code higher by the trim.
 
 .. list-table::
    :header-rows: 1
 
    * - Code
-     - Hysteresis, typ
-     - slow_cold
-     - fast_hot
+     - Hysteresis on the triangle, typ
+     - Hysteresis on the triangle, slow_cold
+     - Hysteresis on the triangle, fast_hot
      - Delay with FAST low, typ
      - slow_cold
      - fast_hot

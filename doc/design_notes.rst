@@ -155,12 +155,13 @@ Clock comparator
 3. The delay was 27 ns at typ and 36 ns at slow_cold, over the 25 ns wanted for 8 Mb/s. The
    first-stage loads were 1 um long with about 2 um2 of gate each. The load gate area was cut by
    four and the PMOS mirror shortened to 0.5 um: 16 ns at typ and 21 ns at slow_cold.
-4. The shorter loads cut the hysteresis to 3.5 mV and raised the offset sigma to 5.0 mV. The
-   cross-coupled ratio went from 1.1 to 1.15 and the loads became 0.5u/1u: 3.97 mV sigma over 30
-   samples at typ, 5.8 mV of hysteresis.
-5. Open: the hysteresis falls at code 0 (2.8 mV at typ, 1.1 mV at fast_hot, 0.4 mV at worst over
-   30 samples), and the delay at code 0 reaches 146 ns in the sample whose offset nearly cancels
-   the 12.5 mV overdrive.
+4. The shorter loads cut the hysteresis on offset_clk's triangle (15 mV/us at code 5) to 3.5 mV
+   and raised the offset sigma to 5.0 mV. The cross-coupled ratio went from 1.1 to 1.15 and the
+   loads became 0.5u/1u: 3.97 mV sigma over 30 samples at typ, 5.8 mV of hysteresis on that
+   triangle.
+5. Open: the hysteresis on offset_clk's triangle falls at code 0, where the triangle crosses V_TH
+   at 2.5 mV/us (2.8 mV at typ, 1.1 mV at fast_hot, 0.4 mV at worst over 30 samples), and the delay
+   at code 0 reaches 146 ns in the sample whose offset nearly cancels the 12.5 mV overdrive.
 6. The first layout joined every net through one channel of Metal3 tracks on each side of a row
    and Metal2 spines at the cell's sides. Its extracted delay was 54.6 ns at typ against 17.1 ns
    for the schematic (clkcmp_delay, typ, 1.2 V). LEFT and RIGHT ran side by side in every channel
@@ -223,13 +224,14 @@ Clock comparator
     (clkcmp_delay, extracted, `signoff run signoff/sorli_clkcmp.toml` at commit a4ba9cf). The
     delay row at 8 Mb/s holds there, but the pair is not saturated through the whole cycle.
 
-15. With FAST low the hysteresis is larger than with FAST high: 8.18 against 7.16 mV on nominal
-    devices at code 5, and 3.81 to 18.18 mV over 30 samples (offset_clk, typ, extracted, commit
-    cb3f4bc, with `--samples 0` and `--at fast=1` for the nominal pair). At code 0 it is 3.81,
-    6.01 and 1.76 mV at typ, slow_cold and fast_hot with FAST low, and 3.48 and 1.58 mV at typ and
-    fast_hot with FAST high (`--at vth=0.0125 --at vswing=0.025`, `--samples 0`, commit 04c0572).
-    Mismatch at code 0 was not run. The offset sigma with FAST low is 3.46 mV over 30 samples
-    with a mean of -0.76 mV, against 3.52 mV before.
+15. With FAST low the hysteresis on offset_clk's triangle (15 mV/us at code 5, 2.5 mV/us at code 0)
+    is larger than with FAST high: 8.18 against 7.16 mV on nominal devices at code 5, and 3.81 to
+    18.18 mV over 30 samples (offset_clk, typ, extracted, commit cb3f4bc, with `--samples 0` and
+    `--at fast=1` for the nominal pair). At code 0 it is 3.81, 6.01 and 1.76 mV at typ, slow_cold
+    and fast_hot with FAST low, and 3.48 and 1.58 mV at typ and fast_hot with FAST high
+    (`--at vth=0.0125 --at vswing=0.025`, `--samples 0`, commit 04c0572). Mismatch at code 0 was
+    not run. The offset sigma with FAST low is 3.46 mV over 30 samples with a mean of -0.76 mV,
+    against 3.52 mV before.
 16. On the landed layout the delay with FAST low is 45.1, 56.6 and 38.8 ns at code 1 and 29.1,
     36.9 and 25.3 ns at code 5 (typ, slow_cold and fast_hot), under the 60 ns of the row
     clkcmp_delay_2m, and 19.8, 24.3 and 17.8 ns with FAST high at code 5 against 25 ns

@@ -1,20 +1,22 @@
 Design review
 =============
 
-Each fault below was shown with a concrete failing case and the plan was changed to remove it.
-R1 to R8, S1 and S2 were found before any circuit was drawn, by working cases through the plan's
-own figures at the worst corner with real loads. C1 to C6 came from the same kind of reading of
-the plan as the first-cut circuits changed it. Neither round ran a simulation. D1 to D3 came
-from a reading of the first cut itself: its cells and benches, the rail bench's operating points
-and a clean-clone CI run. E1 to E4 came from a reading of the change that lowered the static
-current for the trimmed-code energy (1.6 Mohm strings, half the VBN branch current, a 1.6 uA
-sink). Their cases were computed from the specification, the plan and the figures that the
-benches had already measured on the changed design, and no simulation was run for them. P1 to P3 came from a reading of the power-mode plan (a FAST pin for the
-comparator current and two off devices in series on every sleep path) against the landed cells
-and the project's own crossing runs, computed with no simulation. F1 to F4 came from a reading
-of the changed cells and their design notes, computed by hand with no simulation. No requirement
-was eased. The last column names the bench or test that shows the fix holds. Where
-a case is left without a fix, the Fix column gives the reason.
+Each fault below was shown with a concrete failing case and the plan was changed to remove it. R1
+to R8, S1 and S2 were found before any circuit was drawn, by working cases through the plan's own
+figures at the worst corner with real loads. C1 to C6 came from the same kind of reading of the
+plan as the first-cut circuits changed it. Neither round ran a simulation. D1 to D3 came from a
+reading of the first cut itself: its cells and benches, the rail bench's operating points and a
+clean-clone CI run. E1 to E4 came from a reading of the change that lowered the static current for
+the trimmed-code energy (1.6 Mohm strings, half the VBN branch current, a 1.6 uA sink). Their cases
+were computed from the specification, the plan and the figures that the benches had already
+measured on the changed design, and no simulation was run for them. P1 to P3 came from a reading of
+the power-mode plan (a FAST pin for the comparator current and two off devices in series on every
+sleep path) against the landed cells and the project's own crossing runs, computed with no
+simulation. F1 to F4 came from a reading of the changed cells and their design notes, computed by
+hand with no simulation. H1 came from runs of offset_clk's deck with its triangle slowed ten times,
+which were not committed, and its fix is in the documents alone. No requirement was eased. The last
+column names the bench or test that shows the fix holds. Where a case is left without a fix, the
+Fix column gives the reason.
 
 .. list-table::
    :header-rows: 1
@@ -288,4 +290,9 @@ a case is left without a fix, the Fix column gives the reason.
        fast_hot (1.32 V, the corner's supply) they are 24.7 and -0.8 nA against 23.9 nA, still
        under 40 nA.
      - sleep bench idd_vdd_na and iref_na
-
+   * - H1
+     - Datasheet hysteresis figures were trip points on offset_clk's triangle, which crosses V_TH
+       at (code + 1) x 2.5 mV/us; they grow with that rate.
+     - Low
+     - Datasheet and Crossings document name the triangle and its rate.
+     - Both documents' comparator tables
